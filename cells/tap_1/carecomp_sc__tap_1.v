@@ -1,0 +1,6 @@
+// carecomp_sc__tap_1: well tap; no logic.
+`celldefine
+module carecomp_sc__tap_1 (VPWR, VGND);
+  inout VPWR, VGND;
+endmodule
+`endcelldefine

@@ -1,0 +1,78 @@
+# carecomp specification
+
+This is the specification of the carecomp standard-cell library for SKY130 (`sky130A` under
+`$PDK_ROOT`). Every value a check uses is in the data file **`docs/spec.yaml`**; the tables
+below print the same values, and `tests/test_spec.py` fails if the two disagree. The template
+(row, site, rails, wells, implants, layers) is fixed by the rule table
+**`carecomp/template.yaml`**.
+
+## Template
+
+| item | value |
+|---|---|
+| row height | 3.33 um |
+| site | `carecomp_site`, 0.48 um x 3.33 um |
+| met1 track pitch | 0.37 um (offset 0.185 um) |
+| power rails | VGND and VPWR on met1, width recorded in the rule table (`rails.width`), centred on the lower and upper cell edges |
+| signal pins | li1 |
+| wells and implants | fixed nwell and nsdm/psdm edges (rule table), the same in every cell so any two cells abut |
+| taps | only in the separate tap cell |
+| cell area id | `areaid.standardc` (81/4) over every cell |
+| devices | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` only |
+
+## Corners
+
+| corner | models | temperature | supply | Liberty name | parasitic rules |
+|---|---|---|---|---|---|
+| tt | tt | 25 C | 1.80 V | `carecomp_sc__tt_025C_1v80` | `$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre` |
+| ss | ss | 100 C | 1.80 V | `carecomp_sc__ss_100C_1v80` | `$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.calibre` |
+
+Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
+
+## Bench conditions
+
+From "Design of a low-power 4-2 compressor for fast multiplication", section 4, Table 1:
+
+| item | value |
+|---|---|
+| load | 58 fF (0.058 pF) |
+| input slope | 200 ps, a linear 0-100 % ramp (120 ps at 20-80 %) |
+| supply | 1.80 V |
+| post-extraction vector window | 2.0 ns per input vector, output sampled at the end of the window |
+
+## Liberty conventions
+
+As the kit's: delay at 50 %, slew 20-80 %, units ns, pF, nW, V. Table indices:
+
+| index | values |
+|---|---|
+| index_1 (input transition, ns) | 0.03, 0.12, 0.40, 1.20 |
+| index_2 (output load, pF) | 0.002, 0.010, 0.058, 0.150 |
+
+Both include the bench point 0.12 ns / 0.058 pF.
+
+## Block SDC
+
+| item | value |
+|---|---|
+| clock | virtual clock `vclk`, period 2.0 ns |
+| input delay | 0.2 ns |
+| output delay | 0.2 ns |
+| input transition | 0.12 ns |
+| output load | 0.058 pF |
+| max transition | 1.5 ns |
+| timing derate | 0.95 early, 1.05 late |
+
+## Limits and tolerances
+
+| check | limit |
+|---|---|
+| Magic DRC `drc(full)` | 0 violations |
+| KLayout `sky130A_mr.drc` with feol, beol and offgrid on | 0 violations, and more than 0 rule categories in the report |
+| Liberty regeneration | each figure within 1 % or 0.5 ps, whichever is larger |
+| re-simulated arc | within 5 % or 2 ps, whichever is larger |
+| LEF regeneration | exact on the 5 nm grid |
+| post-extraction output level | within 10 % of its rail at the end of each window |
+| DC current of a cell with no logic | under 1 nA at either corner |
+| netgen W/L tolerance | 1 % (the kit setup's) |
+| CI wall time | 60 minutes |
