@@ -19,7 +19,7 @@ import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD_DIR, CELLS_DIR
+from . import BUILD_DIR, CELLS_DIR, ROOT
 from .cells import Cell, all_cells
 from .verdict import Verdict, fail
 
@@ -44,6 +44,7 @@ class Context:
     cells: list = field(default_factory=list)
     jobs: int = max(1, min(8, (os.cpu_count() or 2)))
     cells_dir: Path = CELLS_DIR
+    lib_dir: Path = ROOT / "lib"      # committed Liberty files (a test may point it at a patched copy)
 
     def cell_dir(self, cell: Cell) -> Path:
         """BUILD/cells/<folder>/: the run folder of one cell."""
@@ -117,6 +118,7 @@ def main(argv=None) -> int:
     ap.add_argument("--cells", default="", help="comma-separated cell folders (default: all)")
     ap.add_argument("--build", default=str(BUILD_DIR))
     ap.add_argument("--cells-dir", default=str(CELLS_DIR))
+    ap.add_argument("--lib-dir", default=str(ROOT / "lib"))
     ap.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args(argv)
     build = Path(a.build).resolve()
@@ -130,7 +132,7 @@ def main(argv=None) -> int:
         if missing:
             print(f"FAIL: no such cell folder: {sorted(missing)}")
             return 1
-    ctx = Context(build=build, cells=cells, cells_dir=Path(a.cells_dir).resolve())
+    ctx = Context(build=build, cells=cells, cells_dir=Path(a.cells_dir).resolve(), lib_dir=Path(a.lib_dir).resolve())
     if a.jobs:
         ctx.jobs = a.jobs
     steps = list(STEPS) if a.step == "all" else [a.step]
