@@ -1,0 +1,80 @@
+"""The flow dispatcher and the verdict shape: a crash, an empty step or a missing verdict is a failure."""
+from __future__ import annotations
+
+import json
+import sys
+import types
+
+from carecomp import flow
+from carecomp.cells import all_cells, eval_expr
+from carecomp.verdict import Verdict
+
+
+def _ctx(tmp_path):
+    return flow.Context(build=tmp_path, cells=all_cells())
+
+
+def _fake_step(monkeypatch, fn):
+    mod = types.ModuleType("carecomp_fake_step")
+    mod.run = fn
+    monkeypatch.setitem(sys.modules, "carecomp_fake_step", mod)
+    monkeypatch.setitem(flow.STEPS, "fake", "carecomp_fake_step:run")
+
+
+def test_crashing_step_fails(tmp_path, monkeypatch):
+    def boom(ctx):
+        raise RuntimeError("planted crash")
+    _fake_step(monkeypatch, boom)
+    vs = flow.run_step("fake", _ctx(tmp_path))
+    assert len(vs) == 1 and not vs[0].passed and "planted crash" in vs[0].reasons[0]
+
+
+def test_step_with_no_verdict_fails(tmp_path, monkeypatch):
+    _fake_step(monkeypatch, lambda ctx: [])
+    vs = flow.run_step("fake", _ctx(tmp_path))
+    assert len(vs) == 1 and not vs[0].passed
+
+
+def test_one_failing_subject_among_passing_fails_the_report(tmp_path):
+    for step in flow.STEPS:
+        for subj, ok in (("a", True), ("b", True)):
+            Verdict(step, subj, ok).write(flow.verdict_path(tmp_path, step, subj))
+    assert flow.report(tmp_path) == 0
+    Verdict("lvs", "b", False, reasons=["planted"]).write(flow.verdict_path(tmp_path, "lvs", "b"))
+    assert flow.report(tmp_path) == 1
+
+
+def test_missing_step_and_garbled_verdict_fail_the_report(tmp_path):
+    for step in flow.STEPS:
+        Verdict(step, "a", True).write(flow.verdict_path(tmp_path, step, "a"))
+    assert flow.report(tmp_path) == 0
+    (tmp_path / "verdicts" / "sim" / "a.json").unlink()
+    assert flow.report(tmp_path) == 1
+    Verdict("sim", "a", True).write(flow.verdict_path(tmp_path, "sim", "a"))
+    (tmp_path / "verdicts" / "lef" / "a.json").write_text("{ truncated")
+    assert flow.report(tmp_path) == 1
+
+
+def test_verdict_round_trip(tmp_path):
+    v = Verdict("drc_magic", "tit_inv_2", False, {"violations": 1}, "r.txt", ["met1.2"])
+    v.write(tmp_path / "v.json")
+    assert Verdict.read(tmp_path / "v.json") == v
+    assert json.loads((tmp_path / "v.json").read_text())["passed"] is False
+
+
+def test_cell_registry_reads_every_folder():
+    names = {c.folder for c in all_cells()}
+    assert {"inv_2", "buf_4", "tap_1", "fill_1"} <= names
+    for c in all_cells():
+        assert c.name == f"carecomp_sc__{c.folder}"
+        assert {"VPWR", "VGND"} <= set(c.pin_names)
+        for vec in c.vectors():
+            out = c.evaluate(vec)
+            assert set(out) == set(c.outputs)
+
+
+def test_liberty_function_evaluator():
+    assert [eval_expr("!A", {"A": a}) for a in (0, 1)] == [1, 0]
+    assert [eval_expr("A", {"A": a}) for a in (0, 1)] == [0, 1]
+    assert eval_expr("(A&B)|C", {"A": 1, "B": 0, "C": 0}) == 0
+    assert eval_expr("A^B", {"A": 1, "B": 0}) == 1

@@ -1,0 +1,44 @@
+# carecomp for developers
+
+## Adding a cell
+A cell is a folder `cells/<name>/` (name = function and drive, e.g. `inv_2`): `cell.yaml` (kind,
+pins in canonical order, Liberty function), the hand-written schematic
+`carecomp_sc__<name>.spice` (X devices, full `sky130_fd_pr__` model names, written from the
+circuit, never extracted), the Verilog model `carecomp_sc__<name>.v`, the generator `layout.py`
+(`draw(layout) -> Cell`, drawing primitives from `carecomp/layout/prims.py`), and the generated
+views (`.lef` here, Liberty in `lib/`). No step needs new code for a new cell.
+
+## Sign-off steps
+Every step is `run(ctx) -> list[Verdict]` in its own package and returns the same verdict shape
+(`carecomp/verdict.py`: step, subject, passed, figures, report, reasons). A check that cannot run
+(a missing tool, file or report section, an unparsed line, a crash, a hang) returns a failing
+verdict; it is never a pass, a zero or a skip. Limits are read from `docs/spec.yaml`, never
+written as literals in code.
+
+## Test discipline
+- Every gate has a case just past its limit on each side and kind that must fail, and one just
+  inside that must pass.
+- Every gate has a test that removes or garbles its input (a missing GDS, an empty or truncated
+  report, an unparsed line, a missing tool on PATH, the made-up kit name `nokit`) and must fail
+  with a clear message.
+- A check over both corners, several ports or several layers has a planted case in which a single
+  item fails while the rest pass, once for each side of the limit and each term of the verdict.
+- Each worst, least or greatest value that is judged, reported or written to Liberty is tested on
+  unequal inputs in both orders, so that a swapped min and max is caught.
+- Each Liberty entry type is compared with an independent simulation, tightly enough to catch a
+  factor of 2, a swapped rise/fall or unateness, and min taken for max.
+- Planted faults are patches in `tests/faults/` applied by `tests/test_faults.py` to a copy of the
+  cells (never a switch in the product). The first line says `# DELIBERATE TEST BUG`; the header
+  names the cells and the steps that must fail (`expect-fail`) and must still pass (`expect-pass`).
+  The list is fixed and runs whole on every CI run.
+- One run folder per worker (pytest's `tmp_path`), one thread per ngspice run, fixed seeds, limits
+  by count, not by seconds.
+- Test inputs the project writes go in `tests/cases/`; files taken from elsewhere in
+  `tests/fixtures/`. A fixture whose suffix `.gitignore` hides (.spef, .def, .log) is added with
+  `git add -f`.
+- Nothing is skipped. A test case that fails stays in and is listed on `UNMET.md`.
+
+## Words
+Comments, reports and docs say what was run or read. A figure in the docs names the command and
+the commit that made it. Cite the reference paper by title and section. A wrong-kit test uses the
+made-up name `nokit`; the paper's process is "the paper's 0.18 um process".

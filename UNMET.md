@@ -1,0 +1,43 @@
+# UNMET: the one list
+
+Every figure not yet met and every cell, row, view and fault of the product not yet built, each
+with its reason. CI prints this file. No release is cut while it holds a row.
+
+## Figures and checks of the built cells (inv_2, buf_4, tap_1, fill_1, the spine block)
+
+| item | state | reason |
+|---|---|---|
+| (filled in from the CI run of issue 2) | | |
+
+## Product not yet built (issue 2 built the spine only)
+
+| item | kind | reason |
+|---|---|---|
+| xnx2 (dual-output XOR/XNOR, 6-transistor complementary) | static cell | not drawn yet: issue 2 is the spine (inv_2, buf_4, tap, fill) |
+| mux2tg_1 (transmission-gate MUX with no select inverter) | static cell | not drawn yet (spine first) |
+| fa_1 | static cell | not drawn yet (spine first) |
+| cmp42_1 (the reference paper's one-full-adder + XOR-XNOR + MUX compressor with output buffers) | static cell | not drawn yet (needs xnx2, mux2tg_1, fa_1) |
+| the conventional two-full-adder compressor | static cell | not drawn yet (needs fa_1) |
+| tie cell | static cell | not drawn yet (spine first) |
+| fill cells wider than one site (fill_2, fill_4, fill_8) | static cell drives | only fill_1 is drawn; OpenROAD fills with it alone |
+| drive strengths beyond inv_2 and buf_4 | static cell drives | not drawn yet |
+| cmp42_1 acceptance: all 32 vectors satisfy Sum = x1^x2^x3^x4^Cin, Cout = x1x2 + (x1+x2)x3 and x1+x2+x3+x4+Cin = Sum + 2(Carry+Cout) | acceptance row | cmp42_1 not built |
+| cmp42_1 device count from the CDL printed against the paper's 42 and its 14-device saving ("Design of a low-power 4-2 compressor for fast multiplication", section 3) | acceptance row | cmp42_1 not built |
+| cmp42_1 delay and energy on the extracted netlist at tt and ss with the bench conditions, beside sky130_fd_sc_hd__fa_1 on the same bench; the paper's 0.18 um figures (delay, power, PDP) printed as context only (section 4, Table 2) | acceptance row | cmp42_1 not built |
+| OpenROAD block of the compressor cells | acceptance row | cells not built; the spine block routes inv_2 and buf_4 only |
+| PFAL cells: pfal_buf, pfal_xor2, pfal_mux2, pfal_maj3, pfal_fa, pfal_cmp42 | charge-recovery cells | not built yet |
+| static-to-PFAL input stage; PFAL-to-static sense latch | charge-recovery cells | not built yet |
+| four-phase trapezoidal power-clock ngspice energy bench (energy drawn, returned and net per operation at several frequencies, static cmp42_1 at equal throughput beside it) | bench | not built yet |
+| Liberty arcs of the PFAL cells modelled from the power-clock ramp | view | not built yet |
+| power-clock phases on their own met3 tracks | template | no PFAL cell yet; the rule table has no phase tracks yet |
+| macro: eight cmp42 columns reducing four 8-bit partial-product rows | macro | not built yet |
+| z3 / OR-Tools model assigning leaves to slots, phases to rows, met2/met3 tracks | macro | not built yet |
+| separate GDS checker of the macro (no overlaps, one phase per track) | macro check | not built yet |
+| extracted macro against a Python model on 200 generated vectors | macro check | not built yet |
+| planted fault: x3 and x4 swapped on cmp42_1 | product fault | cmp42_1 not built |
+| planted fault: the XNOR-to-MUX complementary-select node cut | product fault | cmp42_1 not built |
+| planted fault: mux2tg_1's data inputs swapped | product fault | mux2tg_1 not built |
+| planted fault: a solver output with two phases on one track | product fault | the macro solver is not built |
+| planted fault: one macro row shifted a phase | product fault | the macro is not built |
+| next release: PFAL 3:2 and 5:3 counters, a 2N-2N2P variant on the same bench | release | after the PFAL cells |
+| corners beyond tt and ss (ff, low voltage) | views | the specification names tt and ss only so far |
