@@ -1,7 +1,8 @@
 # Magic DRC, full rule style, of one top cell of a GDS file.
 # Run by carecomp/drc/magic.py as
 #   magic -dnull -noconsole -rcfile <kit magicrc> magic_drc.tcl </dev/null
-# with the environment CC_GDS (input GDS), CC_TOP (top cell), CC_OUT (listing written here).
+# with the environment CC_GDS (input GDS), CC_TOP (top cell), CC_OUT (listing written here),
+# CC_DRC_STYLE (the rule style, docs/spec.yaml drc.magic_style: drc(full)).
 # Listing, one record a line (read strictly by carecomp.drc.magic.parse_listing):
 #   CCDRC BEGIN <top> <um per internal unit>
 #   CCDRC RULE <boxes> <x1> <y1> <x2> <y2> <rule text>     one line per rule, first box
@@ -18,7 +19,7 @@ if {[cellname list exists $top] eq "0"} {
     quit -noprompt
 }
 
-drc style drc(full)
+drc style $::env(CC_DRC_STYLE)
 drc euclidean on
 load $top
 # drc listall only reports errors under the box: the box must cover the whole cell.
