@@ -10,6 +10,7 @@ command -v patch  >/dev/null || apt_need+=(patch)
 command -v git    >/dev/null || apt_need+=(git)
 command -v make   >/dev/null || apt_need+=(make)
 dpkg -s tcllib >/dev/null 2>&1 || apt_need+=(tcllib)
+command -v iverilog >/dev/null || apt_need+=(iverilog)   # the Verilog models are run by the sim step
 if [ ${#apt_need[@]} -gt 0 ]; then
   echo "setup: installing Debian packages: ${apt_need[*]}"
   if [ "$(id -u)" = 0 ]; then
@@ -21,7 +22,7 @@ fi
 
 # Sign-off tools: not Debian packages here; their absence is a failure, never a skip.
 missing=()
-for t in magic netgen klayout ngspice openroad sta; do command -v "$t" >/dev/null || missing+=("$t"); done
+for t in magic netgen klayout ngspice openroad sta iverilog vvp; do command -v "$t" >/dev/null || missing+=("$t"); done
 if [ ${#missing[@]} -gt 0 ]; then echo "setup: FAIL: tools not on PATH: ${missing[*]}" >&2; exit 1; fi
 : "${PDK_ROOT:?setup: FAIL: PDK_ROOT is not set}"
 [ -d "$PDK_ROOT/${PDK:-sky130A}/libs.tech" ] || { echo "setup: FAIL: kit ${PDK:-sky130A} not under $PDK_ROOT" >&2; exit 1; }
