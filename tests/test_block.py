@@ -1,0 +1,391 @@
+"""The routed block (step "block"): its verdicts in the main build, and the judges and readers of
+each of its gates on planted inputs (STA slack and corners, STA log, DRVs, missing tools and kit,
+an open in the routed DEF, foreign GDS layers, the tech LEF)."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from carecomp import ROOT, spec, tech
+from carecomp.block import flow as bflow
+from carecomp.block import lvs as blvs
+from carecomp.block import merge as bmerge
+from carecomp.block import pnr, rcx, sta, techlef
+from carecomp.cells import all_cells
+from carecomp.flow import Context
+from carecomp.verdict import Verdict
+
+CORNERS = list(spec.corners())
+
+
+def block_verdicts(build: Path) -> dict:
+    vdir = build / "verdicts" / "block"
+    assert vdir.is_dir(), f"no block verdicts under {vdir}"
+    return {v.subject: v for v in (Verdict.read(f) for f in sorted(vdir.glob("*.json")))}
+
+
+# ---------------------------------------------------------------------------------------------
+# the main build
+
+def test_block_verdicts_pass(built):
+    vs = block_verdicts(built)
+    want = {bflow.subject(c) for c in bflow.checks()}
+    assert set(vs) == want, f"block verdicts {sorted(vs)} are not {sorted(want)}"
+    bad = [v.line() for v in vs.values() if not v.passed]
+    assert not bad, "\n".join(bad)
+    p = vs[bflow.subject("pnr")].figures
+    assert p["drvs"] == 0
+    for c in all_cells():
+        assert p["masters"].get(c.name, 0) > 0, f"{c.name} not in the block"
+    assert vs[bflow.subject("drc_magic")].figures["violations"] == 0
+    assert vs[bflow.subject("drc_klayout")].figures["violations"] == 0
+    assert vs[bflow.subject("drc_klayout")].figures["categories"] > 0
+    for corner in CORNERS:
+        assert vs[bflow.subject("rcx")].figures[f"{corner}_nets"] > 0
+        spef = built / "block" / "rcx" / corner / f"{bflow.TOP}.{corner}.spef"
+        assert spef.is_file() and spef.stat().st_size > 0
+        f = vs[bflow.subject(f"sta_{corner}")].figures
+        assert f["setup_slack_ns"] >= 0 and f["hold_slack_ns"] >= 0 and f["max_slew_violations"] == 0
+
+
+def test_core_is_whole_sites_and_rows(built):
+    text = (built / "block" / "pnr" / f"{bflow.TOP}.def").read_text()
+    sw = round(float(tech.template()["site"]["width"]) * 1000)
+    rh = round(float(tech.template()["row_height"]) * 1000)
+    rows = re.findall(r"^ROW \S+ (\S+) (\d+) (\d+) \S+ DO (\d+) BY 1 STEP (\d+) 0", text, re.M)
+    assert rows
+    assert {r[0] for r in rows} == {tech.template()["site"]["name"]}
+    assert {int(r[4]) for r in rows} == {sw}
+    ys = sorted(int(r[2]) for r in rows)
+    assert all(b - a == rh for a, b in zip(ys, ys[1:]))
+    assert len({(int(r[1]), int(r[3])) for r in rows}) == 1      # every row the same whole number of sites
+    assert int(rows[0][1]) % sw == 0 and ys[0] % rh == 0           # the core starts on whole sites and rows
+
+
+# ---------------------------------------------------------------------------------------------
+# STA judge
+
+def _r(corner: str, setup: float = 0.5, hold: float = 0.3, slew: int = 0, cap: int = 0, un=("VPWR", "VGND")):
+    return sta.StaResult(corner, setup, hold, slew, cap, 11, list(un))
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_slack_just_below_zero_fails_at_or_above_zero_passes(kind):
+    for val, ok in ((-1e-4, False), (0.0, True), (1e-4, True)):
+        v = sta.judge(_r("tt", **{kind: val}), "x")
+        assert v.passed is ok, (kind, val, v.reasons)
+
+
+def test_slew_cap_and_annotation_limits():
+    assert not sta.judge(_r("tt", slew=1), "x").passed
+    assert not sta.judge(_r("tt", cap=1), "x").passed
+    assert not sta.judge(_r("tt", un=("VPWR", "VGND", "c4_n3")), "x").passed
+    assert sta.judge(_r("tt", slew=0, cap=0), "x").passed
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_one_corner_failing_fails_in_both_orders(kind):
+    a, b = CORNERS[0], CORNERS[1]
+    assert sta.judge_corners({a: _r(a), b: _r(b)}, "x").passed
+    assert not sta.judge_corners({a: _r(a), b: _r(b, **{kind: -0.001})}, "x").passed
+    assert not sta.judge_corners({a: _r(a, **{kind: -0.001}), b: _r(b)}, "x").passed
+    assert not sta.judge_corners({b: _r(b, **{kind: -0.001}), a: _r(a)}, "x").passed
+    could_not = Verdict("block", "x", False, reasons=["planted"])
+    assert not sta.judge_corners({a: _r(a), b: could_not}, "x").passed
+    assert not sta.judge_corners({a: could_not, b: _r(b)}, "x").passed
+    assert not sta.judge_corners({}, "x").passed
+
+
+def test_worst_slack_over_corners_on_unequal_inputs_both_orders():
+    a, b = CORNERS[0], CORNERS[1]
+    for order in ((a, b), (b, a)):
+        v = sta.judge_corners({c: {a: _r(a, 0.7, 0.2), b: _r(b, 0.4, 0.5)}[c] for c in order}, "x")
+        assert (v.figures["worst_setup_slack_ns"], v.figures["worst_setup_corner"]) == (0.4, b)
+        assert (v.figures["worst_hold_slack_ns"], v.figures["worst_hold_corner"]) == (0.2, a)
+        v = sta.judge_corners({c: {a: _r(a, 0.4, 0.5), b: _r(b, 0.7, 0.2)}[c] for c in order}, "x")
+        assert (v.figures["worst_setup_slack_ns"], v.figures["worst_setup_corner"]) == (0.4, a)
+        assert (v.figures["worst_hold_slack_ns"], v.figures["worst_hold_corner"]) == (0.2, b)
+
+
+# ---------------------------------------------------------------------------------------------
+# STA log reader
+
+def _log(built: Path, corner: str) -> str:
+    return (built / "block" / "sta" / corner / "sta.log").read_text()
+
+
+def test_sta_log_reader_agrees_with_the_verdicts(built):
+    vs = block_verdicts(built)
+    for corner in CORNERS:
+        r = sta.parse_log(_log(built, corner), corner)
+        f = vs[bflow.subject(f"sta_{corner}")].figures
+        assert round(r.setup_slack_ns, 4) == f["setup_slack_ns"]
+        assert round(r.hold_slack_ns, 4) == f["hold_slack_ns"]
+
+
+def test_garbled_or_truncated_sta_log_fails(built):
+    text = _log(built, CORNERS[0])
+    sta.parse_log(text, CORNERS[0])
+    bad = {
+        "empty": "",
+        "truncated": text[: len(text) // 2],
+        "no done": text.replace("CCSTAGE done", ""),
+        "slack garbled": re.sub(r"^(\s*)(-?[\d.]+)(\s+slack \(MET\))", r"\1x.yz\3", text, count=1, flags=re.M),
+        "result missing": re.sub(r"^CCRESULT hold_slack_ns .*\n", "", text, flags=re.M),
+        "result unreadable": re.sub(r"^CCRESULT max_slew_violations .*$", "CCRESULT max_slew_violations many",
+                                    text, flags=re.M),
+        "result disagrees": re.sub(r"^CCRESULT setup_slack_ns .*$", "CCRESULT setup_slack_ns 5.0", text, flags=re.M),
+    }
+    for what, t in bad.items():
+        assert t != text or what == "empty", what
+        with pytest.raises(tech.ToolError):
+            sta.parse_log(t, CORNERS[0])
+
+
+def test_liberty_warning_or_black_box_in_log_fails(built):
+    text = _log(built, CORNERS[0])
+    plants = [
+        "Warning: carecomp_sc__tt_025C_1v80.lib line 40, cell carecomp_sc__inv_2 pin A missing capacitance.\n",
+        "Warning: spine.routed.v line 12, module carecomp_sc__buf_4 not found. Creating black box for c0_u2.\n",
+        "Creating black box for c0_u2.\n",
+    ]
+    for plant in plants:
+        t = text.replace("CCSTAGE read_verilog\n", "CCSTAGE read_verilog\n" + plant, 1)
+        assert t != text
+        with pytest.raises(tech.ToolError, match="warnings"):
+            sta.parse_log(t, CORNERS[0])
+
+
+def _drop_cell(lib_text: str, cell: str) -> str:
+    """The Liberty text without the group cell ("<cell>") { ... }."""
+    m = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', lib_text, re.M)
+    assert m, cell
+    depth, i = 1, m.end()
+    while depth:
+        depth += {"{": 1, "}": -1}.get(lib_text[i], 0)
+        i += 1
+    return lib_text[: m.start()] + lib_text[i:]
+
+
+def test_a_cell_missing_from_the_liberty_black_boxes_and_fails(built, tmp_path):
+    """The real tool: a Liberty copy without buf_4 gives OpenSTA's black box, and the corner fails."""
+    corner = CORNERS[0]
+    lib = _lib_used(built, corner)
+    bad = tmp_path / lib.name
+    bad.write_text(_drop_cell(lib.read_text(), tech.cell_name("buf_4")))
+    b = built / "block"
+    v, _ = sta.corner_verdict(tmp_path / "sta", corner, "x", lib=bad, verilog=b / "pnr" / f"{bflow.TOP}.routed.v",
+                              top=bflow.TOP, sdc=b / f"{bflow.TOP}.sdc",
+                              spef=b / "rcx" / corner / f"{bflow.TOP}.{corner}.spef")
+    assert not v.passed
+    why = " ".join(v.reasons)
+    assert "STA log has warnings" in why and re.search("black box|not found", why, re.I), v.reasons
+
+
+# ---------------------------------------------------------------------------------------------
+# P&R judge
+
+def _pnr_res(drvs: int, drop: str | None = None) -> dict:
+    masters = {c.name: 3 for c in all_cells()}
+    if drop:
+        masters.pop(tech.cell_name(drop))
+    return {"drvs": drvs, "rows": 7, "masters": masters}
+
+
+def test_drv_count_one_fails_zero_passes():
+    kinds = {c.name: c.kind for c in all_cells()}
+    names = [c.name for c in all_cells()]
+    assert bflow.judge_pnr(_pnr_res(0), names, kinds).passed
+    v = bflow.judge_pnr(_pnr_res(1), names, kinds)
+    assert not v.passed and "1 detailed-route DRVs" in v.reasons[0]
+
+
+@pytest.mark.parametrize("folder", [c.folder for c in all_cells()])
+def test_a_library_cell_missing_from_the_block_fails(folder):
+    kinds = {c.name: c.kind for c in all_cells()}
+    names = [c.name for c in all_cells()]
+    v = bflow.judge_pnr(_pnr_res(0, drop=folder), names, kinds)
+    assert not v.passed and any(tech.cell_name(folder) in r for r in v.reasons)
+
+
+def test_pnr_log_without_results_fails():
+    with pytest.raises(tech.ToolError, match="drvs"):
+        pnr.parse_log("CCRESULT rows 7\nCCRESULT placement_ok 1\nCCRESULT master x 1\n")
+    with pytest.raises(tech.ToolError, match="errors"):
+        pnr.parse_log("CCRESULT rows 7\nCCRESULT placement_ok 1\nCCRESULT drvs 0\nCCRESULT done 1\n"
+                      "CCRESULT master x 1\n[ERROR GRT-0042] planted\n")
+
+
+# ---------------------------------------------------------------------------------------------
+# missing tool, wrong kit
+
+def _lib_used(built: Path, corner: str = CORNERS[0]) -> Path:
+    """The Liberty file the main flow's STA read at a corner (the committed one if it did not run)."""
+    v = block_verdicts(built)[bflow.subject(f"sta_{corner}")]
+    return Path(v.figures.get("liberty") or bflow.liberty(Context(build=built), corner))
+
+
+def _ctx_on_built(built: Path, tmp_path: Path) -> Context:
+    """A build folder in tmp_path that reads the main build's cell GDS and merged LEF."""
+    b = tmp_path / "build"
+    (b / "lef").mkdir(parents=True)
+    lef = bflow.cell_lef(Context(build=built))
+    (b / "lef" / lef.name).symlink_to(lef)
+    (b / "cells").symlink_to(built / "cells")
+    return Context(build=b, cells=all_cells(), jobs=2, lib_dir=_lib_used(built).parent)
+
+
+def test_openroad_not_on_path_fails(built, tmp_path, monkeypatch):
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    for t in ("magic", "netgen", "klayout", "sta", "ngspice"):
+        if shutil.which(t):
+            (bindir / t).symlink_to(shutil.which(t))
+    path = os.pathsep.join([str(bindir), "/usr/bin", "/bin"])
+    assert shutil.which("openroad", path=path) is None
+    monkeypatch.setenv("PATH", path)
+    vs = bflow.run(_ctx_on_built(built, tmp_path))
+    assert [v.subject for v in vs] == [bflow.subject(c) for c in bflow.checks()]
+    assert not any(v.passed for v in vs)
+    assert "tool not found on PATH: openroad" in " ".join(vs[0].reasons), vs[0].reasons
+
+
+def test_nokit_fails(built, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(tech.ToolError, match="process kit 'nokit' not found"):
+        techlef.write(tmp_path / "x.tlef")
+    vs = bflow.run(_ctx_on_built(built, tmp_path))
+    assert vs and not any(v.passed for v in vs)
+    assert "process kit 'nokit' not found" in " ".join(vs[0].reasons), vs[0].reasons
+
+
+# ---------------------------------------------------------------------------------------------
+# an open in the routed DEF
+
+def cut_net_routing(def_text: str, net: str) -> str:
+    """The DEF with the routing (+ ROUTED ... ;) of one regular net deleted, its connections kept."""
+    nets = re.search(r"^NETS \d+ ;\n(.*?)^END NETS", def_text, re.M | re.S)
+    assert nets
+    m = re.search(rf"^\s*- {re.escape(net)} (.*?);[ \t]*$", nets.group(1), re.M | re.S)
+    assert m and "+ ROUTED" in m.group(0), f"net {net} has no routing in the DEF"
+    entry = m.group(0)
+    kept = entry[: entry.index("+ ROUTED")].rstrip() + " ;"
+    start = nets.start(1) + m.start()
+    return def_text[:start] + kept + def_text[start + len(entry):]
+
+
+def _def_to_lvs(built: Path, def_file: Path, rundir: Path) -> Verdict:
+    from carecomp.lvs.extract import extract
+    cells = all_cells()
+    ctx = Context(build=built)
+    merged = bmerge.merge(rundir / "merge", [ctx.gds(c) for c in cells], bflow.tech_lef_path(ctx), def_file,
+                          bflow.TOP)
+    lay = extract(merged, bflow.TOP, rundir / "ext", "lvs")
+    ignored = [c.name for c in cells if c.kind in ("tap", "fill")]
+    return blvs.block_lvs(rundir / "lvs", lay, bflow.TOP, [c.file(".spice") for c in cells],
+                          built / "block" / "pnr" / f"{bflow.TOP}.pwr.v", bflow.TOP, ignored, "x")
+
+
+def _internal_net(def_text: str) -> str:
+    """A routed net between two cells (named as in blocks/spine/spine.v)."""
+    m = re.search(r"^\s*- (c4_n\d+) \(", def_text, re.M)
+    assert m
+    return m.group(1)
+
+
+def test_def_copy_passes_lvs(built, tmp_path):
+    src = built / "block" / "pnr" / f"{bflow.TOP}.def"
+    d = tmp_path / src.name
+    shutil.copyfile(src, d)
+    v = _def_to_lvs(built, d, tmp_path)
+    assert v.passed, v.reasons
+
+
+def test_def_with_one_net_unrouted_fails_lvs(built, tmp_path):
+    src = built / "block" / "pnr" / f"{bflow.TOP}.def"
+    text = src.read_text()
+    cut = cut_net_routing(text, _internal_net(text))
+    assert cut != text and len(cut) < len(text)
+    d = tmp_path / src.name
+    d.write_text(cut)
+    v = _def_to_lvs(built, d, tmp_path)
+    assert not v.passed
+    assert any("do not match" in r or "counts differ" in r for r in v.reasons), v.reasons
+
+
+# ---------------------------------------------------------------------------------------------
+# merged GDS layers, tech LEF
+
+def _gds(path: Path, layers: list) -> Path:
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("t")
+    for l, d in layers:
+        top.shapes(ly.layer(l, d)).insert(kdb.Box(0, 0, 1000, 140))
+    ly.write(str(path))
+    return path
+
+
+def test_merged_gds_layer_check(tmp_path):
+    m1, m2 = tech.layer("met1"), tech.layer("met2")
+    figs, reasons = bmerge.check_layers(_gds(tmp_path / "ok.gds", [m1, m2]), "t")
+    assert not reasons
+    _, reasons = bmerge.check_layers(_gds(tmp_path / "foreign.gds", [m1, m2, (3, 0)]), "t")
+    assert len(reasons) == 1 and "(3, 0)" in reasons[0]
+    _, reasons = bmerge.check_layers(_gds(tmp_path / "nomet2.gds", [m1]), "t")
+    assert len(reasons) == 1 and "met2" in reasons[0]
+    with pytest.raises(tech.ToolError):
+        bmerge.check_layers(_gds(tmp_path / "x.gds", [m1]), "nosuchcell")
+
+
+def test_tech_lef_site_and_pitches(tmp_path):
+    text = techlef.write(tmp_path / "t.tlef").read_text()
+    s = tech.template()["site"]
+    assert techlef.sites(text) == {s["name"]: (s["width"], s["height"])}
+    assert "unithd" not in text
+    assert techlef.met1_pitch(text) == tech.template()["met1_pitch"]
+    kit = techlef.kit_tlef().read_text()
+    with pytest.raises(tech.ToolError, match="unithd"):
+        techlef.transform(kit.replace("unithd", "othersite"))
+
+
+# ---------------------------------------------------------------------------------------------
+# missing inputs, RC extraction inputs
+
+def test_missing_cell_lef_or_liberty_fails_every_check(built, tmp_path):
+    ctx = _ctx_on_built(built, tmp_path)
+    (ctx.build / "lef" / bflow.cell_lef(ctx).name).unlink()
+    vs = bflow.run(ctx)
+    assert len(vs) == len(bflow.checks()) and not any(v.passed for v in vs)
+    assert "merged cell LEF missing" in vs[0].reasons[0]
+    ctx = _ctx_on_built(built, tmp_path / "b2")
+    ctx.lib_dir = tmp_path / "nolib"
+    vs = bflow.run(ctx)
+    assert not any(v.passed for v in vs) and "Liberty of corner" in vs[0].reasons[0]
+
+
+def test_rc_rules_and_spef_reader(tmp_path):
+    for corner in CORNERS:
+        assert rcx.rules(corner).is_file()
+    with pytest.raises(tech.ToolError, match="no rc_rules"):
+        rcx.rules("nocorner")
+    (tmp_path / "x.spef").write_text("garbage\n")
+    with pytest.raises(tech.ToolError, match="not a SPEF"):
+        rcx.spef_nets(tmp_path / "x.spef")
+    (tmp_path / "y.spef").write_text('*SPEF "ieee 1481-1999"\n*D_NET *1 0.001\n*END\n*D_NET *2 0.002\n*END\n')
+    assert rcx.spef_nets(tmp_path / "y.spef") == 2
+
+
+def test_one_corner_rc_rules_missing_fails_that_corner_only(built, tmp_path, monkeypatch):
+    odb = built / "block" / "pnr" / f"{bflow.TOP}.odb"
+    good, bad = CORNERS[0], CORNERS[1]
+    monkeypatch.setitem(spec.corners()[bad], "rc_rules", str(tmp_path / "no.calibre"))
+    r = rcx.extract(tmp_path / good, good, odb, bflow.TOP)
+    assert r["nets"] > 0 and Path(r["spef"]).stat().st_size > 0
+    with pytest.raises(tech.ToolError, match="rule file of corner"):
+        rcx.extract(tmp_path / bad, bad, odb, bflow.TOP)

@@ -76,4 +76,5 @@ Both include the bench point 0.12 ns / 0.058 pF.
 | DC current of a cell with no logic | under 1 nA at either corner |
 | netgen W/L tolerance | 1 % (the kit setup's) |
 | not a kit cell | no kit cell equal, or with XOR area under 5 % of the union area on diff, poly, li1, met1, in any of 8 orientations |
+| block STA, each corner | worst setup and hold slack at least 0 ns, no max-transition or max-capacitance violation |
 | CI wall time | 60 minutes |
