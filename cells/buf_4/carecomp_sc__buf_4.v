@@ -10,6 +10,9 @@ module carecomp_sc__buf_4 (X, A, VPWR, VGND, VPB, VNB);
   not (n_inner, A);
   not (X, n_inner);
   // BEGIN SPECIFY (generated from the tt Liberty)
+  specify
+    (A => X) = (0.1930, 0.2041);
+  endspecify
   // END SPECIFY
 endmodule
 `endcelldefine

@@ -8,6 +8,9 @@ module carecomp_sc__inv_2 (Y, A, VPWR, VGND, VPB, VNB);
   inout  VPWR, VGND, VPB, VNB;
   not (Y, A);
   // BEGIN SPECIFY (generated from the tt Liberty)
+  specify
+    (A => Y) = (0.2204, 0.1459);
+  endspecify
   // END SPECIFY
 endmodule
 `endcelldefine

@@ -1,0 +1,509 @@
+"""Batched ngspice characterisation benches (the Liberty step's simulations).
+
+One ngspice process per (cell, corner, arc group) loads the kit models once and then runs every
+table point of docs/spec.yaml liberty (index_1 input slew x index_2 load) in its .control block:
+alter the input ramp and the load, tran, meas, echo, destroy. The first arc group's process then
+holds the inputs at each static state and runs an .op (leakage). Each process runs with one thread (.spiceinit from
+carecomp.tools.spiceinit); up to ctx.jobs processes run in parallel.
+
+Conventions (docs/spec.yaml liberty): delay from the input's 50 % crossing to the output's 50 %
+crossing; transition 20-80 %; an input slew S of the table is a linear ramp whose 0-100 % time is
+S / 0.6 (slew_upper_pct - slew_lower_pct). Units in the results: ns, pF, pJ (energy), nW.
+
+A .meas that fails (ngspice prints "failed" and exits 0 all the same), a missing result, a
+point whose output does not settle to its rail, or an output that moves the other way than the
+cell's function says raises carecomp.tech.ToolError: never a pass or a zero.
+"""
+from __future__ import annotations
+
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import spec as specmod
+from ..cells import Cell
+from ..tech import ToolError, expand, pdk_dir
+from ..tools import need, run, spiceinit
+
+SUPPLY_NODE = "vpwr"          # VPWR and VPB (VPB = VPWR)
+GROUND_NODE = "0"             # VGND and VNB (VNB = VGND)
+POWER_PINS = {"VPWR": SUPPLY_NODE, "VPB": SUPPLY_NODE, "VGND": GROUND_NODE, "VNB": GROUND_NODE}
+SETTLE_FRAC = 0.02            # an output must end within 2 % of vdd of its rail (else: not settled)
+
+
+# ----------------------------------------------------------------------------------- corners
+
+@dataclass(frozen=True)
+class Corner:
+    name: str          # tt | ss
+    models: str        # the section of the combined model library
+    temp_c: float
+    vdd: float
+    libname: str       # carecomp_sc__tt_025C_1v80
+
+
+def corners() -> list:
+    from ..tech import library
+    out = []
+    for name, c in specmod.corners().items():
+        out.append(Corner(name, str(c["models"]), float(c["temp_c"]), float(c["vdd"]),
+                          f"{library()}__{c['liberty_suffix']}"))
+    return out
+
+
+def corner(name: str) -> Corner:
+    for c in corners():
+        if c.name == name:
+            return c
+    raise ToolError(f"no corner {name!r} in docs/spec.yaml")
+
+
+def lib_conventions() -> dict:
+    """The table indices and thresholds of docs/spec.yaml liberty."""
+    L = specmod.spec()["liberty"]
+    return {
+        "slews": [float(x) for x in L["index_1_slew_ns"]],
+        "loads": [float(x) for x in L["index_2_load_pf"]],
+        "delay_pct": float(L["delay_threshold_pct"]),
+        "slew_lo_pct": float(L["slew_lower_pct"]),
+        "slew_hi_pct": float(L["slew_upper_pct"]),
+    }
+
+
+def ramp_ns(slew_ns: float) -> float:
+    """0-100 % time of the linear input ramp whose 20-80 % time is slew_ns."""
+    c = lib_conventions()
+    return slew_ns / ((c["slew_hi_pct"] - c["slew_lo_pct"]) / 100.0)
+
+
+def settle_ns(load_pf: float) -> float:
+    """Time given to an output after the input ramp ends (checked: the output must settle)."""
+    return 1.0 + 30.0 * load_pf
+
+
+def tmax_ns(ramp: float) -> float:
+    """Largest internal time step: a tenth of the ramp, kept within 2-20 ps."""
+    return min(0.02, max(0.002, ramp / 10.0))
+
+
+def model_line(cor: Corner) -> str:
+    pdk_dir()                                    # a missing kit (PDK=nokit) is a ToolError here
+    lib = Path(expand(specmod.spec()["models"]))
+    if not lib.is_file():
+        raise ToolError(f"model library missing: {lib}")
+    return f".lib {lib} {cor.models}"
+
+
+# ----------------------------------------------------------------------------------- netlist
+
+def pex_netlist(build: Path, cell: Cell) -> Path:
+    """BUILD/cells/<folder>/ext/<name>.pex.spice, written by the extract step."""
+    p = Path(build) / "cells" / cell.folder / "ext" / f"{cell.name}.pex.spice"
+    if not p.is_file():
+        raise ToolError(f"extracted netlist missing (run the extract step): {p}")
+    return p
+
+
+def subckt_pins(netlist: Path, name: str) -> list:
+    """The port names of `.subckt name ...` (continuation lines joined)."""
+    lines = Path(netlist).read_text().splitlines()
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
+            ports = tok[2:]
+            for nxt in lines[i + 1:]:
+                if not nxt.startswith("+"):
+                    break
+                ports += nxt[1:].split()
+            return [p for p in ports if "=" not in p]
+    raise ToolError(f"no .subckt {name} in {netlist}")
+
+
+def signal_node(pin: str) -> str:
+    return f"p_{pin.lower()}"
+
+
+def instance_line(cell: Cell, ports: list) -> str:
+    """X line binding the netlist's ports by name: VPB=VPWR, VNB=VGND, signals p_<pin>."""
+    known = set(cell.pin_names)
+    nodes = []
+    for p in ports:
+        if p in POWER_PINS:
+            nodes.append(POWER_PINS[p])
+        elif p in known:
+            nodes.append(signal_node(p))
+        else:
+            raise ToolError(f"{cell.name}: netlist port {p!r} is not a pin of cells/{cell.folder}/cell.yaml")
+    missing = [p for p in cell.pin_names if p not in ports and p not in POWER_PINS]
+    if missing:
+        raise ToolError(f"{cell.name}: pins {missing} missing from the extracted .subckt line")
+    return f"Xdut {' '.join(nodes)} {cell.name}"
+
+
+def fmt(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def deck_head(title: str, cor: Corner, netlist: Path, cell: Cell) -> list:
+    ports = subckt_pins(netlist, cell.name)
+    return [
+        f"* {title}",
+        model_line(cor),
+        f".include {netlist}",
+        f".temp {fmt(cor.temp_c)}",
+        f"V{SUPPLY_NODE} {SUPPLY_NODE} 0 {fmt(cor.vdd)}",
+        instance_line(cell, ports),
+    ]
+
+
+# ----------------------------------------------------------------------------------- arcs
+
+@dataclass
+class ArcGroup:
+    """One timing arc under one side-input vector: related input -> output, with the direction
+    (positive: the output follows the input) the cell's function gives under that vector."""
+    cell: str
+    related: str
+    pin: str
+    side: dict
+    positive: bool
+
+    @property
+    def key(self) -> str:
+        s = "".join(f"{k}{v}" for k, v in sorted(self.side.items()))
+        return f"{self.related}_{self.pin}" + (f"_{s}" if s else "")
+
+
+def sense_from_function(cell: Cell, related: str, pin: str) -> str | None:
+    """positive_unate / negative_unate / non_unate from the truth table (None: no arc)."""
+    dirs = set()
+    for side in side_vectors(cell, related):
+        lo = cell.evaluate({**side, related: 0})[pin]
+        hi = cell.evaluate({**side, related: 1})[pin]
+        if lo != hi:
+            dirs.add(hi == 1)
+    if not dirs:
+        return None
+    if dirs == {True}:
+        return "positive_unate"
+    if dirs == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
+def side_vectors(cell: Cell, related: str):
+    others = [i for i in cell.inputs if i != related]
+    for bits in range(2 ** len(others)):
+        yield {o: (bits >> (len(others) - 1 - k)) & 1 for k, o in enumerate(others)}
+
+
+def arc_groups(cell: Cell) -> list:
+    """Per (input, output): the first sensitising side vector (binary counting order) of each
+    direction the function has (one group for a unate arc, two for a non-unate one)."""
+    out = []
+    for pin in cell.outputs:
+        for rel in cell.inputs:
+            seen = set()
+            for side in side_vectors(cell, rel):
+                lo = cell.evaluate({**side, rel: 0})[pin]
+                hi = cell.evaluate({**side, rel: 1})[pin]
+                if lo != hi and (hi == 1) not in seen:
+                    seen.add(hi == 1)
+                    out.append(ArcGroup(cell.name, rel, pin, dict(side), hi == 1))
+    return out
+
+
+def when_of(state: dict) -> str:
+    """Liberty 'when' of an input state: A&!B."""
+    return "&".join(k if v else f"!{k}" for k, v in state.items())
+
+
+# ----------------------------------------------------------------------------------- arc deck
+
+MEAS_ARC = ("v0", "v1", "v2", "d1", "d2", "t1", "t2", "q1", "q2", "c1", "c2")
+
+
+def point_window(slew_ns: float, load_pf: float) -> dict:
+    """Times (ns) of one table point: input rises at td, falls at tf; halves end at tmid, tstop."""
+    r = ramp_ns(slew_ns)
+    st = settle_ns(load_pf)
+    td = 0.1
+    tmid = td + r + st
+    tf = tmid
+    tstop = tf + r + st
+    return {"ramp": r, "td": td, "tmid": tmid, "tf": tf, "tstop": tstop, "tend": tstop + 0.05,
+            "tmax": tmax_ns(r)}
+
+
+def edge_meas(name: str, sig_in: str, sig_out: str, in_rise: bool, out_rise: bool, td: float,
+              vdd: float, conv: dict, t_from: float, t_to: float, prefix: str = "") -> list:
+    """Meas lines (ngspice syntax, without the leading '.' when prefix='') for one input edge."""
+    vh = vdd * conv["delay_pct"] / 100
+    lo = vdd * conv["slew_lo_pct"] / 100
+    hi = vdd * conv["slew_hi_pct"] / 100
+    ie = "RISE" if in_rise else "FALL"
+    oe = "RISE" if out_rise else "FALL"
+    a, b = (lo, hi) if out_rise else (hi, lo)
+    k = name
+    TD = f"TD={fmt(td)}n"
+    return [
+        f"{prefix}meas tran d{k} TRIG v({sig_in}) VAL={fmt(vh)} {TD} {ie}=1 TARG v({sig_out}) VAL={fmt(vh)} {TD} {oe}=1",
+        f"{prefix}meas tran t{k} TRIG v({sig_out}) VAL={fmt(a)} {TD} {oe}=1 TARG v({sig_out}) VAL={fmt(b)} {TD} {oe}=1",
+        f"{prefix}meas tran q{k} INTEG i(V{SUPPLY_NODE}) FROM={fmt(t_from)}n TO={fmt(t_to)}n",
+    ]
+
+
+def arc_deck(cell: Cell, cor: Corner, netlist: Path, g: ArcGroup, slews: list, loads: list,
+             leak: bool = False) -> str:
+    """The batched deck of one arc group: every table point in turn; with leak=True it then
+    holds the inputs at each static state and runs an .op (the cell's leakage, same process)."""
+    conv = lib_conventions()
+    vin = signal_node(g.related)
+    vout = signal_node(g.pin)
+    L = deck_head(f"{cell.name} arc {g.key} corner {cor.name}: batched table sweep", cor, netlist, cell)
+    L.append(f"Vin {vin} 0 PULSE(0 {fmt(cor.vdd)} 0.1n 0.1n 0.1n 1n 10n)")
+    for s, v in sorted(g.side.items()):
+        L.append(f"Vside_{s.lower()} {signal_node(s)} 0 DC {fmt(cor.vdd * v)}")
+    for o in cell.outputs:
+        if o != g.pin:
+            L.append(f"Cl_{o.lower()} {signal_node(o)} 0 {fmt(loads[0])}p")
+    L.append(f"Cl {vout} 0 1f")
+    L.append(".control")
+    o1 = g.positive          # output direction on the input's rising edge
+    for i, s in enumerate(slews):
+        for j, c in enumerate(loads):
+            w = point_window(s, c)
+            r = w["ramp"]
+            L.append(f"alter @vin[pulse] = [ 0 {fmt(cor.vdd)} {fmt(w['td'])}n {fmt(r)}n {fmt(r)}n "
+                     f"{fmt(w['tmid'] - w['td'] - r)}n {fmt(2 * w['tstop'])}n ]")
+            L.append(f"alter cl = {fmt(c)}p")
+            L.append(f"echo \"POINT {i} {j}\"")
+            L.append(f"tran 1p {fmt(w['tend'])}n 0 {fmt(w['tmax'])}n")
+            L += edge_meas("1", vin, vout, True, o1, 0.0, cor.vdd, conv, w["td"], w["tmid"])
+            L += edge_meas("2", vin, vout, False, not o1, w["tmid"], cor.vdd, conv, w["tmid"], w["tstop"])
+            L.append(f"meas tran c1 INTEG i(Vin) FROM={fmt(w['td'])}n TO={fmt(w['tmid'])}n")
+            L.append(f"meas tran c2 INTEG i(Vin) FROM={fmt(w['tmid'])}n TO={fmt(w['tstop'])}n")
+            L.append(f"meas tran v0 FIND v({vout}) AT={fmt(w['td'])}n")
+            L.append(f"meas tran v1 FIND v({vout}) AT={fmt(w['tmid'])}n")
+            L.append(f"meas tran v2 FIND v({vout}) AT={fmt(w['tstop'])}n")
+            L.append("destroy all")
+    if leak:
+        L += leak_control(cell, cor, {g.related: "@vin[pulse]"} | {s: f"vside_{s.lower()}" for s in g.side})
+    L += ["echo \"END\"", "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def leak_control(cell: Cell, cor: Corner, sources: dict) -> list:
+    """.control lines: for each input state set every input's source, .op, print the VPWR current.
+    sources maps an input to its source: a PULSE source (name starting '@', both levels set) or a
+    DC source."""
+    L = []
+    for k, st in enumerate(states(cell)):
+        for i, v in st.items():
+            lvl = fmt(cor.vdd * v)
+            src = sources[i]
+            if src.startswith("@"):
+                L.append(f"alter {src} = [ {lvl} {lvl} 0.1n 0.1n 0.1n 1n 10n ]")
+            else:
+                L.append(f"alter {src} dc = {lvl}")
+        L.append(f"echo \"STATE {k}\"")
+        L.append("op")
+        L.append(f"print v{SUPPLY_NODE}#branch")
+        L.append("destroy all")
+    return L
+
+
+MARKERS = ("POINT", "STATE")
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w#]*)\s*=\s*([-+0-9.eE]+|nan|inf)", re.I)
+
+
+def parse_points(text: str, names, marker: str = "POINT") -> dict:
+    """{(marker fields...): {name: value}} from ngspice output; every name in `names` must be
+    there and finite (a failed .meas leaves its name out)."""
+    out = {}
+    cur = None
+    for ln in text.splitlines():
+        if ln.startswith(marker + " "):
+            cur = tuple(ln.split()[1:])
+            out[cur] = {}
+            continue
+        if any(ln.startswith(m + " ") for m in MARKERS):
+            cur = None                           # another kind of block
+            continue
+        m = _MEAS.match(ln)
+        if m and cur is not None:
+            out[cur][m.group(1).lower()] = float(m.group(2))
+    if "END" not in [ln.strip() for ln in text.splitlines()]:
+        raise ToolError("ngspice did not reach the end of its .control block (crash or error)")
+    for key, vals in out.items():
+        require(vals, names, f"{marker} {' '.join(key)}")
+    if not out:
+        raise ToolError(f"no {marker} results in the ngspice output")
+    return out
+
+
+def require(vals: dict, names, where: str) -> None:
+    miss = [n for n in names if n not in vals]
+    bad = [n for n in names if n in vals and not math.isfinite(vals[n])]
+    if miss or bad:
+        raise ToolError(f"ngspice .meas failed at {where}: no result for {miss + bad}")
+
+
+def failed_meas(text: str) -> list:
+    return [ln.strip() for ln in text.splitlines() if "failed!" in ln or ln.startswith("Error: measure")]
+
+
+def point_values(vals: dict, g: ArcGroup, cor: Corner, load_pf: float, where: str) -> dict:
+    """Table entries of one point: delays and transitions (ns), internal energy (pJ, the kit's
+    convention: energy from VPWR over the edge minus C_load * vdd^2 / 2), pin charge caps (pF)."""
+    vdd = cor.vdd
+    require(vals, ("v0", "v1", "v2"), f"{g.cell} {g.key} {where}")
+    lo, hi = SETTLE_FRAC * vdd, (1 - SETTLE_FRAC) * vdd
+    start_hi = not g.positive                    # the output's level before the input rises
+    levels = [vals["v0"], vals["v1"], vals["v2"]]
+    want = [start_hi, not start_hi, start_hi]
+    for t, (v, h) in enumerate(zip(levels, want)):
+        if not ((v >= hi) if h else (v <= lo)):
+            seen_pos = (vals["v1"] > vdd / 2) and (vals["v0"] < vdd / 2)
+            seen_neg = (vals["v1"] < vdd / 2) and (vals["v0"] > vdd / 2)
+            if seen_pos or seen_neg:
+                sim = "positive_unate" if seen_pos else "negative_unate"
+                fun = "positive_unate" if g.positive else "negative_unate"
+                if sim != fun:
+                    raise ToolError(f"{g.cell} {g.key} {where}: the function gives {fun} but the "
+                                    f"simulation moved the output as {sim}")
+            raise ToolError(f"{g.cell} {g.key} {where}: output at {v:.4g} V at window end {t}, not "
+                            f"within {SETTLE_FRAC:.0%} of the {'VPWR' if h else 'VGND'} rail (not settled)")
+    require(vals, MEAS_ARC, f"{g.cell} {g.key} {where}")
+    e_load = 0.5 * load_pf * vdd * vdd                      # pJ (pF * V^2)
+    e1 = -vdd * vals["q1"] * 1e12 - e_load
+    e2 = -vdd * vals["q2"] * 1e12 - e_load
+    d1, d2 = vals["d1"] * 1e9, vals["d2"] * 1e9
+    t1, t2 = vals["t1"] * 1e9, vals["t2"] * 1e9
+    cap_r = -vals["c1"] / vdd * 1e12
+    cap_f = vals["c2"] / vdd * 1e12
+    if g.positive:
+        r = dict(cell_rise=d1, rise_transition=t1, rise_power=e1, cell_fall=d2, fall_transition=t2, fall_power=e2)
+    else:
+        r = dict(cell_fall=d1, fall_transition=t1, fall_power=e1, cell_rise=d2, rise_transition=t2, rise_power=e2)
+    r.update(cap_rise=cap_r, cap_fall=cap_f)
+    return r
+
+
+# ----------------------------------------------------------------------------------- leakage deck
+
+def states(cell: Cell) -> list:
+    return list(cell.vectors())
+
+
+def leak_deck(cell: Cell, cor: Corner, netlist: Path) -> str:
+    """Leakage alone (a cell with no timing arc): DC inputs, an .op per input state."""
+    L = deck_head(f"{cell.name} leakage per input state, corner {cor.name}", cor, netlist, cell)
+    for i in cell.inputs:
+        L.append(f"Vin_{i.lower()} {signal_node(i)} 0 DC 0")
+    L.append(".control")
+    L += leak_control(cell, cor, {i: f"vin_{i.lower()}" for i in cell.inputs})
+    L += ["echo \"END\"", "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def leak_values(text: str, cell: Cell, cor: Corner) -> dict:
+    pts = parse_points(text, [f"v{SUPPLY_NODE}#branch"], marker="STATE")
+    out = {}
+    for k, st in enumerate(states(cell)):
+        if (str(k),) not in pts:
+            raise ToolError(f"{cell.name}: no leakage result for state {when_of(st)}")
+        i = pts[(str(k),)][f"v{SUPPLY_NODE}#branch"]
+        out[when_of(st)] = -i * cor.vdd * 1e9                # nW
+    return out
+
+
+# ----------------------------------------------------------------------------------- running
+
+@dataclass
+class Job:
+    rundir: Path
+    deck: str
+    log: str = "ngspice.log"
+    result: str = ""
+    error: str = ""
+    tag: tuple = field(default_factory=tuple)
+
+
+def run_ngspice(job: Job) -> Job:
+    d = Path(job.rundir)
+    d.mkdir(parents=True, exist_ok=True)
+    spiceinit(d)
+    (d / "deck.sp").write_text(job.deck)
+    try:
+        p = run(["ngspice", "-b", "deck.sp"], d, job.log)
+        job.result = p.stdout + p.stderr
+        if p.returncode != 0:
+            job.error = f"ngspice exited {p.returncode} (see {d / job.log})"
+    except ToolError as e:
+        job.error = str(e)
+    return job
+
+
+def run_all(jobs: list, workers: int) -> list:
+    need("ngspice")
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        return list(ex.map(run_ngspice, jobs))
+
+
+# ----------------------------------------------------------------------------------- characterise
+
+def char_jobs(build: Path, cells: list, cors: list, rundir_of) -> list:
+    """One job per (cell, corner, arc group); the first group's process also runs the leakage
+    states (a cell with no arc gets a leakage-only job)."""
+    conv = lib_conventions()
+    jobs = []
+    for cell in cells:
+        if cell.kind != "logic":
+            continue
+        net = pex_netlist(build, cell)
+        for cor in cors:
+            groups = arc_groups(cell)
+            for n, g in enumerate(groups):
+                jobs.append(Job(rundir_of(cell) / f"char_{cor.name}_{g.key}",
+                                arc_deck(cell, cor, net, g, conv["slews"], conv["loads"], leak=(n == 0)),
+                                tag=("arc", cell.folder, cor.name, g.key) + (("leak",) if n == 0 else ())))
+            if not groups:
+                jobs.append(Job(rundir_of(cell) / f"char_{cor.name}_leak", leak_deck(cell, cor, net),
+                                tag=("arc", cell.folder, cor.name, "", "leak")))
+    return jobs
+
+
+def collect(cells: list, cors: list, jobs: list) -> dict:
+    """{corner: {cell name: {"arcs": [...], "leakage": {when: nW}}}} from finished jobs."""
+    conv = lib_conventions()
+    by_tag = {j.tag: j for j in jobs}
+    res = {cor.name: {} for cor in cors}
+    for cell in cells:
+        if cell.kind != "logic":
+            continue
+        for cor in cors:
+            entry = {"arcs": [], "leakage": {}}
+            for g in arc_groups(cell):
+                j = by_tag.get(("arc", cell.folder, cor.name, g.key)) or \
+                    by_tag[("arc", cell.folder, cor.name, g.key, "leak")]
+                if j.error:
+                    raise ToolError(f"{cell.name} {cor.name} {g.key}: {j.error}")
+                pts = parse_points(j.result, ())
+                table = [[None] * len(conv["loads"]) for _ in conv["slews"]]
+                for i, s in enumerate(conv["slews"]):
+                    for k, c in enumerate(conv["loads"]):
+                        if (str(i), str(k)) not in pts:
+                            raise ToolError(f"{cell.name} {cor.name} {g.key}: no result at point {i} {k}")
+                        table[i][k] = point_values(pts[(str(i), str(k))], g, cor, c,
+                                                   f"{cor.name} slew {s} load {c}")
+                entry["arcs"].append({"related": g.related, "pin": g.pin, "side": g.side,
+                                      "positive": g.positive, "points": table})
+            j = next(j for t, j in by_tag.items() if t[:3] == ("arc", cell.folder, cor.name) and t[-1] == "leak")
+            if j.error:
+                raise ToolError(f"{cell.name} {cor.name} leakage: {j.error}")
+            entry["leakage"] = leak_values(j.result, cell, cor)
+            res[cor.name][cell.name] = entry
+    return res

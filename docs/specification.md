@@ -51,6 +51,16 @@ As the kit's: delay at 50 %, slew 20-80 %, units ns, pF, nW, V. Table indices:
 
 Both include the bench point 0.12 ns / 0.058 pF.
 
+An input transition S of index_1 is a linear ramp whose 0-100 % time is S / 0.6. internal_power
+is the energy per output transition in pJ, in the kit's convention: the energy drawn from VPWR over
+the transition minus C_load x vdd^2 / 2. leakage_power is vdd x the VPWR current per static input
+state, in nW; cell_leakage_power is the mean over the states. Input capacitance is the charge into
+the pin over a ramp of the bench transition into the bench load, divided by vdd (rise, fall; the
+capacitance attribute is their mean). The separate bench of the Liberty gate re-simulates each
+cell's first arc at the bench point and at the table's far corner (1.2 ns / 0.15 pF) with decks of
+its own (PWL input, one ngspice run per point, `.meas` lines); each independent check must also be
+tight enough to catch a factor of 2 at the point it checks, or it fails.
+
 ## Block SDC
 
 | item | value |
@@ -69,8 +79,12 @@ Both include the bench point 0.12 ns / 0.058 pF.
 |---|---|
 | Magic DRC `drc(full)` | 0 violations |
 | KLayout `sky130A_mr.drc` with feol, beol and offgrid on | 0 violations, and more than 0 rule categories in the report |
-| Liberty regeneration | each figure within 1 % or 0.5 ps, whichever is larger |
-| re-simulated arc | within 5 % or 2 ps, whichever is larger |
+| Liberty regeneration | each figure within 1 %; time figures (delays, transitions, max_transition) within 1 % or 0.5 ps, whichever is larger; capacitances, powers, areas, indices within 1 % only; every group, table and index present in both files |
+| re-simulated arc | within 5 % or 2 ps, whichever is larger (cell_rise, cell_fall, rise_transition, fall_transition at the bench point and at the table's far corner) |
+| Liberty input capacitance vs its own ramp-charge bench | within 5 % (rise, fall and their mean) |
+| Liberty internal_power vs its own energy bench | within 5 % at the bench point (rise_power, fall_power) |
+| Liberty leakage_power vs its own .dc bench | within 5 % (each input state and cell_leakage_power) |
+| Liberty timing_sense | equal to the direction the separate bench measures |
 | LEF regeneration | exact on the 5 nm grid |
 | post-extraction output level | within 10 % of its rail at the end of each window |
 | DC current of a cell with no logic | under 1 nA at either corner |
