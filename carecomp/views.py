@@ -3,6 +3,8 @@
     python -m carecomp.views update --build DIR [--lib-dir lib] [--cells-dir cells]
 
 One function per view:
+  update_lef       BUILD/cells/<folder>/lef/<name>.lef -> cells/<folder>/<name>.lef
+                   (carecomp.lef.check.update_views);
   update_liberty   BUILD/liberty/<libname>.lib -> lib/<libname>.lib for every corner, after
                    checking that the regenerated file reads and holds every cell of cells/;
   update_specify   rewrites the generated specify region of cells/<folder>/<name>.v (between
@@ -87,6 +89,9 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     build, lib_dir, cells_dir = Path(a.build).resolve(), Path(a.lib_dir), Path(a.cells_dir)
     try:
+        from .lef.check import update_views as update_lef
+        for p in update_lef(build, cells_dir):
+            print(f"views: wrote {p}")
         for p in update_liberty(build, lib_dir, cells_dir):
             print(f"views: wrote {p}")
         for p in update_specify(lib_dir, cells_dir):
