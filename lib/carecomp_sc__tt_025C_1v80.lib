@@ -2,7 +2,7 @@
  * carecomp_sc__tt_025C_1v80: the carecomp_sc standard cells characterised by carecomp (carecomp/char) from each
  * cell's Magic extraction with parasitic capacitance, with ngspice and the kit's models
  * (sky130.lib.spice section tt), 25 C, VPWR = VPB = 1.8 V, VGND = VNB = 0 V.
- * Generated file: regenerate with `make liberty` and `make update-views`; never edit by hand.
+ * Generated file: regenerate with `make liberty` and `make update-views`; do not edit it: the Liberty gate compares it with the regenerated one.
  * Delay: input 50 % to output 50 %. Transition: 20 % to 80 %. An input transition S of index_1
  *   is a linear ramp whose 0-100 % time is S / 0.6. index_2: load capacitance in pF.
  * internal_power tables: energy per output transition in pJ (capacitive_load_unit x

@@ -26,7 +26,7 @@ def values() -> dict:
 def text(v: dict | None = None) -> str:
     v = v or values()
     return "\n".join([
-        "# Written by carecomp.block.sdc from docs/spec.yaml (sdc); not edited by hand.",
+        "# Written by carecomp.block.sdc from docs/spec.yaml (sdc); regenerated on every run, never edited.",
         f"create_clock -name {v['clock']} -period {v['clock_period_ns']:g}",
         f"set_input_delay {v['input_delay_ns']:g} -clock {v['clock']} [all_inputs]",
         f"set_output_delay {v['output_delay_ns']:g} -clock {v['clock']} [all_outputs]",
