@@ -20,6 +20,7 @@ flow: setup
 	mkdir -p $(BUILD)
 	$(PY) -m carecomp.flow all --build $(BUILD); echo $$? > $(BUILD)/flow.rc
 	$(PY) scripts/report.py --build $(BUILD)
+	$(PY) -m carecomp.beside --build $(BUILD)
 
 report: setup
 	$(PY) -m carecomp.flow report --build $(BUILD)

@@ -3,12 +3,11 @@
 from __future__ import annotations
 
 import argparse
-import datetime
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from carecomp import provenance  # noqa: E402
 from carecomp.flow import STEPS  # noqa: E402
 from carecomp.verdict import Verdict  # noqa: E402
 
@@ -18,19 +17,10 @@ def main() -> int:
     ap.add_argument("--build", default="build")
     a = ap.parse_args()
     build = Path(a.build)
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True).stdout.strip()
-        commit += " (with uncommitted changes)" if dirty else ""
-    except Exception:
-        commit = "unknown (not a git checkout)"
     rc = (build / "flow.rc").read_text().strip() if (build / "flow.rc").exists() else "not recorded"
     out = [f"# carecomp sign-off report",
            "",
-           f"Made by `make flow` (`python -m carecomp.flow all`) at commit {commit}, "
-           f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC; flow exit status {rc}.",
+           provenance("make flow") + f" Flow exit status {rc}.",
            "", "| step | subject | verdict | figures | reasons |", "|---|---|---|---|---|"]
     for step in STEPS:
         vdir = build / "verdicts" / step
