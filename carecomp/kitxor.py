@@ -7,9 +7,11 @@ orientations. Every cell's layers are merged and moved so that the lower-left co
 joint bounding box is at (0, 0); then
   exact      the candidate's fingerprint (a hash of its merged polygons) equals a kit cell's;
   near copy  sum over the layers of XOR area / sum of union area is under kitxor.near_copy_ratio,
-             computed against every kit cell whose bounding box is within 10 % of the
-             candidate's on each side (the size prefilter), with the two bounding boxes aligned
-             at each of their four corners (the least ratio of the four counts).
+             computed against every kit cell that the area bound does not rule out (ratio_bound:
+             a kit cell whose per-layer areas alone put the ratio at or over the limit cannot be
+             near), with the two bounding boxes aligned at each of their four corners (the least
+             ratio of the four counts). A copy padded on two opposite sides aligns at no corner:
+             that case is not caught (listed on UNMET.md).
 Either is a failure. A kit library that reads as zero cells fails too: a missing kit is not a pass.
 The kits are read once per process (cached) and every cell is compared in one call.
 """
@@ -28,7 +30,6 @@ from .tech import ToolError
 from .verdict import Verdict, fail
 
 STEP = "kitxor"
-SIZE_WINDOW = 0.10          # the prefilter: kit cells whose bbox is within 10 % on each side
 DBU_TOL = 1e-6              # a GDS dbu within this (relative) of the project's is taken as equal
 ORIENTATIONS = [kdb.Trans(rot, mirror, 0, 0) for mirror in (False, True) for rot in range(4)]
 
@@ -79,6 +80,11 @@ class Shape:
     @property
     def area(self) -> int:
         return sum(r.area() for r in self.regions)
+
+    @property
+    def areas(self) -> tuple:
+        """Area per compared layer (the same in every orientation)."""
+        return tuple(r.area() for r in self.regions)
 
 
 def fingerprint(regions) -> str:
@@ -196,8 +202,14 @@ def aligned_ratio(a: Shape, b: Shape) -> float:
     return min(xor_ratio(a, b, dx, dy) for dx, dy in sorted(offsets))
 
 
-def within(a: int, b: int, frac: float = SIZE_WINDOW) -> bool:
-    return abs(a - b) <= frac * b
+def ratio_bound(a: Shape, b: Shape) -> float:
+    """A lower bound of the XOR ratio of a against b in any orientation and offset: per layer the
+    XOR area is at least |area(a) - area(b)| and the union at most area(a) + area(b). A kit cell
+    whose bound is at or over the limit cannot be a near copy, so it need not be XORed (a sound
+    screen: it never passes over a kit cell that could be under the limit)."""
+    num = sum(abs(x - y) for x, y in zip(a.areas, b.areas))
+    den = sum(x + y for x, y in zip(a.areas, b.areas))
+    return num / den if den else 0.0
 
 
 def least(matches) -> Match | None:
@@ -216,15 +228,29 @@ def orientation_name(t: kdb.Trans) -> str:
     return ORIENTATION_NAMES[t.rot]
 
 
-def compare(cand: Shape, kit: Kit) -> tuple:
-    """(exact matches [(kit cell, orientation)], every ratio computed [Match]) over 8 orientations."""
+def screen(cand: Shape, kit: Kit, limit: float) -> tuple:
+    """(kit cells to XOR, the least ratio_bound of the rest or None): the rest cannot be near."""
+    near, bounds = [], []
+    for k in kit.cells:
+        b = ratio_bound(cand, k)
+        if b < limit:
+            near.append(k)
+        else:
+            bounds.append(b)
+    return near, (min(bounds) if bounds else None)
+
+
+def compare(cand: Shape, kit: Kit, limit: float | None = None) -> tuple:
+    """(exact matches [(kit cell, orientation)], every ratio computed [Match]) over 8 orientations;
+    kit cells whose ratio_bound is at or over the limit are screened out (they cannot be near)."""
+    limit = near_copy_ratio() if limit is None else limit
+    near, _ = screen(cand, kit, limit)
     exact, ratios = [], []
     for t in ORIENTATIONS:
         o = oriented(cand, t)
         exact += [(name, orientation_name(t)) for name in kit.by_fp.get(o.fp, [])]
-        for k in kit.cells:
-            if within(k.w, o.w) and within(k.h, o.h):
-                ratios.append(Match(aligned_ratio(o, k), k.name, orientation_name(t)))
+        for k in near:
+            ratios.append(Match(aligned_ratio(o, k), k.name, orientation_name(t)))
     return exact, ratios
 
 
@@ -255,7 +281,8 @@ def check_cell(gds, top: str, kit: Kit, subject: str | None = None, report: Path
         cand = normalise(top, cell_regions(layout, layout.cell(top), layers(), float(tech.template()["dbu"])))
         if not cand.area:
             raise ToolError(f"{top} has nothing on the compared layers {[n for n, _ in layers()]}")
-        exact, ratios = compare(cand, kit)
+        exact, ratios = compare(cand, kit, limit)
+        near, rest_bound = screen(cand, kit, limit)
     except ToolError as e:
         return fail(STEP, subject, str(e))
     except Exception as e:
@@ -267,12 +294,14 @@ def check_cell(gds, top: str, kit: Kit, subject: str | None = None, report: Path
         "least_kit_cell": None if best is None else best.kit_cell,
         "least_orientation": None if best is None else best.orientation,
         "compared": len(ratios),
+        "screened_out": len(kit.cells) - len(near),
+        "least_screen_bound": None if rest_bound is None else round(rest_bound, 6),
         "exact": [f"{n} {o}" for n, o in exact],
         "kit_cells_read": dict(kit.read),
         "limit": limit,
     }
     if best is None:
-        reasons.append(f"no kit cell within {SIZE_WINDOW:.0%} of its size in any orientation")
+        reasons.append(f"every kit cell's area bound is at or over {limit}: none can be a near copy")
     if report is not None:
         write_report(report, top, figures, ratios)
     return Verdict(STEP, subject, passed, figures, str(report or ""), reasons)
@@ -283,7 +312,7 @@ def write_report(path: Path, top: str, figures: dict, ratios: list, rows: int = 
     lines = [f"# kit XOR of {top} on {', '.join(n for n, _ in layers())}; limit {figures['limit']}",
              f"# kit cells read: {figures['kit_cells_read']}",
              f"# exact: {figures['exact'] or 'none'}",
-             f"# {figures['compared']} comparisons within the size window; the {rows} closest:",
+             f"# {figures['compared']} comparisons of kit cells under the area bound; the {rows} closest:",
              "# ratio\tkit cell\torientation"]
     for m in sorted(ratios, key=lambda m: (m.ratio, m.kit_cell, m.orientation))[:rows]:
         lines.append(f"{m.ratio:.6f}\t{m.kit_cell}\t{m.orientation}")

@@ -389,3 +389,74 @@ def test_one_corner_rc_rules_missing_fails_that_corner_only(built, tmp_path, mon
     assert r["nets"] > 0 and Path(r["spef"]).stat().st_size > 0
     with pytest.raises(tech.ToolError, match="rule file of corner"):
         rcx.extract(tmp_path / bad, bad, odb, bflow.TOP)
+
+
+# ---------------------------------------------------------------------------------------------
+# the block's DRC and LVS sub-verdicts on removed inputs and a missing tool (added by the test audit)
+
+@pytest.mark.parametrize("kind", ["magic", "klayout"])
+def test_block_drc_on_a_missing_merged_gds_fails(tmp_path, kind):
+    v = bflow._drc(kind, tmp_path / "absent.gds", tmp_path / "run")
+    assert v.step == "block" and v.subject == bflow.subject(f"drc_{kind}")
+    assert not v.passed and "GDS file missing" in v.reasons[0], v.line()
+
+
+@pytest.mark.parametrize("kind", ["magic", "klayout"])
+def test_block_drc_tool_not_on_path_fails(built, tmp_path, monkeypatch, kind):
+    merged = built / "block" / "merge" / f"{bflow.TOP}.gds"
+    assert merged.is_file(), f"no merged block GDS {merged}"
+    (tmp_path / "bin").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    v = bflow._drc(kind, merged, tmp_path / "run")
+    assert not v.passed and f"tool not found on PATH: {kind}" in v.reasons[0], v.line()
+
+
+def _lvs_inputs(built: Path) -> tuple:
+    cells = all_cells()
+    lay = built / "block" / "ext" / "lvs" / f"{bflow.TOP}.spice"
+    pwr = built / "block" / "pnr" / f"{bflow.TOP}.pwr.v"
+    return cells, lay, pwr
+
+
+def test_block_lvs_missing_input_or_netgen_fails(built, tmp_path, monkeypatch):
+    cells, _, pwr = _lvs_inputs(built)
+    spices = [c.file(".spice") for c in cells]
+    ignored = [c.name for c in cells if c.kind in ("tap", "fill")]
+    v = blvs.block_lvs(tmp_path / "a", tmp_path / "no_layout.spice", bflow.TOP, spices, pwr, bflow.TOP, ignored, "x")
+    assert not v.passed and "LVS input missing" in v.reasons[0] and "no_layout.spice" in v.reasons[0], v.reasons
+    lay = tmp_path / "lay.spice"
+    lay.write_text(f".subckt {bflow.TOP} A\n.ends\n")
+    v = blvs.block_lvs(tmp_path / "b", lay, bflow.TOP, spices, tmp_path / "no.v", bflow.TOP, ignored, "x")
+    assert not v.passed and "no.v" in v.reasons[0], v.reasons
+    v = blvs.block_lvs(tmp_path / "c", lay, bflow.TOP, spices, pwr, bflow.TOP, [], "x")
+    assert not v.passed and "no tap or fill cell" in v.reasons[0], v.reasons
+    (tmp_path / "bin").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    v = blvs.block_lvs(tmp_path / "d", lay, bflow.TOP, spices, pwr, bflow.TOP, ignored, "x")
+    assert not v.passed and "tool not found on PATH: netgen" in v.reasons[0], v.reasons
+
+
+@pytest.mark.parametrize("kind", ["tap", "fill"])
+def test_block_without_its_tap_or_fill_fails(kind):
+    kinds = {c.name: c.kind for c in all_cells()}
+    names = [c.name for c in all_cells()]
+    res = {"drvs": 0, "rows": 7, "masters": {c: 3 for c, k in kinds.items() if k != kind}}
+    v = bflow.judge_pnr(res, names, kinds)
+    assert not v.passed and any(f"no {kind} cell placed" in r for r in v.reasons), v.reasons
+
+
+def test_block_with_a_foreign_cell_fails():
+    kinds = {c.name: c.kind for c in all_cells()}
+    names = [c.name for c in all_cells()]
+    res = {"drvs": 0, "rows": 7, "masters": dict({c: 3 for c in names}, sky130_fd_sc_hd__inv_1=1)}
+    v = bflow.judge_pnr(res, names, kinds)
+    assert not v.passed and any("sky130_fd_sc_hd__inv_1" in r for r in v.reasons), v.reasons
+
+
+@pytest.mark.parametrize("kind", ["slew", "cap"])
+def test_one_corner_with_one_slew_or_cap_violation_fails_in_both_orders(kind):
+    a, b = CORNERS[0], CORNERS[1]
+    for bad in (a, b):
+        rs = {c: _r(c, **({kind: 1} if c == bad else {})) for c in (a, b)}
+        v = sta.judge_corners(rs, "x")
+        assert not v.passed and any(r.startswith(f"{bad}: 1 max") for r in v.reasons), v.reasons

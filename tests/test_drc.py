@@ -96,6 +96,31 @@ def test_spacing_limit(tmp_path, layer, side):
         assert vk.passed and vk.figures["violations"] == 0 and vk.figures["categories"] > 0, vk.line()
 
 
+# ---- width just under and at the rule, each layer, both gates (added by the test audit) -------
+
+# width rules of the kit (SKY130 periphery rules li.1 and m1.1), um; the rule names each gate uses
+WIDTH = {"li1": (0.17, "li.1", "li.1"), "met1": (0.14, "met1.1", "m1.1")}
+
+
+@pytest.mark.parametrize("layer", list(WIDTH))
+@pytest.mark.parametrize("side", ["under", "at"])
+def test_width_limit(tmp_path, layer, side):
+    """One 2 um long wire 5 nm narrower than the width rule fails both gates on that rule; at the
+    rule it passes both (its area is well over the minimum area either way)."""
+    rule_um, magic_rule, klayout_rule = WIDTH[layer]
+    w = int(round(rule_um * 1000)) - (5 if side == "under" else 0)
+    gds = planted(tmp_path, "plantw", [(layer, 0, 0, w, 2000)])
+    vm = mg.magic_drc(gds, "plantw", tmp_path / "magic")
+    vk = kl.klayout_drc(gds, "plantw", tmp_path / "klayout")
+    if side == "under":
+        assert not vm.passed and rule_hits(vm, magic_rule) >= 1, vm.line()
+        assert not vk.passed and rule_hits(vk, klayout_rule) >= 1, vk.line()
+        assert set(vk.figures["rules"]) == {klayout_rule}, vk.figures["rules"]
+    else:
+        assert vm.passed and vm.figures["violations"] == 0, vm.line()
+        assert vk.passed and vk.figures["violations"] == 0 and vk.figures["categories"] > 0, vk.line()
+
+
 @pytest.mark.parametrize("shift_dbu,ok", [(2, False), (5, True)])
 def test_off_grid_edge(tmp_path, shift_dbu, ok):
     """An edge at x = n*0.005 + 0.002 fails the KLayout deck (and Magic's snap warning); the next

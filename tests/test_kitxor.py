@@ -146,7 +146,7 @@ def test_least_ratio_in_both_orders():
     assert kitxor.least([]) is None
 
 
-def test_xor_ratio_and_size_window():
+def test_xor_ratio_and_area_bound():
     def shape(boxes):
         li1 = kdb.Region()
         for b in boxes:
@@ -156,7 +156,29 @@ def test_xor_ratio_and_size_window():
     b = shape([(0, 0, 1000, 1000), (0, 0, 1000, 1100)])
     assert kitxor.xor_ratio(a, a) == 0
     assert abs(kitxor.xor_ratio(a, b) - 100 / 1100) < 1e-12 and kitxor.xor_ratio(a, b) == kitxor.xor_ratio(b, a)
-    assert kitxor.within(1100, 1000) and not kitxor.within(1101, 1000)
+    # the screen's bound never exceeds the true ratio, in either order, and is 0 for equal areas
+    assert kitxor.ratio_bound(a, b) <= kitxor.xor_ratio(a, b) + 1e-12
+    assert kitxor.ratio_bound(b, a) == kitxor.ratio_bound(a, b) == 100 / 2100
+    c = shape([(5000, 5000, 6000, 6000)])         # same area, disjoint once moved: bound 0, ratio > 0
+    assert kitxor.ratio_bound(a, c) == 0.0
+
+
+def test_area_screen_keeps_a_padded_copy(tmp_path):
+    """A kit-like cell grown by a long thin strip (bbox far outside any size window, XOR small)
+    is still compared and caught as a near copy."""
+    def shape(boxes):
+        li1 = kdb.Region()
+        for b in boxes:
+            li1.insert(kdb.Box(*b))
+        return kitxor.normalise("s", [kdb.Region(), kdb.Region(), li1, kdb.Region()])
+    kit_cell = shape([(0, 0, 1000, 3330)])
+    padded = shape([(0, 0, 1000, 3330), (1000, 0, 3000, 20)])    # bbox 3x as wide, +1.2 % area
+    kit = kitxor.Kit(cells=[kit_cell], read={"k": 1}, by_fp={kit_cell.fp: ["k"]})
+    limit = 0.05
+    exact, ratios = kitxor.compare(padded, kit, limit)
+    best = kitxor.least(ratios)
+    assert not exact and best is not None and best.ratio < limit
+    assert not kitxor.judge(exact, best, limit)[0]
 
 
 # ---- missing kits -------------------------------------------------------------------------------
@@ -199,3 +221,84 @@ def test_missing_candidate_gds_and_wrong_top_fail(tmp_path, kit):
     gds = kit_copy(tmp_path / "c.gds", HS_INV, "sky130_fd_sc_hs", kdb.DCplxTrans())
     v = kitxor.check_cell(gds, "not_there", kit)
     assert not v.passed and "no cell named not_there" in v.reasons[0]
+
+
+def test_truncated_or_garbled_candidate_gds_fails(tmp_path, kit):
+    """(added by the test audit) A candidate GDS cut short or not a GDS at all fails with a reason."""
+    c = load("inv_2")
+    src = BUILD / "cells" / "inv_2" / f"{c.name}.gds"
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(src.read_bytes()[: src.stat().st_size // 2])
+    junk = tmp_path / "junk.gds"
+    junk.write_bytes(b"not a GDS stream\n" * 20)
+    for p in (cut, junk):
+        v = kitxor.check_cell(p, c.name, kit)
+        assert not v.passed and v.reasons and p.name in v.reasons[0], v.line()
+
+
+def test_candidate_with_nothing_on_the_compared_layers_fails(tmp_path, kit):
+    lay = kdb.Layout()
+    lay.dbu = 0.001
+    lay.create_cell("empty").shapes(lay.layer(235, 4)).insert(kdb.Box(0, 0, 480, 3330))
+    p = tmp_path / "e.gds"
+    lay.write(str(p))
+    v = kitxor.check_cell(p, "empty", kit)
+    assert not v.passed and "nothing on the compared layers" in v.reasons[0], v.line()
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_aligned_ratio_takes_the_least_corner_alignment(side):
+    """(added by the test audit) A kit cell of two bars, with a thin strip added 50 nm beyond one
+    side: the least ratio over the four corner alignments is the strip's share (50/850), whichever
+    side it is on; the greatest of the four is larger (so taking the max would be caught)."""
+    def shape(boxes):
+        li1 = kdb.Region()
+        for bx in boxes:
+            li1.insert(kdb.Box(*bx))
+        return kitxor.normalise("s", [kdb.Region(), kdb.Region(), li1, kdb.Region()])
+    bars = [(0, 0, 400, 1000), (600, 0, 1000, 1000)] if side in ("left", "right") else \
+           [(0, 0, 1000, 400), (0, 600, 1000, 1000)]
+    strip = {"left": (-100, 0, -50, 1000), "right": (1050, 0, 1100, 1000),
+             "bottom": (0, -100, 1000, -50), "top": (0, 1050, 1000, 1100)}[side]
+    kit_bars, cand = shape(bars), shape(bars + [strip])
+    r = kitxor.aligned_ratio(cand, kit_bars)
+    assert abs(r - 50 / 850) < 1e-12, r
+    every = [kitxor.xor_ratio(cand, kit_bars, dx, dy) for dx in (0, kit_bars.w - cand.w)
+             for dy in (0, kit_bars.h - cand.h)]
+    assert max(every) > r + 0.1
+
+
+@pytest.mark.parametrize("past,fails", [(0.99, True), (1.01, False)])
+def test_near_copy_just_past_and_just_inside_the_limit_on_real_geometry(tmp_path, kit, past, fails):
+    """(added by the test audit) A kit cell (hs inv_2, as read by the gate) with one li1 strip
+    added 20 nm beyond its right edge, sized so that XOR/union is 1 % under / 1 % over
+    kitxor.near_copy_ratio: under fails as a near copy, over passes."""
+    ks = next(s for s in kit.cells if s.name == HS_INV)
+    t = LIMIT * past
+    w = 110                                                  # nm; with the 20 nm gap the bbox grows under 10 %
+    h = round(t * ks.area / (1 - t) / w)
+    assert h <= ks.h and 20 + w <= 0.1 * ks.w, (h, ks.h, ks.w)
+    lay = kdb.Layout()
+    lay.dbu = 0.001
+    top = lay.create_cell("cand")
+    for (_, ld), r in zip(kitxor.layers(), ks.regions):
+        top.shapes(lay.layer(*ld)).insert(r)
+    li1 = dict(kitxor.layers())["li1"]
+    top.shapes(lay.layer(*li1)).insert(kdb.Box(ks.w + 20, 0, ks.w + 20 + w, h))
+    gds = tmp_path / "cand.gds"
+    lay.write(str(gds))
+    v = kitxor.check_cell(gds, "cand", kit)
+    assert v.figures["least_kit_cell"] == HS_INV and not v.figures["exact"], v.figures
+    assert v.figures["least_ratio"] == pytest.approx(w * h / (ks.area + w * h), abs=2e-6)
+    assert v.passed is (not fails), v.line()
+
+
+def test_least_screen_bound_in_both_orders():
+    def shape(h):
+        li1 = kdb.Region(kdb.Box(0, 0, 1000, h))
+        return kitxor.normalise(f"k{h}", [kdb.Region(), kdb.Region(), li1, kdb.Region()])
+    cand = shape(1000)
+    far, farther = shape(1500), shape(3000)        # bounds 0.2 and 0.5
+    for cells in ([far, farther], [farther, far]):
+        near, least = kitxor.screen(cand, kitxor.Kit(cells=cells), 0.05)
+        assert near == [] and abs(least - 500 / 2500) < 1e-12

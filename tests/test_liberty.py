@@ -480,3 +480,236 @@ def test_opensta_warning_fails(tmp_path):
     p.write_text(text)
     probs = L.opensta_read([p], tmp_path / "sta")
     assert probs and "OpenSTA" in probs[0]
+
+
+# ------------------------------------------------------------------------------------ added by the test audit
+# Each Liberty entry type against an independent source, swapped rise/fall, min or max taken for
+# the mean, and the merge over side-input groups in both orders.
+
+def _swap_in_inv(text: str, a: str, b: str) -> str:
+    """inv_2's first `a (` and first `b (` group names exchanged (e.g. rise_transition/fall_transition)."""
+    start = text.index(f'cell ("{INV}")')
+    tail = text[start:].replace(f'{a} ("', 'XXSWAPXX ("', 1).replace(f'{b} ("', f'{a} ("', 1) \
+                       .replace('XXSWAPXX ("', f'{b} ("', 1)
+    assert tail != text[start:]
+    return text[:start] + tail
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_rise_and_fall_transition_swapped_fails(corner):
+    bad = _swap_in_inv(_built_text(corner), "rise_transition", "fall_transition")
+    probs = _checks(corner, bad)
+    assert any(p.startswith("rise_transition@") for p in probs), probs
+    assert any(p.startswith("fall_transition@") for p in probs), probs
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_rise_and_fall_power_swapped_fails(corner):
+    bad = _swap_in_inv(_built_text(corner), "rise_power", "fall_power")
+    probs = _checks(corner, bad)
+    assert any(p.startswith("rise_power@") for p in probs), probs
+    assert any(p.startswith("fall_power@") for p in probs), probs
+
+
+@pytest.mark.parametrize("cell", ["inv_2", "buf_4"])
+def test_cell_leakage_max_for_mean_fails(cell):
+    """cell_leakage_power written as the greatest state (max) instead of the mean is caught."""
+    name = load(cell, CELLS_DIR).name
+    text = _built_text("tt")
+    lc = LF.cells_of(LF.parse(text))[name]
+    states = [float(g.attr("value")) for g in lc.sub("leakage_power")]
+    assert max(states) > min(states) * 1.2, "the states must differ for this test"
+    start = text.index(f'cell ("{name}")')
+    bad = text[:start] + re.sub(r"cell_leakage_power : [0-9.eE+-]+;", f"cell_leakage_power : {max(states)!r};",
+                                text[start:], count=1)
+    assert _checks("tt", text, cell=name) == []
+    assert any(p.startswith("cell_leakage_power") for p in _checks("tt", bad, cell=name))
+
+
+@pytest.mark.parametrize("cell", ["inv_2", "buf_4"])
+def test_leakage_states_swapped_fails(cell):
+    """The values of the two input states' leakage_power groups exchanged ('when' kept) are caught."""
+    name = load(cell, CELLS_DIR).name
+    text = _built_text("tt")
+    start = text.index(f'cell ("{name}")')
+    vals = re.findall(r"\n\s*value : ([0-9.eE+-]+);", text[start:])[:2]
+    assert len(vals) == 2 and vals[0] != vals[1]
+    it = iter([vals[1], vals[0]])
+    bad = text[:start] + re.sub(r"(\n\s*value : )([0-9.eE+-]+);", lambda m: f"{m.group(1)}{next(it)};",
+                                text[start:], count=2)
+    probs = _checks("tt", bad, cell=name)
+    assert sum(p.startswith("leakage[") for p in probs) == 2, probs
+
+
+def _lef_size(folder: str) -> tuple:
+    """(width, height) um of the committed LEF view (written by Magic from the GDS: a source
+    independent of carecomp.char.liberty.cell_width)."""
+    cell = load(folder, CELLS_DIR)
+    text = cell.file(".lef").read_text()
+    m = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+    assert m, f"no SIZE in {cell.file('.lef')}"
+    return float(m.group(1)), float(m.group(2))
+
+
+def _area_diffs(text: str) -> list:
+    """Cells whose Liberty area is not the committed LEF's SIZE width x height (within 1e-6 um2)."""
+    cells = LF.cells_of(LF.parse(text))
+    out = []
+    for c in all_cells():
+        if c.name not in cells:
+            out.append(f"{c.name} not in the Liberty")
+            continue
+        w, h = _lef_size(c.folder)
+        a = float(cells[c.name].attr("area"))
+        if abs(a - w * h) > 1e-6:
+            out.append(f"{c.name}: area {a} vs LEF {w} x {h} = {w * h:.6f}")
+    return out
+
+
+@pytest.mark.parametrize("where", ["committed", "built"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_area_equals_the_lef_size(where, corner):
+    text = (L.lib_path(ROOT / "lib", _corner(corner)).read_text() if where == "committed"
+            else _built_text(corner))
+    assert _area_diffs(text) == []
+    from carecomp.tech import template
+    for c in all_cells():
+        assert _lef_size(c.folder)[1] == pytest.approx(float(template()["row_height"]))
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_area_factor_of_two_is_caught(factor):
+    text = _built_text("tt")
+    start = text.index(f'cell ("{INV}")')
+    bad = text[:start] + re.sub(r"(\n\s*area : )([0-9.eE+-]+);",
+                                lambda m: f"{m.group(1)}{float(m.group(2)) * factor!r};", text[start:], count=1)
+    d = _area_diffs(bad)
+    assert len(d) == 1 and INV in d[0], d
+
+
+def _ramp_from_spec(slew_ns: float) -> float:
+    """0-100 % ramp of a table slew from the specification's own pair (input_ramp_ns for
+    input_slew_ns), not from carecomp.char.bench.ramp_ns."""
+    b = specmod.spec()["bench"]
+    return slew_ns * float(b["input_ramp_ns"]) / float(b["input_slew_ns"])
+
+
+def test_separate_bench_deck_input_ramp_matches_the_specification():
+    """The separate bench's PWL input at each of its points rises over the specification's ramp
+    (0.2 ns for the 0.12 ns bench slew), and its load is the point's load."""
+    cell = load("inv_2", CELLS_DIR)
+    net = B.pex_netlist(BUILD, cell)
+    g = R.bench_arc(cell)[0]
+    for cor in B.corners():
+        for slew, load_pf in R.bench_points():
+            deck = R.delay_deck(cell, cor, net, g, (slew, load_pf))
+            m = re.search(r"^Vdrv \S+ 0 PWL\(0 0 ([0-9.e+-]+)n 0 ([0-9.e+-]+)n ([0-9.e+-]+) ", deck, re.M)
+            assert m, deck
+            t0, t1, v = map(float, m.groups())
+            assert t1 - t0 == pytest.approx(_ramp_from_spec(slew), rel=1e-4), (slew, t0, t1)
+            assert v == pytest.approx(cor.vdd)
+            assert re.search(rf"^Cload nload 0 {load_pf:g}p$", deck, re.M), deck
+    assert R.bench_points()[0] == (float(specmod.spec()["bench"]["input_slew_ns"]),
+                                   float(specmod.spec()["bench"]["load_pf"]))
+
+
+def test_characterisation_deck_input_ramp_matches_the_specification():
+    """Every table point of the batched deck: the PULSE rise and fall times are the
+    specification's ramp for that slew index, and the load is that load index."""
+    cell = load("inv_2", CELLS_DIR)
+    conv = B.lib_conventions()
+    g = B.arc_groups(cell)[0]
+    deck = B.arc_deck(cell, B.corner("tt"), B.pex_netlist(BUILD, cell), g, conv["slews"], conv["loads"])
+    pulses = re.findall(r"^alter @vin\[pulse\] = \[ 0 \S+ \S+n (\S+)n (\S+)n", deck, re.M)
+    loads = re.findall(r"^alter cl = (\S+)p$", deck, re.M)
+    assert len(pulses) == len(loads) == len(conv["slews"]) * len(conv["loads"])
+    for k, ((tr, tf), c) in enumerate(zip(pulses, loads)):
+        slew = conv["slews"][k // len(conv["loads"])]
+        assert float(tr) == pytest.approx(_ramp_from_spec(slew), rel=1e-4), (k, tr)
+        assert float(tf) == pytest.approx(_ramp_from_spec(slew), rel=1e-4), (k, tf)
+        assert float(c) == pytest.approx(conv["loads"][k % len(conv["loads"])])
+
+
+def _entry(tables: list, caps: list) -> dict:
+    """A characterisation entry with one arc A->Y per (tables, caps) pair (one side vector each)."""
+    arcs = []
+    for t, (cr, cf) in zip(tables, caps):
+        pts = [[dict({k: t[i][j] for k in LF.TABLES}, cap_rise=cr, cap_fall=cf) for j in range(2)] for i in range(2)]
+        arcs.append({"related": "A", "pin": "Y", "points": pts})
+    return {"arcs": arcs}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_arc_tables_and_pin_caps_take_the_greatest_group_in_both_orders(order):
+    a = [[1.0, 5.0], [3.0, 2.0]]
+    b = [[2.0, 4.0], [3.5, 1.0]]
+    caps = [(0.004, 0.006), (0.005, 0.003)]
+    tabs = [a, b]
+    if order:
+        tabs, caps = tabs[::-1], caps[::-1]
+    e = _entry(tabs, caps)
+    t = L.arc_tables(e, "A", "Y")
+    for k in LF.TABLES:
+        assert t[k] == [[2.0, 5.0], [3.5, 2.0]], (k, t[k])
+    assert L.pin_caps(e, "A", (0, 0)) == (0.005, 0.006)
+
+
+def test_bench_worst_over_groups_in_both_orders():
+    """resim.collect's merge of two side-vector groups: the greatest of each figure, either order."""
+    for vals in ([0.2, 0.5], [0.5, 0.2]):
+        assert R.worst_of(vals) == 0.5
+    with pytest.raises(ToolError):
+        R.worst_of([])
+
+
+def _lib_value(text: str, what: tuple) -> float:
+    lc = LF.cells_of(LF.parse(text))[INV]
+    kind, key = what
+    if kind == "time" or kind == "power":
+        grp = LF.timing_of(LF.pin_of(lc, "Y"), "A") if kind == "time" else LF.power_of(LF.pin_of(lc, "Y"), "A")
+        s, c = R.bench_points()[0]
+        return LF.table(grp, key).at(s, c)
+    if kind == "cap":
+        return float(LF.pin_of(lc, "A").attr(f"{key}_capacitance"))
+    return {g.attr("when"): float(g.attr("value")) for g in lc.sub("leakage_power")}[key]
+
+
+def _set_bench(bench: dict, what: tuple, value: float) -> str:
+    """Move one figure of inv_2's separate-bench result; returns the name its problem starts with."""
+    kind, key = what
+    b = bench[INV]
+    if kind in ("time", "power"):
+        next(iter(b["points"].values()))[key] = value
+        return f"{key}@"
+    if kind == "cap":
+        b["cap"]["A"][key] = value
+        return f"A.{key}_capacitance"
+    b["leakage"][key] = value
+    return f"leakage[{key}]"
+
+
+CHECKED = [("time", k) for k in LF.TIME_TABLES] + [("power", k) for k in LF.POWER_TABLES] + \
+          [("cap", "rise"), ("cap", "fall"), ("leak", "A"), ("leak", "!A")]
+CHECK_TOL = {"time": "resim_rel", "power": "liberty_check_energy_rel", "cap": "liberty_check_cap_rel",
+             "leak": "liberty_check_leakage_rel"}
+
+
+@pytest.mark.parametrize("what", CHECKED, ids=lambda w: f"{w[0]}-{w[1]}")
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("past,fails", [(1.0 + 1e-3, True), (1.0 - 1e-3, False)])
+def test_each_bench_check_just_past_and_inside_its_limit_on_each_side(what, sign, past, fails):
+    """(added by the test audit) Each entry checked against the separate bench, with the bench's
+    value put just past / just inside its relative tolerance above and below the Liberty value:
+    only that entry's check reports a problem, and only past the limit."""
+    text = _built_text("tt")
+    rel = specmod.tol(CHECK_TOL[what[0]])
+    lib_v = _lib_value(text, what)
+    bench = copy.deepcopy(_bench("tt"))
+    if what[0] == "time":
+        assert rel * abs(lib_v) > RESIM_ABS, "the value must be large enough for the relative limit"
+    name = _set_bench(bench, what, lib_v / (1 + sign * rel * past))   # |lib - bench| = rel x past x |bench|
+    probs = _checks("tt", text, bench)
+    mine = [p for p in probs if p.startswith(name)]
+    assert bool(mine) == fails, probs
+    others = [p for p in probs if not p.startswith(name) and not p.startswith("A.capacitance")]
+    assert others == [], others

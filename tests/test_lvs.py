@@ -535,3 +535,98 @@ def test_tap_tie_on_drawn_cells(tmp_path, side, tied):
         assert not r, r
     else:
         assert len(r) == 2 and "pfet body" in r[0] and "nfet body" in r[1], r
+
+
+# --------------------------------------------------------------------------------- extraction netlist kinds
+# (added by the test audit) the pex/lvs netlist checks of the extract step on garbled copies of
+# the built extraction
+
+def _pex_lines(folder: str = "inv_2") -> list:
+    p = BUILD / "cells" / folder / "ext" / f"{tech.cell_name(folder)}.pex.spice"
+    assert p.is_file(), f"no built extraction {p}: run `make flow` first"
+    return p.read_text().splitlines()
+
+
+def test_built_pex_netlist_passes(tmp_path):
+    cell = load("inv_2", ROOT / "cells")
+    p = tmp_path / "pex.spice"
+    p.write_text("\n".join(_pex_lines()) + "\n")
+    figs, r = ex.check_netlist(p, cell.name, cell.pin_names, "pex")
+    assert r == [] and figs["pex_C"] > 0 and figs["pex_devices"] == 4, (figs, r)
+
+
+def test_pex_netlist_without_capacitors_fails(tmp_path):
+    cell = load("inv_2", ROOT / "cells")
+    p = tmp_path / "pex.spice"
+    p.write_text("\n".join(ln for ln in _pex_lines() if not ln.startswith("C")) + "\n")
+    r = ex.check_netlist(p, cell.name, cell.pin_names, "pex")[1]
+    assert r == ["pex: no capacitor in the pex netlist"], r
+
+
+def test_lvs_netlist_with_a_capacitor_fails(tmp_path):
+    cell = load("inv_2", ROOT / "cells")
+    lines = [ln for ln in _pex_lines() if not ln.startswith("C")]
+    lines.insert(lines.index(".ends"), "C0 Y VGND 0.1f")
+    p = tmp_path / "lvs.spice"
+    p.write_text("\n".join(lines) + "\n")
+    r = ex.check_netlist(p, cell.name, cell.pin_names, "lvs")[1]
+    assert r == ["lvs: parasitic R or C in the lvs netlist"], r
+
+
+@pytest.mark.parametrize("line,why", [("D0 VGND Y diode_model", "unexpected elements"),
+                                      ("V0 Y VGND 0", "unexpected elements"),
+                                      ("X9 Y A other_cell", "subcircuit instances")])
+def test_netlist_with_a_foreign_element_fails(tmp_path, line, why):
+    cell = load("inv_2", ROOT / "cells")
+    lines = _pex_lines()
+    lines.insert(lines.index(".ends"), line)
+    if line.startswith("X9"):
+        lines += [".subckt other_cell Y A", ".ends"]
+    p = tmp_path / "x.spice"
+    p.write_text("\n".join(lines) + "\n")
+    r = ex.check_netlist(p, cell.name, cell.pin_names, "pex")[1]
+    assert any(why in x for x in r), r
+
+
+# --------------------------------------------------------------------------------- tap tie step
+# (added by the test audit) the step-level tap tie verdict on a cells folder without a tap or
+# without a logic cell, with no Magic on PATH, and with PDK=nokit
+
+def _cells_copy(tmp_path: Path, keep: list) -> Path:
+    import shutil
+    d = tmp_path / "cells"
+    for f in keep:
+        shutil.copytree(ROOT / "cells" / f, d / f, ignore=shutil.ignore_patterns("__pycache__"))
+    return d
+
+
+@pytest.mark.parametrize("keep,why", [(["inv_2", "fill_1"], "no tap cell"),
+                                      (["tap_1", "fill_1"], "no logic cell")])
+def test_tap_tie_step_without_a_tap_or_a_logic_cell_fails(tmp_path, keep, why):
+    from carecomp.flow import Context
+    d = _cells_copy(tmp_path, keep)
+    ctx = Context(build=tmp_path / "b", cells=all_cells(d), jobs=1, cells_dir=d)
+    v = ex.tap_tie(ctx)
+    assert v.subject == ex.TAP_STEP_SUBJECT and not v.passed and why in v.reasons[0], v.line()
+
+
+def test_tap_tie_step_passes_on_the_cells(tmp_path):
+    from carecomp.flow import Context
+    ctx = Context(build=tmp_path / "b", cells=[load("tap_1", ROOT / "cells"), load("inv_2", ROOT / "cells")],
+                  jobs=1, cells_dir=ROOT / "cells")
+    v = ex.tap_tie(ctx)
+    assert v.passed and v.figures["tit_inv_2"] == "tied", v.line()
+
+
+def test_tap_tie_step_without_magic_or_with_nokit_fails(tmp_path, monkeypatch):
+    from carecomp.flow import Context
+    cells = [load("tap_1", ROOT / "cells"), load("inv_2", ROOT / "cells")]
+    (tmp_path / "bin").mkdir()
+    with monkeypatch.context() as m:
+        m.setenv("PATH", str(tmp_path / "bin"))
+        v = ex.tap_tie(Context(build=tmp_path / "b1", cells=cells, jobs=1, cells_dir=ROOT / "cells"))
+        assert not v.passed and "tool not found on PATH: magic" in " ".join(v.reasons), v.line()
+        assert v.figures["tit_inv_2"] == "NOT tied"
+    monkeypatch.setenv("PDK", "nokit")
+    v = ex.tap_tie(Context(build=tmp_path / "b2", cells=cells, jobs=1, cells_dir=ROOT / "cells"))
+    assert not v.passed and "nokit" in " ".join(v.reasons), v.line()

@@ -15,13 +15,14 @@ from pathlib import Path
 
 import pytest
 
-from carecomp import BUILD_DIR, CELLS_DIR, spec as specmod
+from carecomp import CELLS_DIR, spec as specmod
 from carecomp.cells import Cell, Pin, all_cells, load
 from carecomp.flow import Context, verdict_path
 from carecomp.sim import ngspice, postext
 from carecomp.sim.postext import judge_corners, judge_dc, judge_levels
 from carecomp.tech import ToolError
 from carecomp.verdict import Verdict
+from conftest import BUILD as BUILD_DIR   # the flow output under test (CARECOMP_BUILD, else ROOT/build)
 
 MARGIN = specmod.tol("output_margin_frac")
 DC_MAX = specmod.tol("dc_current_max_a")

@@ -174,3 +174,145 @@ def test_sdc_reader_rejects_garbled_and_truncated_files(tmp_path):
     (tmp_path / "d.sdc").write_text(good.replace("set_load 0.058", "set_load 0,058"))
     with pytest.raises(tech.ToolError):
         sdc.parse(tmp_path / "d.sdc")
+
+
+# ---------------------------------------------------------------------------------------------
+# the limits, bench conditions and Liberty indices (added by the test audit): each value printed in
+# docs/specification.md against docs/spec.yaml, which every check reads
+
+def md_rows(text: str, section: str) -> dict:
+    return {r[0]: r[1] for r in md_table(text, section)}
+
+
+def _pct(s: str, what: str) -> list:
+    got = [float(x) for x in re.findall(r"([0-9]*\.?[0-9]+) %", s)]
+    if not got:
+        raise AssertionError(f"specification.md: no percentage for {what} in {s!r}")
+    return got
+
+
+def md_limits(text: str) -> dict:
+    """The values of the 'Limits and tolerances' table, in docs/spec.yaml's units."""
+    rows = md_rows(text, "Limits and tolerances")
+
+    def row(prefix: str) -> str:
+        hits = [v for k, v in rows.items() if k.startswith(prefix)]
+        if len(hits) != 1:
+            raise AssertionError(f"specification.md 'Limits and tolerances': {len(hits)} rows start with {prefix!r}")
+        return hits[0]
+    N = r"([0-9]*\.?[0-9]+)"
+    regen, resim = row("Liberty regeneration"), row("re-simulated arc")
+    kit = row("not a kit cell")
+    kl_key = next(k for k in rows if k.startswith("KLayout"))
+    return {
+        "drc.max_violations": _num(row("Magic DRC"), rf"^{N} violations", "Magic DRC"),
+        "drc.magic_style": re.search(r"`([^`]+)`", next(k for k in rows if k.startswith("Magic DRC"))).group(1),
+        "drc.klayout_max": _num(row("KLayout"), rf"^{N} violations", "KLayout DRC"),
+        "drc.klayout_switches": sorted(re.split(r",\s*|\s+and\s+", re.search(r"with (.*) on", kl_key).group(1))),
+        "liberty_regen_rel": _pct(regen, "Liberty regeneration")[0] / 100,
+        "liberty_regen_abs_ns": _num(regen, rf"{N} ps", "Liberty regeneration") / 1000,
+        "resim_rel": _pct(resim, "re-simulated arc")[0] / 100,
+        "resim_abs_ns": _num(resim, rf"{N} ps", "re-simulated arc") / 1000,
+        "liberty_check_cap_rel": _pct(row("Liberty input capacitance"), "input capacitance")[0] / 100,
+        "liberty_check_energy_rel": _pct(row("Liberty internal_power"), "internal_power")[0] / 100,
+        "liberty_check_leakage_rel": _pct(row("Liberty leakage_power"), "leakage_power")[0] / 100,
+        "lef_grid_um": _num(row("LEF regeneration"), rf"{N} nm grid", "LEF grid") / 1000,
+        "output_margin_frac": _pct(row("post-extraction output level"), "output level")[0] / 100,
+        "dc_current_max_a": _num(row("DC current"), rf"under {N} nA", "DC current") * 1e-9,
+        "netgen_wl_rel": _pct(row("netgen W/L tolerance"), "netgen W/L")[0] / 100,
+        "kitxor.near_copy_ratio": _pct(kit, "not a kit cell")[0] / 100,
+        "kitxor.layers": re.search(r"\bon ([\w, ]+?), in any", kit).group(1).replace(" ", "").split(","),
+        "kitxor.orientations": _num(kit, rf"any of {N} orientations", "orientations"),
+        "sta.min_slack_ns": _num(row("block STA"), rf"at least {N} ns", "STA slack"),
+        "ci.max_minutes": _num(row("CI wall time"), rf"^{N} minutes", "CI wall time"),
+    }
+
+
+def limits_diffs(md: dict, y: dict) -> list:
+    t = y["tolerances"]
+    want = {
+        "drc.max_violations": y["drc"]["max_violations"], "drc.magic_style": y["drc"]["magic_style"],
+        "drc.klayout_max": y["drc"]["max_violations"], "drc.klayout_switches": sorted(y["drc"]["klayout_switches"]),
+        "kitxor.near_copy_ratio": y["kitxor"]["near_copy_ratio"], "kitxor.layers": list(y["kitxor"]["layers"]),
+        "kitxor.orientations": 8, "ci.max_minutes": y["ci"]["max_minutes"],
+    }
+    want.update({k: t[k] for k in ("liberty_regen_rel", "liberty_regen_abs_ns", "resim_rel", "resim_abs_ns",
+                                    "liberty_check_cap_rel", "liberty_check_energy_rel",
+                                    "liberty_check_leakage_rel", "lef_grid_um", "output_margin_frac",
+                                    "dc_current_max_a", "netgen_wl_rel")})
+    out = []
+    for k, w in want.items():
+        g = md[k]
+        same = g == w if isinstance(w, (str, list)) else math.isclose(float(g), float(w), rel_tol=1e-9)
+        if not same:
+            out.append(f"{k}: specification.md {g!r} vs docs/spec.yaml {w!r}")
+    for k in ("min_setup_slack_ns", "min_hold_slack_ns"):
+        if not math.isclose(float(md["sta.min_slack_ns"]), float(y["sta"][k]), abs_tol=1e-12):
+            out.append(f"sta.{k}: specification.md {md['sta.min_slack_ns']} vs docs/spec.yaml {y['sta'][k]}")
+    return out
+
+
+def test_limits_and_tolerances_match_the_specification():
+    assert limits_diffs(md_limits(SPEC_MD.read_text()), spec.spec()) == []
+
+
+@pytest.mark.parametrize("old,new,key", [
+    ("within 5 % or 2 ps", "within 5 % or 3 ps", "resim_abs_ns"),
+    ("| DC current of a cell with no logic | under 1 nA", "| DC current of a cell with no logic | under 2 nA",
+     "dc_current_max_a"),
+    ("within 10 % of its rail", "within 20 % of its rail", "output_margin_frac"),
+    ("XOR area under 5 % of", "XOR area under 4 % of", "kitxor.near_copy_ratio"),
+    ("| netgen W/L tolerance | 1 %", "| netgen W/L tolerance | 2 %", "netgen_wl_rel"),
+])
+def test_a_changed_limit_in_the_specification_text_fails(old, new, key):
+    md = SPEC_MD.read_text()
+    assert old in md, f"specification.md no longer says {old!r}: update this test"
+    d = limits_diffs(md_limits(md.replace(old, new, 1)), spec.spec())
+    assert len(d) == 1 and d[0].startswith(key), d
+
+
+def test_a_changed_limit_in_spec_yaml_fails():
+    import copy
+    y = copy.deepcopy(spec.spec())
+    y["tolerances"]["liberty_regen_rel"] = 0.02
+    y["sta"]["min_hold_slack_ns"] = 0.01
+    d = limits_diffs(md_limits(SPEC_MD.read_text()), y)
+    assert len(d) == 2 and d[0].startswith("liberty_regen_rel") and "min_hold_slack_ns" in d[1], d
+
+
+def test_bench_conditions_and_liberty_indices_match_the_specification():
+    md = SPEC_MD.read_text()
+    b = md_rows(md, "Bench conditions")
+    y = spec.spec()
+    N = r"([0-9]*\.?[0-9]+)"
+    assert _num(b["load"], rf"\({N} pF\)", "load") == y["bench"]["load_pf"]
+    assert _num(b["input slope"], rf"^{N} ps", "ramp") / 1000 == pytest.approx(y["bench"]["input_ramp_ns"])
+    assert _num(b["input slope"], rf"\({N} ps at 20-80 %\)", "slew") / 1000 == pytest.approx(y["bench"]["input_slew_ns"])
+    assert _num(b["supply"], rf"^{N} V", "supply") == y["bench"]["vdd"]
+    assert _num(b["post-extraction vector window"], rf"^{N} ns", "window") == y["bench"]["vector_window_ns"]
+    # the 20-80 % slew of a linear ramp is (80 - 20) % of it
+    lib = y["liberty"]
+    frac = (lib["slew_upper_pct"] - lib["slew_lower_pct"]) / 100
+    assert y["bench"]["input_ramp_ns"] * frac == pytest.approx(y["bench"]["input_slew_ns"])
+    idx = md_rows(md, "Liberty conventions")
+    for key, row in (("index_1_slew_ns", "index_1 (input transition, ns)"), ("index_2_load_pf", "index_2 (output load, pF)")):
+        assert [float(x) for x in idx[row].split(",")] == [float(x) for x in lib[key]]
+    assert y["bench"]["input_slew_ns"] in lib["index_1_slew_ns"] and y["bench"]["load_pf"] in lib["index_2_load_pf"]
+    for c, row in ((c, r) for c in y["corners"] for r in md_table(md, "Corners") if r[0] == c):
+        assert _num(row[2], rf"^{N} C", "temperature") == y["corners"][c]["temp_c"]
+        assert _num(row[3], rf"^{N} V", "supply") == y["corners"][c]["vdd"]
+        assert row[1] == y["corners"][c]["models"] and row[4].strip("`").endswith(y["corners"][c]["liberty_suffix"])
+
+
+def test_netgen_tolerance_is_the_kit_setups():
+    """docs/spec.yaml tolerances.netgen_wl_rel is what the kit's netgen setup file says for W and L."""
+    text = tech.netgen_setup().read_text()
+    want = spec.tol("netgen_wl_rel")
+    for model in tech.template()["devices"]:
+        blocks = [b for b in text.split("set devices {}") if re.search(rf"^lappend devices {model}\s*$", b, re.M)]
+        assert len(blocks) == 1, f"{model}: {len(blocks)} device blocks in the kit netgen setup"
+        tols = re.findall(r"tolerance\s+(\{[wl] [0-9.]+\})\s+(\{[wl] [0-9.]+\})", blocks[0])
+        assert tols, f"{model}: no W/L tolerance in its block of the kit netgen setup"
+        for pair in tols:
+            got = dict(x.strip("{}").split() for x in pair)
+            assert float(got["w"]) == want and float(got["l"]) == want, (model, got)

@@ -171,6 +171,8 @@ def run(ctx) -> list:
     rcx.record(b / "rcx" / rcx.RECORD, record)
     rfigs = {f"{c}_nets": r["nets"] for c, r in record.items()}
     rfigs.update({f"{c}_rules": Path(r["rules"]).name for c, r in record.items()})
+    if not record:
+        rreasons.append("no corner extracted (docs/spec.yaml lists none?)")
     out["rcx"] = Verdict(STEP, subject("rcx"), not rreasons, rfigs, str(b / "rcx" / rcx.RECORD), rreasons)
 
     results = {}

@@ -129,7 +129,8 @@ def judge_corners(results: dict, subject: str) -> Verdict:
         wh = min(ok, key=lambda r: r.hold_slack_ns)
         figs = {"worst_setup_slack_ns": round(ws.setup_slack_ns, 4), "worst_setup_corner": ws.corner,
                 "worst_hold_slack_ns": round(wh.hold_slack_ns, 4), "worst_hold_corner": wh.corner,
-                "max_slew_violations": sum(r.max_slew_violations for r in ok)}
+                "max_slew_violations": sum(r.max_slew_violations for r in ok),
+                "max_cap_violations": sum(r.max_cap_violations for r in ok)}
     return Verdict("block", subject, not reasons, figs, "", reasons)
 
 

@@ -30,7 +30,7 @@ from ..tools import need, run, spiceinit
 SUPPLY_NODE = "vpwr"          # VPWR and VPB (VPB = VPWR)
 GROUND_NODE = "0"             # VGND and VNB (VNB = VGND)
 POWER_PINS = {"VPWR": SUPPLY_NODE, "VPB": SUPPLY_NODE, "VGND": GROUND_NODE, "VNB": GROUND_NODE}
-SETTLE_FRAC = 0.02            # an output must end within 2 % of vdd of its rail (else: not settled)
+SETTLE_FRAC = specmod.tol("settle_frac")   # an output must end this near its rail (docs/spec.yaml)
 
 
 # ----------------------------------------------------------------------------------- corners

@@ -10,14 +10,16 @@ files ("liberty_opensta"). A (cell, corner) verdict passes when
   (b) the separate bench (carecomp.char.resim) re-simulates the cell's first arc at the bench
       point and at the table's far corner: cell_rise, cell_fall, rise_transition,
       fall_transition within resim_rel or resim_abs_ns of the committed table (index points only);
-  (c) independent checks of the other entry types against the separate bench: timing_sense
+  (c) checks of the other entry types against the separate bench (its own decks and .meas; it
+      shares the table indices, thresholds and netlist binding with the characterisation): timing_sense
       against the measured crossing order, rise/fall/average input capacitance against its own
       ramp-charge bench, rise_power/fall_power at the bench point against its energy bench,
       every leakage_power state and cell_leakage_power against its own .dc bench; each within
       its tolerance (tolerances.liberty_check_*), and each tolerance must be tight enough to
       catch a factor of 2 at the point checked (else the check fails as too loose);
   (d) tt only: the specify region of cells/<folder>/<name>.v equals the text generated from the
-      committed tt Liberty (cell_rise, cell_fall at the bench point, in ns).
+      committed tt Liberty (cell_rise, cell_fall at the bench point, in ns);
+  (e) the area equals the committed LEF's SIZE width x height (Magic's view of the GDS).
 """
 from __future__ import annotations
 
@@ -378,6 +380,14 @@ def bench_checks(cell: Cell, lib: LF.Group, bres: dict, figs: dict) -> list:
     if cell.name not in cells:
         return [f"{cell.name} is not in the committed Liberty"]
     lc = cells[cell.name]
+    # every item the separate bench must have measured (a missing one is a failure, not a skip)
+    if len(bres.get("points", {})) != len(R.bench_points()):
+        probs.append(f"separate bench: {len(bres.get('points', {}))} points, not {len(R.bench_points())}")
+    if set(bres.get("cap", {})) != set(cell.inputs):
+        probs.append(f"separate bench: input capacitance of {sorted(bres.get('cap', {}))}, not {sorted(cell.inputs)}")
+    want_states = {B.when_of(s) for s in B.states(cell)}
+    if set(bres.get("leakage", {})) != want_states:
+        probs.append(f"separate bench: leakage states {sorted(bres.get('leakage', {}))}, not {sorted(want_states)}")
     related, pin = bres["arc"]
     p = LF.pin_of(lc, pin)
     t = LF.timing_of(p, related)
@@ -504,6 +514,26 @@ def regenerate(ctx, cors: list) -> tuple:
     return char, bres, errors
 
 
+def lef_area(cells_dir: Path, cell: Cell) -> float:
+    """SIZE width x height of the committed LEF view (written by Magic from the GDS): the area's
+    independent source."""
+    lef = Path(cells_dir) / cell.folder / f"{cell.name}.lef"
+    if not lef.is_file():
+        raise ToolError(f"committed LEF missing (the area's independent source): {lef}")
+    m = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", lef.read_text(), re.M)
+    if not m:
+        raise ToolError(f"{lef}: no SIZE statement")
+    return float(m.group(1)) * float(m.group(2))
+
+
+def area_diffs(lib: LF.Group, cell: Cell, cells_dir: Path) -> list:
+    lc = LF.cells_of(lib).get(cell.name)
+    if lc is None or lc.attr("area") is None:
+        return [f"{cell.name}: no area in the committed Liberty"]
+    a, want = float(lc.attr("area")), lef_area(cells_dir, cell)
+    return [] if abs(a - want) <= 1e-6 else [f"area {a} is not the LEF's SIZE product {want:.6f}"]
+
+
 def gate_cell(cell: Cell, cor: B.Corner, committed: LF.Group | None, regenerated: LF.Group | None,
               bres: dict | None, cells_dir: Path, report: str) -> Verdict:
     subject = f"{cell.name}/{cor.name}"
@@ -513,6 +543,7 @@ def gate_cell(cell: Cell, cor: B.Corner, committed: LF.Group | None, regenerated
     d = regen_diffs(committed, regenerated, cell.name)
     figs["regen_diffs"] = len(d)
     probs += [f"(a) {x}" for x in d[:20]] + ([f"(a) ... {len(d) - 20} more"] if len(d) > 20 else [])
+    probs += [f"(e) {x}" for x in area_diffs(committed, cell, cells_dir)]
     if cell.kind == "logic":
         if bres is None:
             raise ToolError("no separate-bench result")

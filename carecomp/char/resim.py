@@ -54,6 +54,14 @@ def _head(title, cor, net, cell):
     return B.deck_head(title, cor, net, cell)
 
 
+def ramp_from_spec(slew_ns: float) -> float:
+    """0-100 % time of the input ramp for a 20-80 % slew, from the specification's own pair
+    (bench.input_ramp_ns for bench.input_slew_ns), not from carecomp.char.bench.ramp_ns: an error
+    in the characterisation's conversion then shows as a delay difference at this gate."""
+    b = specmod.spec()["bench"]
+    return slew_ns * float(b["input_ramp_ns"]) / float(b["input_slew_ns"])
+
+
 def _pwl(vdd: float, td: float, ramp: float, tf: float) -> str:
     f = B.fmt
     return (f"PWL(0 0 {f(td)}n 0 {f(td + ramp)}n {f(vdd)} {f(tf)}n {f(vdd)} "
@@ -71,7 +79,7 @@ def delay_deck(cell: Cell, cor, net: Path, g, point) -> str:
     hi = vdd * conv["slew_hi_pct"] / 100
     vin, vout = B.signal_node(g.related), B.signal_node(g.pin)
     L = _head(f"separate bench: {cell.name} {g.key} at {slew} ns / {load} pF, corner {cor.name}", cor, net, cell)
-    L.append(f"Vdrv {vin} 0 {_pwl(vdd, w['td'], w['ramp'], w['tf'])}")
+    L.append(f"Vdrv {vin} 0 {_pwl(vdd, w['td'], ramp_from_spec(slew), w['tf'])}")
     for s, v in sorted(g.side.items()):
         L.append(f"Vfix_{s.lower()} {B.signal_node(s)} 0 DC {f(vdd * v)}")
     for o in cell.outputs:
@@ -110,7 +118,7 @@ def cap_deck(cell: Cell, cor, net: Path, g) -> str:
     f = B.fmt
     vin = B.signal_node(g.related)
     L = _head(f"separate bench: input capacitance of {cell.name}.{g.related}, corner {cor.name}", cor, net, cell)
-    L.append(f"Vpin {vin} 0 {_pwl(cor.vdd, w['td'], w['ramp'], w['tf'])}")
+    L.append(f"Vpin {vin} 0 {_pwl(cor.vdd, w['td'], ramp_from_spec(slew), w['tf'])}")
     for s, v in sorted(g.side.items()):
         L.append(f"Vfix_{s.lower()} {B.signal_node(s)} 0 DC {f(cor.vdd * v)}")
     for o in cell.outputs:

@@ -1,4 +1,4 @@
-* carecomp_sc__buf_4: buffer, two inverting stages, drive strength 4. Hand-written from the circuit.
+* carecomp_sc__buf_4: buffer, two inverting stages, drive strength 4. Written from the circuit, not extracted from the layout.
 * Stage 1 (A -> n_inner): one nfet W=0.65 um and one pfet W=0.98 um.
 * Stage 2 (n_inner -> X): four nfet fingers W=0.65 um and four pfet fingers W=0.98 um
 * (summed 2.60 / 3.92 um: four times stage 1, so stage 1 drives a fan-out of 4).

@@ -1,4 +1,4 @@
-* carecomp_sc__inv_2: static CMOS inverter, drive strength 2. Hand-written from the circuit.
+* carecomp_sc__inv_2: static CMOS inverter, drive strength 2. Written from the circuit, not extracted from the layout.
 * Sizes: two nfet fingers of W=0.65 um and two pfet fingers of W=0.98 um, all L=0.15 um
 * (summed 1.30 / 1.96 um, pfet/nfet 1.5 for roughly equal rise and fall drive at tt).
 * netgen merges the parallel fingers before its 1 % W check (summed 1.30 / 1.96 um are compared).

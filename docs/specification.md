@@ -89,6 +89,7 @@ tight enough to catch a factor of 2 at the point it checks, or it fails.
 | post-extraction output level | within 10 % of its rail at the end of each window |
 | DC current of a cell with no logic | under 1 nA at either corner |
 | netgen W/L tolerance | 1 % (the kit setup's) |
-| not a kit cell | no kit cell equal, or with XOR area under 5 % of the union area on diff, poly, li1, met1, in any of 8 orientations |
+| not a kit cell | no kit cell equal, or with XOR area under 5 % of the union area on diff, poly, li1, met1, in any of 8 orientations (kit cells whose per-layer areas alone put the ratio at 5 % or more are not XORed) |
+| characterisation settling | every output ends each half of a characterisation run within 2 % of vdd of its rail |
 | block STA, each corner | worst setup and hold slack at least 0 ns, no max-transition or max-capacitance violation |
 | CI wall time | 60 minutes |
