@@ -7,7 +7,15 @@ with its reason. CI prints this file. No release is cut while it holds a row.
 
 | item | state | reason |
 |---|---|---|
-| (filled in from the CI run of issue 2) | | |
+| DC test of tap_1 and fill_1 | met only trivially: the current reads 0 A at both corners | Magic extracts no n-well/substrate junction and the kit's combined models hold no n-well-to-substrate diode (only deep n-well ones), so no leakage path is simulated; a short or a leaking device would show (tests plant both), the junction's own leakage does not |
+| a licon1 on poly with no li1 over it | reported by neither DRC | found while planting buf4_inner_cut: Magic reads licon1 as a contact that carries its li1, and the kit's KLayout deck has no rule that flags it; LVS catches the open it makes; no project rule was added |
+| W differences under netgen's 1 % after parallel merging | not caught by LVS | the kit setup's tolerance (1 %) is applied to the summed W: one 5 nm step on inv_2's 1.30 um nfets is 0.38 %; the planted lvs_width fault uses buf_4's single stage-1 nfet, where +0.01 um (two grid steps, 1.5 %) is the smallest change past the limit; no exact W/L compare of the project's own is built |
+| kit XOR of a copy padded on two opposite sides | not caught | the near-copy ratio aligns the bounding boxes at each of the four corners only; a copy grown on one side is caught (tested), one grown on two opposite sides aligns at no corner |
+| LEF pin-on-metal check of VNB | weaker than for metal pins | there is no drawn pwell: the VNB pin is checked against the cell box less the n-well |
+| Liberty non-unate arcs and cells with several outputs | coded, not exercised | no such cell is built yet (xnx2, mux2tg_1, fa_1 will be the first) |
+| internal_power away from the bench point | checked by regeneration only | the separate energy bench runs at the bench point only |
+| planted DRC violation inside the merged block GDS | no such test | the block's DRC calls the same gate functions as the cells, whose planted cases are tested; no fault is planted in the block itself |
+| OpenRCX SPEFs of the two corners | not compared with each other | each corner's SPEF is judged present and annotating every signal net; nom against max is not checked |
 
 ## Product not yet built (issue 2 built the spine only)
 
