@@ -67,7 +67,7 @@ library ("carecomp_sc__ss_100C_1v80") {
     index_2 ("0.002, 0.01, 0.058, 0.15");
   }
   cell ("carecomp_sc__buf_4") {
-    area : 12.7872;
+    area : 11.1888;
     cell_leakage_power : 9.87373;
     leakage_power () {
       when : "!A";
@@ -99,9 +99,9 @@ library ("carecomp_sc__ss_100C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00287919;
-      rise_capacitance : 0.00288257;
-      fall_capacitance : 0.00287582;
+      capacitance : 0.00265507;
+      rise_capacitance : 0.0026584;
+      fall_capacitance : 0.00265175;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -120,40 +120,40 @@ library ("carecomp_sc__ss_100C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0900991, 0.107879, 0.185176, 0.323752", \
-            "0.124072, 0.142228, 0.219042, 0.357465", \
-            "0.196427, 0.218472, 0.298916, 0.437295", \
-            "0.293732, 0.3232, 0.418121, 0.557268" \
+            "0.090321, 0.108086, 0.185365, 0.323941", \
+            "0.124242, 0.142382, 0.219184, 0.357608", \
+            "0.196521, 0.218533, 0.298963, 0.437356", \
+            "0.293679, 0.323117, 0.41798, 0.55713" \
           );
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.112526, 0.130616, 0.196861, 0.297215", \
-            "0.145866, 0.164092, 0.230571, 0.330922", \
-            "0.23105, 0.251736, 0.323163, 0.424699", \
-            "0.349013, 0.375343, 0.462602, 0.571785" \
+            "0.112792, 0.130869, 0.197066, 0.297398", \
+            "0.146097, 0.16428, 0.23071, 0.331039", \
+            "0.23119, 0.251853, 0.323251, 0.424786", \
+            "0.348981, 0.375288, 0.462483, 0.571641" \
           );
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0249128, 0.041567, 0.143144, 0.34802", \
-            "0.0297982, 0.0447044, 0.143784, 0.348224", \
-            "0.0380223, 0.0558411, 0.146736, 0.348643", \
-            "0.0562812, 0.0769908, 0.161338, 0.352963" \
+            "0.0249644, 0.0415589, 0.143155, 0.348036", \
+            "0.0297849, 0.0446623, 0.143786, 0.348241", \
+            "0.0380223, 0.0558278, 0.146757, 0.348675", \
+            "0.0563164, 0.0769951, 0.161341, 0.353014" \
           );
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0249792, 0.0382598, 0.101468, 0.223817", \
-            "0.0297994, 0.0419487, 0.102952, 0.223972", \
-            "0.0380958, 0.0495757, 0.108606, 0.225944", \
-            "0.0555386, 0.0705018, 0.130498, 0.240096" \
+            "0.0249915, 0.0382521, 0.101444, 0.223815", \
+            "0.0298147, 0.0418883, 0.102919, 0.223978", \
+            "0.0380573, 0.049564, 0.108617, 0.225973", \
+            "0.0555778, 0.070523, 0.130489, 0.240119" \
           );
         }
       }
@@ -163,20 +163,20 @@ library ("carecomp_sc__ss_100C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0266483, 0.0400541, 0.119446, 0.26919", \
-            "0.0258457, 0.0396245, 0.118759, 0.268587", \
-            "0.0288293, 0.0409752, 0.118917, 0.268661", \
-            "0.036315, 0.0477306, 0.124058, 0.272909" \
+            "0.0269246, 0.0403313, 0.119731, 0.269474", \
+            "0.026098, 0.0398909, 0.119025, 0.268855", \
+            "0.0290608, 0.0412054, 0.119155, 0.2689", \
+            "0.0365398, 0.047957, 0.124286, 0.273141" \
           );
         }
         fall_power ("energy_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0282103, 0.0156559, -0.0603704, -0.208721", \
-            "0.0281639, 0.0151393, -0.0610229, -0.209181", \
-            "0.0304061, 0.0170195, -0.0602577, -0.208452", \
-            "0.040252, 0.0246058, -0.0547875, -0.203483" \
+            "0.0279986, 0.0154454, -0.0605723, -0.208925", \
+            "0.0279355, 0.0149054, -0.0612538, -0.209413", \
+            "0.0301592, 0.0167702, -0.0605054, -0.208698", \
+            "0.0399994, 0.0243515, -0.0550415, -0.203735" \
           );
         }
       }
@@ -208,7 +208,7 @@ library ("carecomp_sc__ss_100C_1v80") {
     }
   }
   cell ("carecomp_sc__inv_2") {
-    area : 6.3936;
+    area : 4.7952;
     cell_leakage_power : 3.94871;
     leakage_power () {
       when : "!A";
@@ -240,9 +240,9 @@ library ("carecomp_sc__ss_100C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00510662;
-      rise_capacitance : 0.00510213;
-      fall_capacitance : 0.00511112;
+      capacitance : 0.00482076;
+      rise_capacitance : 0.00481616;
+      fall_capacitance : 0.00482536;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -261,40 +261,40 @@ library ("carecomp_sc__ss_100C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0279447, 0.0528941, 0.197839, 0.473714", \
-            "0.0471049, 0.0853218, 0.231257, 0.507276", \
-            "0.0713667, 0.139573, 0.339453, 0.614187", \
-            "0.104464, 0.21013, 0.553618, 0.92228" \
+            "0.0280228, 0.0529933, 0.197955, 0.473833", \
+            "0.0472269, 0.085418, 0.231363, 0.507389", \
+            "0.0714986, 0.139681, 0.339544, 0.614288", \
+            "0.104623, 0.210254, 0.553721, 0.922373" \
           );
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0239878, 0.0417924, 0.143163, 0.336266", \
-            "0.0393405, 0.0714412, 0.177425, 0.370563", \
-            "0.0597999, 0.116669, 0.282546, 0.479145", \
-            "0.0795231, 0.173737, 0.458994, 0.766296" \
+            "0.0240599, 0.0418683, 0.14325, 0.336354", \
+            "0.0394214, 0.071517, 0.177506, 0.370649", \
+            "0.0599025, 0.116753, 0.282622, 0.479224", \
+            "0.079666, 0.173842, 0.459078, 0.766374" \
           );
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.019908, 0.0540192, 0.269129, 0.681525", \
-            "0.0431756, 0.0694631, 0.269212, 0.681605", \
-            "0.0777672, 0.129321, 0.299417, 0.681775", \
-            "0.145749, 0.229959, 0.492814, 0.79912" \
+            "0.019924, 0.0540465, 0.269157, 0.681552", \
+            "0.043154, 0.0694873, 0.269233, 0.681631", \
+            "0.0778165, 0.129377, 0.299429, 0.6818", \
+            "0.145816, 0.230026, 0.492837, 0.799129" \
           );
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.013021, 0.0334741, 0.167554, 0.424847", \
-            "0.0339462, 0.0517453, 0.167859, 0.42508", \
-            "0.0643578, 0.0992977, 0.210098, 0.429808", \
-            "0.134917, 0.19539, 0.376318, 0.579014" \
+            "0.0130089, 0.0334902, 0.167572, 0.424864", \
+            "0.033988, 0.0517309, 0.167869, 0.425097", \
+            "0.064376, 0.0993249, 0.210089, 0.429821", \
+            "0.134966, 0.195416, 0.376318, 0.579008" \
           );
         }
       }
@@ -304,20 +304,20 @@ library ("carecomp_sc__ss_100C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0157581, 0.0294399, 0.107847, 0.257031", \
-            "0.0164659, 0.0291011, 0.107345, 0.256734", \
-            "0.0202633, 0.0320773, 0.108277, 0.257045", \
-            "0.0334975, 0.0435087, 0.115609, 0.261349" \
+            "0.015439, 0.0291272, 0.107548, 0.256736", \
+            "0.0161476, 0.028782, 0.107041, 0.25643", \
+            "0.0199348, 0.0317525, 0.10796, 0.256736", \
+            "0.0331657, 0.0431793, 0.115285, 0.261029" \
           );
         }
         fall_power ("energy_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "-0.0072364, -0.0193757, -0.0965699, -0.245493", \
-            "-0.00742241, -0.0198675, -0.0968763, -0.245647", \
-            "-0.00415393, -0.018484, -0.0968572, -0.245717", \
-            "0.00867798, -0.0084341, -0.0926285, -0.243632" \
+            "-0.00687713, -0.0190081, -0.0961957, -0.245117", \
+            "-0.0070668, -0.0195094, -0.0965074, -0.245274", \
+            "-0.00380674, -0.0181317, -0.0964936, -0.245346", \
+            "0.00902273, -0.00808574, -0.0922725, -0.243269" \
           );
         }
       }

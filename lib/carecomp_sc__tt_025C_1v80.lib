@@ -67,7 +67,7 @@ library ("carecomp_sc__tt_025C_1v80") {
     index_2 ("0.002, 0.01, 0.058, 0.15");
   }
   cell ("carecomp_sc__buf_4") {
-    area : 12.7872;
+    area : 11.1888;
     cell_leakage_power : 1.24133;
     leakage_power () {
       when : "!A";
@@ -99,9 +99,9 @@ library ("carecomp_sc__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0028623;
-      rise_capacitance : 0.00285493;
-      fall_capacitance : 0.00286967;
+      capacitance : 0.00263827;
+      rise_capacitance : 0.00263121;
+      fall_capacitance : 0.00264534;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -120,40 +120,40 @@ library ("carecomp_sc__tt_025C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0746601, 0.0897896, 0.16014, 0.289557", \
-            "0.107532, 0.123062, 0.192956, 0.322351", \
-            "0.168013, 0.188045, 0.261314, 0.390384", \
-            "0.236713, 0.264494, 0.350864, 0.479793" \
+            "0.0748254, 0.0899429, 0.160288, 0.289706", \
+            "0.107666, 0.12318, 0.19307, 0.322461", \
+            "0.168065, 0.188075, 0.261332, 0.390422", \
+            "0.236645, 0.264395, 0.35071, 0.479646" \
           );
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.100338, 0.115599, 0.168642, 0.246443", \
-            "0.136168, 0.151182, 0.204089, 0.281944", \
-            "0.223796, 0.242154, 0.301341, 0.38084", \
-            "0.35282, 0.377256, 0.454838, 0.543534" \
+            "0.100572, 0.115816, 0.168814, 0.246593", \
+            "0.136312, 0.15134, 0.204202, 0.282034", \
+            "0.223897, 0.242239, 0.301401, 0.3809", \
+            "0.35279, 0.377198, 0.454721, 0.543378" \
           );
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0206292, 0.0351371, 0.130771, 0.321553", \
-            "0.0253486, 0.0383847, 0.131015, 0.321623", \
-            "0.037909, 0.0495704, 0.133885, 0.322204", \
-            "0.0518016, 0.0708697, 0.146335, 0.325098" \
+            "0.0206202, 0.0351434, 0.13078, 0.321569", \
+            "0.0253606, 0.0383459, 0.131013, 0.321635", \
+            "0.0379052, 0.0495602, 0.133913, 0.32224", \
+            "0.0518201, 0.0708798, 0.146347, 0.325141" \
           );
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0212937, 0.031828, 0.0797613, 0.171164", \
-            "0.0244009, 0.0342027, 0.0814036, 0.171563", \
-            "0.0343762, 0.0445068, 0.0870573, 0.174502", \
-            "0.0536408, 0.0659623, 0.113039, 0.191579" \
+            "0.0212824, 0.0318111, 0.0797436, 0.171156", \
+            "0.024331, 0.0341724, 0.0813643, 0.171563", \
+            "0.0344847, 0.044546, 0.0870586, 0.174526", \
+            "0.0536957, 0.0659951, 0.113032, 0.191592" \
           );
         }
       }
@@ -163,20 +163,20 @@ library ("carecomp_sc__tt_025C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0254637, 0.039013, 0.118553, 0.268375", \
-            "0.0244742, 0.0371005, 0.116854, 0.266812", \
-            "0.0263803, 0.0395123, 0.117407, 0.26714", \
-            "0.0325944, 0.044228, 0.12103, 0.270104" \
+            "0.0257411, 0.0392918, 0.11884, 0.268659", \
+            "0.0247226, 0.0373579, 0.117119, 0.267077", \
+            "0.0266157, 0.0397501, 0.117648, 0.267383", \
+            "0.0328225, 0.0444582, 0.121262, 0.270338" \
           );
         }
         fall_power ("energy_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0271445, 0.0148498, -0.0611199, -0.209518", \
-            "0.026525, 0.0145544, -0.0616883, -0.210004", \
-            "0.028742, 0.0155786, -0.0613355, -0.209452", \
-            "0.0374472, 0.0218032, -0.0569786, -0.205422" \
+            "0.0269293, 0.0146387, -0.0613283, -0.209728", \
+            "0.0262861, 0.0143114, -0.0619238, -0.210244", \
+            "0.0284917, 0.015327, -0.0615852, -0.209701", \
+            "0.0371939, 0.0215478, -0.0572342, -0.205676" \
           );
         }
       }
@@ -208,7 +208,7 @@ library ("carecomp_sc__tt_025C_1v80") {
     }
   }
   cell ("carecomp_sc__inv_2") {
-    area : 6.3936;
+    area : 4.7952;
     cell_leakage_power : 0.496531;
     leakage_power () {
       when : "!A";
@@ -240,9 +240,9 @@ library ("carecomp_sc__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00510595;
-      rise_capacitance : 0.00510777;
-      fall_capacitance : 0.00510413;
+      capacitance : 0.00482026;
+      rise_capacitance : 0.00482213;
+      fall_capacitance : 0.00481839;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -261,40 +261,40 @@ library ("carecomp_sc__tt_025C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0267505, 0.0499565, 0.185531, 0.443363", \
-            "0.047319, 0.08381, 0.220413, 0.47833", \
-            "0.0771731, 0.143405, 0.333606, 0.589843", \
-            "0.12718, 0.229908, 0.561786, 0.911528" \
+            "0.026823, 0.0500416, 0.185636, 0.443473", \
+            "0.047433, 0.0838957, 0.220505, 0.478433", \
+            "0.0772918, 0.143506, 0.333687, 0.589932", \
+            "0.12733, 0.230029, 0.56188, 0.911616" \
           );
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.019966, 0.0343189, 0.111846, 0.259645", \
-            "0.0321191, 0.0597244, 0.145914, 0.293671", \
-            "0.0413168, 0.0935108, 0.241839, 0.401412", \
-            "0.033231, 0.121409, 0.381139, 0.654823" \
+            "0.0200243, 0.0343781, 0.111912, 0.259713", \
+            "0.0321947, 0.0597886, 0.145975, 0.293737", \
+            "0.0414099, 0.0935906, 0.241902, 0.401472", \
+            "0.0333606, 0.121505, 0.38121, 0.654887" \
           );
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0182616, 0.0494768, 0.248997, 0.631497", \
-            "0.041532, 0.0650481, 0.249252, 0.631609", \
-            "0.0755606, 0.125758, 0.280494, 0.632002", \
-            "0.148565, 0.229535, 0.474808, 0.752012" \
+            "0.0182605, 0.0495043, 0.249023, 0.631523", \
+            "0.0415075, 0.0650843, 0.249274, 0.631632", \
+            "0.0755941, 0.125794, 0.280505, 0.632025", \
+            "0.148645, 0.229598, 0.47483, 0.752026" \
           );
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0113968, 0.025377, 0.126386, 0.320663", \
-            "0.0301757, 0.0472834, 0.128577, 0.32091", \
-            "0.0595078, 0.0900254, 0.183042, 0.334774", \
-            "0.129132, 0.181247, 0.338586, 0.510389" \
+            "0.011395, 0.0253874, 0.126399, 0.320675", \
+            "0.0301647, 0.0472847, 0.128586, 0.320921", \
+            "0.0595115, 0.0900306, 0.183039, 0.334779", \
+            "0.129185, 0.181268, 0.338583, 0.510381" \
           );
         }
       }
@@ -304,20 +304,20 @@ library ("carecomp_sc__tt_025C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0152874, 0.0289294, 0.107458, 0.256693", \
-            "0.0160175, 0.0285779, 0.106819, 0.256293", \
-            "0.0192175, 0.0312316, 0.107609, 0.256451", \
-            "0.0308659, 0.0411133, 0.114021, 0.260212" \
+            "0.0149661, 0.0286139, 0.107159, 0.256396", \
+            "0.0156989, 0.0282568, 0.106511, 0.255987", \
+            "0.0188883, 0.0309055, 0.107289, 0.256138", \
+            "0.0305332, 0.0407833, 0.113693, 0.259889" \
           );
         }
         fall_power ("energy_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "-0.00741735, -0.0195778, -0.0967732, -0.245713", \
-            "-0.0077683, -0.0201417, -0.0970762, -0.245863", \
-            "-0.00524637, -0.0194667, -0.0974053, -0.246118", \
-            "0.0059261, -0.011545, -0.0950434, -0.245196" \
+            "-0.00705973, -0.0192101, -0.0963989, -0.245337", \
+            "-0.00741503, -0.0197843, -0.096706, -0.245489", \
+            "-0.0048966, -0.0191129, -0.0970408, -0.245747", \
+            "0.00627138, -0.0111954, -0.094686, -0.244832" \
           );
         }
       }

@@ -123,7 +123,7 @@ def test_arrays_layout(tmp_path):
     top = lay.cell("tit_inv_2")
     order = sorted((i.trans.disp.x, lay.cell(i.cell_index).name) for i in top.each_inst())
     assert [n for _, n in order] == [tech.cell_name(f) for f in ("tap_1", "inv_2", "tap_1")]
-    assert [x for x, _ in order] == [0, 480, 480 + 1920]
+    assert [x for x, _ in order] == [0, 480, 480 + 1440]          # tap_1 is one site, inv_2 three
     lay = kdb.Layout()
     lay.read(str(got["abut_array"]))
     top = lay.cell("abut_array")
