@@ -289,10 +289,13 @@ def check_cell(gds, top: str, kit: Kit, subject: str | None = None, report: Path
         return fail(STEP, subject, f"cannot read {gds}: {type(e).__name__}: {e}")
     best = least(ratios)
     passed, reasons = judge(exact, best, limit)
+    # least_xored_*: the closest of the kit cells that were XORed (those the area bound did not rule
+    # out); a screened-out kit cell may have a lower true ratio, but its bound (least_screen_bound
+    # is the least of them) is already at or over the limit, which is all the verdict needs.
     figures = {
-        "least_ratio": None if best is None else round(best.ratio, 6),
-        "least_kit_cell": None if best is None else best.kit_cell,
-        "least_orientation": None if best is None else best.orientation,
+        "least_xored_ratio": None if best is None else round(best.ratio, 6),
+        "least_xored_kit_cell": None if best is None else best.kit_cell,
+        "least_xored_orientation": None if best is None else best.orientation,
         "compared": len(ratios),
         "screened_out": len(kit.cells) - len(near),
         "least_screen_bound": None if rest_bound is None else round(rest_bound, 6),

@@ -61,7 +61,7 @@ def test_built_cell_is_not_a_kit_cell(cell):
     assert p.is_file(), f"no kitxor verdict for {cell} under {BUILD} (run `make flow`)"
     v = Verdict.read(p)
     assert v.passed, v.line()
-    assert v.figures["least_ratio"] is None or v.figures["least_ratio"] >= LIMIT
+    assert v.figures["least_xored_ratio"] is None or v.figures["least_xored_ratio"] >= LIMIT
     assert all(n > 0 for n in v.figures["kit_cells_read"].values()) and len(v.figures["kit_cells_read"]) == 3
 
 
@@ -79,7 +79,7 @@ def test_kit_cell_moved_and_mirrored_is_exact(tmp_path, kit):
     v = kitxor.check_cell(gds, "cand", kit)
     assert not v.passed
     assert any(e.startswith(HS_INV) for e in v.figures["exact"]), v.figures
-    assert v.figures["least_ratio"] == 0 and v.figures["least_kit_cell"] == HS_INV
+    assert v.figures["least_xored_ratio"] == 0 and v.figures["least_xored_kit_cell"] == HS_INV
     assert any("equal to kit cell" in r for r in v.reasons)
 
 
@@ -95,7 +95,7 @@ def test_kit_cell_plus_one_rectangle_is_a_near_copy(tmp_path, kit):
                    extra=[(1.0, -1.5, 1.17, -1.3)])            # inside the moved cell's bbox
     v = kitxor.check_cell(gds, "cand", kit)
     assert not v.passed and not v.figures["exact"], v.figures
-    assert 0 < v.figures["least_ratio"] < LIMIT and v.figures["least_kit_cell"] == HS_INV
+    assert 0 < v.figures["least_xored_ratio"] < LIMIT and v.figures["least_xored_kit_cell"] == HS_INV
     assert any("near copy" in r for r in v.reasons)
 
 
@@ -106,7 +106,7 @@ def test_kit_cell_plus_a_rectangle_beyond_its_edge_is_a_near_copy(tmp_path, kit)
                    extra=[(-0.12, -0.45, 0.05, -0.28)])   # bbox grows under 10 %
     v = kitxor.check_cell(gds, "cand", kit)
     assert not v.passed and not v.figures["exact"], v.figures
-    assert v.figures["least_ratio"] < LIMIT and v.figures["least_kit_cell"] == "sky130_fd_sc_hd__nand2_1"
+    assert v.figures["least_xored_ratio"] < LIMIT and v.figures["least_xored_kit_cell"] == "sky130_fd_sc_hd__nand2_1"
 
 
 def test_one_kit_copy_among_cells_fails_the_rest_pass(tmp_path, kit):
@@ -121,7 +121,7 @@ def test_one_kit_copy_among_cells_fails_the_rest_pass(tmp_path, kit):
     kit_copy(ctx.gds(buf), "sky130_fd_sc_hdll__buf_4", "sky130_fd_sc_hdll", kdb.DCplxTrans(), top=buf.name)
     vs = {v.subject: v for v in kitxor.run(ctx)}
     assert vs[inv.name].passed, vs[inv.name].line()
-    assert not vs[buf.name].passed and vs[buf.name].figures["least_kit_cell"] == "sky130_fd_sc_hdll__buf_4"
+    assert not vs[buf.name].passed and vs[buf.name].figures["least_xored_kit_cell"] == "sky130_fd_sc_hdll__buf_4"
     assert Path(vs[buf.name].report).is_file()
 
 
@@ -288,8 +288,8 @@ def test_near_copy_just_past_and_just_inside_the_limit_on_real_geometry(tmp_path
     gds = tmp_path / "cand.gds"
     lay.write(str(gds))
     v = kitxor.check_cell(gds, "cand", kit)
-    assert v.figures["least_kit_cell"] == HS_INV and not v.figures["exact"], v.figures
-    assert v.figures["least_ratio"] == pytest.approx(w * h / (ks.area + w * h), abs=2e-6)
+    assert v.figures["least_xored_kit_cell"] == HS_INV and not v.figures["exact"], v.figures
+    assert v.figures["least_xored_ratio"] == pytest.approx(w * h / (ks.area + w * h), abs=2e-6)
     assert v.passed is (not fails), v.line()
 
 
