@@ -68,14 +68,14 @@ library ("carecomp_sc__ss_100C_1v80") {
   }
   cell ("carecomp_sc__buf_4") {
     area : 11.1888;
-    cell_leakage_power : 9.87373;
+    cell_leakage_power : 9.87358;
     leakage_power () {
       when : "!A";
-      value : 15.766;
+      value : 15.7658;
     }
     leakage_power () {
       when : "A";
-      value : 3.98142;
+      value : 3.98133;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -99,9 +99,9 @@ library ("carecomp_sc__ss_100C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00265507;
-      rise_capacitance : 0.0026584;
-      fall_capacitance : 0.00265175;
+      capacitance : 0.00265279;
+      rise_capacitance : 0.00265549;
+      fall_capacitance : 0.00265009;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -120,40 +120,40 @@ library ("carecomp_sc__ss_100C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.090321, 0.108086, 0.185365, 0.323941", \
-            "0.124242, 0.142382, 0.219184, 0.357608", \
-            "0.196521, 0.218533, 0.298963, 0.437356", \
-            "0.293679, 0.323117, 0.41798, 0.55713" \
+            "0.0955178, 0.114968, 0.201555, 0.356771", \
+            "0.129632, 0.149068, 0.235304, 0.390342", \
+            "0.202491, 0.225117, 0.314218, 0.469376", \
+            "0.300851, 0.330799, 0.431469, 0.587129" \
           );
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.112792, 0.130869, 0.197066, 0.297398", \
-            "0.146097, 0.16428, 0.23071, 0.331039", \
-            "0.23119, 0.251853, 0.323251, 0.424786", \
-            "0.348981, 0.375288, 0.462483, 0.571641" \
+            "0.120217, 0.139111, 0.210346, 0.319325", \
+            "0.153965, 0.172445, 0.243635, 0.35261", \
+            "0.238711, 0.259471, 0.334981, 0.444943", \
+            "0.356897, 0.38327, 0.473543, 0.590317" \
           );
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0249644, 0.0415589, 0.143155, 0.348036", \
-            "0.0297849, 0.0446623, 0.143786, 0.348241", \
-            "0.0380223, 0.0558278, 0.146757, 0.348675", \
-            "0.0563164, 0.0769951, 0.161341, 0.353014" \
+            "0.0295528, 0.0486278, 0.165803, 0.399764", \
+            "0.0325011, 0.0515728, 0.166067, 0.399856", \
+            "0.0436173, 0.059177, 0.169258, 0.400276", \
+            "0.0574973, 0.0796994, 0.180273, 0.403784" \
           );
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0249915, 0.0382521, 0.101444, 0.223815", \
-            "0.0298147, 0.0418883, 0.102919, 0.223978", \
-            "0.0380573, 0.049564, 0.108617, 0.225973", \
-            "0.0555778, 0.070523, 0.130489, 0.240119" \
+            "0.0289712, 0.0432746, 0.113672, 0.249482", \
+            "0.0319227, 0.0456468, 0.114726, 0.249714", \
+            "0.0381743, 0.0543981, 0.119647, 0.251428", \
+            "0.0584784, 0.0746045, 0.140058, 0.263815" \
           );
         }
       }
@@ -163,20 +163,20 @@ library ("carecomp_sc__ss_100C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0269246, 0.0403313, 0.119731, 0.269474", \
-            "0.026098, 0.0398909, 0.119025, 0.268855", \
-            "0.0290608, 0.0412054, 0.119155, 0.2689", \
-            "0.0365398, 0.047957, 0.124286, 0.273141" \
+            "0.0273247, 0.0406314, 0.119592, 0.269073", \
+            "0.0267678, 0.0406129, 0.119198, 0.268783", \
+            "0.0296113, 0.041654, 0.119488, 0.269005", \
+            "0.0368681, 0.0481842, 0.124326, 0.273019" \
           );
         }
         fall_power ("energy_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0279986, 0.0154454, -0.0605723, -0.208925", \
-            "0.0279355, 0.0149054, -0.0612538, -0.209413", \
-            "0.0301592, 0.0167702, -0.0605054, -0.208698", \
-            "0.0399994, 0.0243515, -0.0550415, -0.203735" \
+            "0.027297, 0.0145955, -0.0619301, -0.21049", \
+            "0.0273841, 0.0141685, -0.0623072, -0.210754", \
+            "0.0295708, 0.016018, -0.0614952, -0.209917", \
+            "0.0383405, 0.0233116, -0.0560732, -0.204958" \
           );
         }
       }
@@ -209,14 +209,14 @@ library ("carecomp_sc__ss_100C_1v80") {
   }
   cell ("carecomp_sc__inv_2") {
     area : 4.7952;
-    cell_leakage_power : 3.94871;
+    cell_leakage_power : 3.94864;
     leakage_power () {
       when : "!A";
-      value : 0.0202754;
+      value : 0.0202756;
     }
     leakage_power () {
       when : "A";
-      value : 7.87714;
+      value : 7.877;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -240,9 +240,9 @@ library ("carecomp_sc__ss_100C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00482076;
-      rise_capacitance : 0.00481616;
-      fall_capacitance : 0.00482536;
+      capacitance : 0.00513239;
+      rise_capacitance : 0.00512928;
+      fall_capacitance : 0.00513551;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -261,40 +261,40 @@ library ("carecomp_sc__ss_100C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0280228, 0.0529933, 0.197955, 0.473833", \
-            "0.0472269, 0.085418, 0.231363, 0.507389", \
-            "0.0714986, 0.139681, 0.339544, 0.614288", \
-            "0.104623, 0.210254, 0.553721, 0.922373" \
+            "0.0319957, 0.0598292, 0.220357, 0.525953", \
+            "0.0534035, 0.0922884, 0.253033, 0.558812", \
+            "0.0798335, 0.148925, 0.358741, 0.663349", \
+            "0.116656, 0.223319, 0.578935, 0.966948" \
           );
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0240599, 0.0418683, 0.14325, 0.336354", \
-            "0.0394214, 0.071517, 0.177506, 0.370649", \
-            "0.0599025, 0.116753, 0.282622, 0.479224", \
-            "0.079666, 0.173842, 0.459078, 0.766374" \
+            "0.0270336, 0.0461152, 0.155189, 0.363058", \
+            "0.0442547, 0.0764171, 0.189171, 0.39716", \
+            "0.0669695, 0.124167, 0.295209, 0.505013", \
+            "0.0906284, 0.185047, 0.478144, 0.796296" \
           );
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.019924, 0.0540465, 0.269157, 0.681552", \
-            "0.043154, 0.0694873, 0.269233, 0.681631", \
-            "0.0778165, 0.129377, 0.299429, 0.6818", \
-            "0.145816, 0.230026, 0.492837, 0.799129" \
+            "0.0233909, 0.0632333, 0.307773, 0.776436", \
+            "0.04695, 0.0765882, 0.307979, 0.776519", \
+            "0.0818292, 0.137044, 0.333539, 0.776446", \
+            "0.153958, 0.23996, 0.521837, 0.880003" \
           );
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0130089, 0.0334902, 0.167572, 0.424864", \
-            "0.033988, 0.0517309, 0.167869, 0.425097", \
-            "0.064376, 0.0993249, 0.210089, 0.429821", \
-            "0.134966, 0.195416, 0.376318, 0.579008" \
+            "0.0150364, 0.0379248, 0.185074, 0.467164", \
+            "0.0361249, 0.0537562, 0.185292, 0.467306", \
+            "0.067428, 0.104359, 0.223481, 0.470423", \
+            "0.141519, 0.202632, 0.391129, 0.610526" \
           );
         }
       }
@@ -304,20 +304,20 @@ library ("carecomp_sc__ss_100C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.015439, 0.0291272, 0.107548, 0.256736", \
-            "0.0161476, 0.028782, 0.107041, 0.25643", \
-            "0.0199348, 0.0317525, 0.10796, 0.256736", \
-            "0.0331657, 0.0431793, 0.115285, 0.261029" \
+            "0.0166777, 0.0303286, 0.108724, 0.257891", \
+            "0.017401, 0.0299237, 0.108252, 0.2576", \
+            "0.0208064, 0.0327278, 0.109069, 0.257909", \
+            "0.0335761, 0.0437117, 0.115994, 0.261932" \
           );
         }
         fall_power ("energy_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "-0.00687713, -0.0190081, -0.0961957, -0.245117", \
-            "-0.0070668, -0.0195094, -0.0965074, -0.245274", \
-            "-0.00380674, -0.0181317, -0.0964936, -0.245346", \
-            "0.00902273, -0.00808574, -0.0922725, -0.243269" \
+            "-0.00680981, -0.0190477, -0.0963195, -0.245257", \
+            "-0.00695536, -0.0195158, -0.096565, -0.245355", \
+            "-0.00408257, -0.018266, -0.0964988, -0.245366", \
+            "0.00817025, -0.00871805, -0.0925296, -0.243364" \
           );
         }
       }

@@ -68,14 +68,14 @@ library ("carecomp_sc__tt_025C_1v80") {
   }
   cell ("carecomp_sc__buf_4") {
     area : 11.1888;
-    cell_leakage_power : 1.24133;
+    cell_leakage_power : 1.24131;
     leakage_power () {
       when : "!A";
-      value : 1.97579;
+      value : 1.97577;
     }
     leakage_power () {
       when : "A";
-      value : 0.506864;
+      value : 0.506853;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -99,9 +99,9 @@ library ("carecomp_sc__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00263827;
-      rise_capacitance : 0.00263121;
-      fall_capacitance : 0.00264534;
+      capacitance : 0.00264023;
+      rise_capacitance : 0.00263478;
+      fall_capacitance : 0.00264568;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -120,40 +120,40 @@ library ("carecomp_sc__tt_025C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0748254, 0.0899429, 0.160288, 0.289706", \
-            "0.107666, 0.12318, 0.19307, 0.322461", \
-            "0.168065, 0.188075, 0.261332, 0.390422", \
-            "0.236645, 0.264395, 0.35071, 0.479646" \
+            "0.0805495, 0.0976352, 0.177708, 0.324202", \
+            "0.113525, 0.130956, 0.21052, 0.357074", \
+            "0.175436, 0.196112, 0.278189, 0.424586", \
+            "0.245529, 0.273689, 0.366486, 0.51258" \
           );
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.100572, 0.115816, 0.168814, 0.246593", \
-            "0.136312, 0.15134, 0.204202, 0.282034", \
-            "0.223897, 0.242239, 0.301401, 0.3809", \
-            "0.35279, 0.377198, 0.454721, 0.543378" \
+            "0.108049, 0.124063, 0.182048, 0.268361", \
+            "0.142497, 0.158827, 0.217066, 0.303391", \
+            "0.231249, 0.24988, 0.313296, 0.401038", \
+            "0.36155, 0.386343, 0.466662, 0.562464" \
           );
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0206202, 0.0351434, 0.13078, 0.321569", \
-            "0.0253606, 0.0383459, 0.131013, 0.321635", \
-            "0.0379052, 0.0495602, 0.133913, 0.32224", \
-            "0.0518201, 0.0708798, 0.146347, 0.325141" \
+            "0.0247091, 0.0424358, 0.153286, 0.373129", \
+            "0.0274312, 0.0453436, 0.153861, 0.373269", \
+            "0.0379437, 0.0553956, 0.15633, 0.373565", \
+            "0.0546488, 0.0741356, 0.166113, 0.375939" \
           );
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0212824, 0.0318111, 0.0797436, 0.171156", \
-            "0.024331, 0.0341724, 0.0813643, 0.171563", \
-            "0.0344847, 0.044546, 0.0870586, 0.174526", \
-            "0.0536957, 0.0659951, 0.113032, 0.191592" \
+            "0.0249686, 0.0363753, 0.0910648, 0.195233", \
+            "0.0293018, 0.0405571, 0.0923284, 0.195526", \
+            "0.0378567, 0.0481944, 0.0977873, 0.19801", \
+            "0.0545316, 0.0694134, 0.121352, 0.212614" \
           );
         }
       }
@@ -163,20 +163,20 @@ library ("carecomp_sc__tt_025C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0257411, 0.0392918, 0.11884, 0.268659", \
-            "0.0247226, 0.0373579, 0.117119, 0.267077", \
-            "0.0266157, 0.0397501, 0.117648, 0.267383", \
-            "0.0328225, 0.0444582, 0.121262, 0.270338" \
+            "0.0261833, 0.0395933, 0.118602, 0.26807", \
+            "0.0252212, 0.0384136, 0.11752, 0.267131", \
+            "0.0272408, 0.0403897, 0.117956, 0.267493", \
+            "0.0331785, 0.0447332, 0.121352, 0.270243" \
           );
         }
         fall_power ("energy_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0269293, 0.0146387, -0.0613283, -0.209728", \
-            "0.0262861, 0.0143114, -0.0619238, -0.210244", \
-            "0.0284917, 0.015327, -0.0615852, -0.209701", \
-            "0.0371939, 0.0215478, -0.0572342, -0.205676" \
+            "0.0262175, 0.0137248, -0.0626848, -0.21129", \
+            "0.0261306, 0.013304, -0.0631606, -0.211632", \
+            "0.0278208, 0.0146531, -0.0625412, -0.210936", \
+            "0.0354827, 0.0205465, -0.0582278, -0.206877" \
           );
         }
       }
@@ -209,14 +209,14 @@ library ("carecomp_sc__tt_025C_1v80") {
   }
   cell ("carecomp_sc__inv_2") {
     area : 4.7952;
-    cell_leakage_power : 0.496531;
+    cell_leakage_power : 0.496529;
     leakage_power () {
       when : "!A";
-      value : 0.00688826;
+      value : 0.00688862;
     }
     leakage_power () {
       when : "A";
-      value : 0.986173;
+      value : 0.98617;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -240,9 +240,9 @@ library ("carecomp_sc__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00482026;
-      rise_capacitance : 0.00482213;
-      fall_capacitance : 0.00481839;
+      capacitance : 0.00513377;
+      rise_capacitance : 0.00513789;
+      fall_capacitance : 0.00512965;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -261,40 +261,40 @@ library ("carecomp_sc__tt_025C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.026823, 0.0500416, 0.185636, 0.443473", \
-            "0.047433, 0.0838957, 0.220505, 0.478433", \
-            "0.0772918, 0.143506, 0.333687, 0.589932", \
-            "0.12733, 0.230029, 0.56188, 0.911616" \
+            "0.0307262, 0.0568527, 0.208574, 0.497107", \
+            "0.0535699, 0.0909228, 0.242667, 0.531325", \
+            "0.0854217, 0.153194, 0.353343, 0.640499", \
+            "0.139227, 0.243618, 0.5888, 0.95835" \
           );
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0200243, 0.0343781, 0.111912, 0.259713", \
-            "0.0321947, 0.0597886, 0.145975, 0.293737", \
-            "0.0414099, 0.0935906, 0.241902, 0.401472", \
-            "0.0333606, 0.121505, 0.38121, 0.654887" \
+            "0.0231646, 0.0383137, 0.123402, 0.285639", \
+            "0.0365688, 0.0651945, 0.157246, 0.319447", \
+            "0.0486094, 0.101544, 0.255581, 0.426393", \
+            "0.0441807, 0.133367, 0.402192, 0.688017" \
           );
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0182605, 0.0495043, 0.249023, 0.631523", \
-            "0.0415075, 0.0650843, 0.249274, 0.631632", \
-            "0.0755941, 0.125794, 0.280505, 0.632025", \
-            "0.148645, 0.229598, 0.47483, 0.752026" \
+            "0.0215152, 0.058501, 0.287266, 0.725758", \
+            "0.0450107, 0.072548, 0.287349, 0.725858", \
+            "0.0821012, 0.133342, 0.31378, 0.725826", \
+            "0.156038, 0.239714, 0.503246, 0.831122" \
           );
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.011395, 0.0253874, 0.126399, 0.320675", \
-            "0.0301647, 0.0472847, 0.128586, 0.320921", \
-            "0.0595115, 0.0900306, 0.183039, 0.334779", \
-            "0.129185, 0.181268, 0.338583, 0.510381" \
+            "0.0126447, 0.0293455, 0.142679, 0.360279", \
+            "0.0311007, 0.0496595, 0.143945, 0.360515", \
+            "0.0619549, 0.0953195, 0.194519, 0.371013", \
+            "0.13532, 0.188648, 0.353989, 0.539403" \
           );
         }
       }
@@ -304,20 +304,20 @@ library ("carecomp_sc__tt_025C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0149661, 0.0286139, 0.107159, 0.256396", \
-            "0.0156989, 0.0282568, 0.106511, 0.255987", \
-            "0.0188883, 0.0309055, 0.107289, 0.256138", \
-            "0.0305332, 0.0407833, 0.113693, 0.259889" \
+            "0.0162009, 0.0298438, 0.108353, 0.25756", \
+            "0.016958, 0.0293969, 0.107759, 0.257184", \
+            "0.0197987, 0.0318904, 0.108403, 0.257339", \
+            "0.0309269, 0.0413125, 0.114397, 0.260782" \
           );
         }
         fall_power ("energy_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "-0.00705973, -0.0192101, -0.0963989, -0.245337", \
-            "-0.00741503, -0.0197843, -0.096706, -0.245489", \
-            "-0.0048966, -0.0191129, -0.0970408, -0.245747", \
-            "0.00627138, -0.0111954, -0.094686, -0.244832" \
+            "-0.00697664, -0.0192324, -0.0965249, -0.245482", \
+            "-0.00742653, -0.0197681, -0.0967621, -0.245577", \
+            "-0.00513349, -0.0192061, -0.0970274, -0.24576", \
+            "0.00537255, -0.0118222, -0.0948539, -0.244867" \
           );
         }
       }

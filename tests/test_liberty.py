@@ -457,7 +457,7 @@ def test_missing_netlist_fails(tmp_path):
     """No extraction in the build folder: each (cell, corner) verdict names the missing netlist."""
     cell = load("inv_2", CELLS_DIR)
     with pytest.raises(ToolError, match="extracted netlist missing"):
-        B.pex_netlist(tmp_path, cell)
+        B.cell_netlist(tmp_path, cell)
 
 
 def test_netlist_port_not_a_pin_fails(tmp_path):
@@ -598,7 +598,7 @@ def test_separate_bench_deck_input_ramp_matches_the_specification():
     """The separate bench's PWL input at each of its points rises over the specification's ramp
     (0.2 ns for the 0.12 ns bench slew), and its load is the point's load."""
     cell = load("inv_2", CELLS_DIR)
-    net = B.pex_netlist(BUILD, cell)
+    net = B.cell_netlist(BUILD, cell)
     g = R.bench_arc(cell)[0]
     for cor in B.corners():
         for slew, load_pf in R.bench_points():
@@ -619,7 +619,7 @@ def test_characterisation_deck_input_ramp_matches_the_specification():
     cell = load("inv_2", CELLS_DIR)
     conv = B.lib_conventions()
     g = B.arc_groups(cell)[0]
-    deck = B.arc_deck(cell, B.corner("tt"), B.pex_netlist(BUILD, cell), g, conv["slews"], conv["loads"])
+    deck = B.arc_deck(cell, B.corner("tt"), B.cell_netlist(BUILD, cell), g, conv["slews"], conv["loads"])
     pulses = re.findall(r"^alter @vin\[pulse\] = \[ 0 \S+ \S+n (\S+)n (\S+)n", deck, re.M)
     loads = re.findall(r"^alter cl = (\S+)p$", deck, re.M)
     assert len(pulses) == len(loads) == len(conv["slews"]) * len(conv["loads"])

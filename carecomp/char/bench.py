@@ -98,12 +98,11 @@ def model_line(cor: Corner) -> str:
 
 # ----------------------------------------------------------------------------------- netlist
 
-def pex_netlist(build: Path, cell: Cell) -> Path:
-    """BUILD/cells/<folder>/ext/<name>.pex.spice, written by the extract step."""
-    p = Path(build) / "cells" / cell.folder / "ext" / f"{cell.name}.pex.spice"
-    if not p.is_file():
-        raise ToolError(f"extracted netlist missing (run the extract step): {p}")
-    return p
+def cell_netlist(build: Path, cell: Cell) -> Path:
+    """The extracted netlist characterised: the R+C extraction when the extract step wrote one,
+    else the C one (carecomp.lvs.extract.sim_netlist, the same choice as the sim step)."""
+    from ..lvs.extract import sim_netlist
+    return sim_netlist(build, cell)[0]
 
 
 def subckt_pins(netlist: Path, name: str) -> list:
@@ -463,7 +462,7 @@ def char_jobs(build: Path, cells: list, cors: list, rundir_of) -> list:
     for cell in cells:
         if cell.kind != "logic":
             continue
-        net = pex_netlist(build, cell)
+        net = cell_netlist(build, cell)
         for cor in cors:
             groups = arc_groups(cell)
             for n, g in enumerate(groups):

@@ -190,7 +190,7 @@ def delay_values(v: dict, cor, load_pf: float, where: str) -> dict:
 # ------------------------------------------------------------------------------------ jobs
 
 def jobs(build: Path, cell: Cell, cors: list, rundir: Path) -> list:
-    net = B.pex_netlist(build, cell)
+    net = B.cell_netlist(build, cell)
     out = []
     pts = bench_points()
     arc = bench_arc(cell)

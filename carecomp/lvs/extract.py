@@ -407,3 +407,14 @@ def _safe(fn, ctx, cell) -> Verdict:
         return fn(ctx, cell)
     except ToolError as e:
         return fail(STEP, cell.name, str(e))
+
+
+def sim_netlist(build: Path, cell) -> tuple:
+    """(path, 'rc'|'pex'): the netlist every simulation of a cell uses (the sim step and the
+    characterisation alike): the R+C extraction when the extract step wrote one, else the C one."""
+    ext = Path(build) / "cells" / cell.folder / "ext"
+    for kind in ("rc", "pex"):
+        p = ext / f"{cell.name}.{kind}.spice"
+        if p.is_file():
+            return p, kind
+    raise ToolError(f"extracted netlist missing: {ext / (cell.name + '.rc.spice')} (run the extract step)")

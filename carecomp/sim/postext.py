@@ -155,13 +155,9 @@ def expected_levels(cell: Cell, seq: list) -> dict:
 
 
 def netlist_for(build: Path, cell: Cell) -> tuple:
-    """(path, 'rc'|'pex'): the R+C extraction when it exists, else the C extraction."""
-    ext = Path(build) / "cells" / cell.folder / "ext"
-    for kind in ("rc", "pex"):
-        p = ext / f"{cell.name}.{kind}.spice"
-        if p.is_file():
-            return p, kind
-    raise ToolError(f"extracted netlist missing: {ext / (cell.name + '.pex.spice')} (run the extract step)")
+    """(path, 'rc'|'pex'): carecomp.lvs.extract.sim_netlist, the one choice every simulation makes."""
+    from ..lvs.extract import sim_netlist
+    return sim_netlist(build, cell)
 
 
 def count_devices(netlist: Path) -> int:

@@ -51,7 +51,8 @@ As the kit's: delay at 50 %, slew 20-80 %, units ns, pF, nW, V. Table indices:
 
 Both include the bench point 0.12 ns / 0.058 pF.
 
-An input transition S of index_1 is a linear ramp whose 0-100 % time is S / 0.6. internal_power
+Characterisation, like the post-extraction simulation, runs on the cell's R+C extraction (Magic
+`extresist`), or on the C-only extraction where no R+C netlist was written. An input transition S of index_1 is a linear ramp whose 0-100 % time is S / 0.6. internal_power
 is the energy per output transition in pJ, in the kit's convention: the energy drawn from VPWR over
 the transition minus C_load x vdd^2 / 2. leakage_power is vdd x the VPWR current per static input
 state, in nW; cell_leakage_power is the mean over the states. Input capacitance is the charge into
