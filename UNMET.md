@@ -15,6 +15,8 @@ with its reason. CI prints this file. No release is cut while it holds a row.
 | Liberty non-unate arcs and cells with several outputs | coded, not exercised | no such cell is built yet (xnx2, mux2tg_1, fa_1 will be the first) |
 | internal_power away from the bench point | checked by regeneration only | the separate energy bench runs at the bench point only |
 | planted DRC violation inside the merged block GDS | no such test | the block's DRC calls the same gate functions as the cells, whose planted cases are tested; no fault is planted in the block itself |
+| delay beside the kit's sky130_fd_sc_hs (reports/beside_kit.md) | not met: at 0.12 ns / 0.058 pF, tt, inv_2 cell_rise 0.243 ns against hs inv_2's 0.183 ns, buf_4 0.211 ns against 0.178 ns | our devices are smaller than the hs cells' (inv_2: nfet 2 x 0.65 um and pfet 2 x 0.98 um against hs's 2 x 0.74 and 2 x 1.12 um, measured from the hs GDS), and ours come from our own R+C extraction and bench while the kit's come from its own characterisation; the area is the same as hs (3 and 7 sites); no larger sizing was tried yet |
+| leakage beside the kit | higher: inv_2 cell_leakage_power 0.50 nW against hs inv_2's 0.15 nW and hd's 0.004 nW (tt) | our pfets are sky130_fd_pr__pfet_01v8 (the template allows no hvt device); the kit's figures come from its own characterisation |
 | OpenRCX SPEFs of the two corners | not compared with each other | each corner's SPEF is judged present and annotating every signal net; nom against max is not checked |
 
 ## Product not yet built (issue 2 built the spine only)
