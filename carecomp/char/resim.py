@@ -50,8 +50,26 @@ def bench_arc(cell: Cell) -> list:
     return [g for g in gs if (g.related, g.pin) == first]
 
 
-def _head(title, cor, net, cell):
-    return B.deck_head(title, cor, net, cell)
+RAILS = {"VPWR": B.SUPPLY_NODE, "VPB": B.SUPPLY_NODE, "VGND": "0", "VNB": "0"}
+
+
+def _head(title: str, cor, net: Path, cell: Cell) -> list:
+    """The first lines of a separate-bench deck, written with the sim step's ngspice module (its
+    own model line, temperature and .subckt reading), not with the characteriser's deck_head, so
+    that a fault in one shows as a difference against the other."""
+    from ..sim import ngspice as NG
+    _, ports = NG.subckt_ports(net, cell.name)
+    unknown = [p for p in ports if p not in RAILS and p not in cell.pin_names]
+    missing = [p for p in cell.pin_names if p not in RAILS and p not in ports]
+    if unknown or missing:
+        raise ToolError(f"{cell.name}: extracted ports {ports} against cell.yaml pins {cell.pin_names}: "
+                        f"unknown {unknown}, missing {missing}")
+    nodes = " ".join(RAILS.get(p, B.signal_node(p)) for p in ports)
+    return NG.header(cor.name, title).splitlines() + [
+        f".include {net}",
+        f"V{B.SUPPLY_NODE} {B.SUPPLY_NODE} 0 {cor.vdd:g}",
+        f"Xdut {nodes} {cell.name}",
+    ]
 
 
 def ramp_from_spec(slew_ns: float) -> float:
