@@ -68,14 +68,14 @@ library ("carecomp_sc__ss_100C_1v80") {
   }
   cell ("carecomp_sc__buf_4") {
     area : 11.1888;
-    cell_leakage_power : 9.87358;
+    cell_leakage_power : 12.7478;
     leakage_power () {
       when : "!A";
-      value : 15.7658;
+      value : 16.9773;
     }
     leakage_power () {
       when : "A";
-      value : 3.98133;
+      value : 8.51827;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -99,9 +99,9 @@ library ("carecomp_sc__ss_100C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00265279;
-      rise_capacitance : 0.00265549;
-      fall_capacitance : 0.00265009;
+      capacitance : 0.00556186;
+      rise_capacitance : 0.00557222;
+      fall_capacitance : 0.00555151;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -120,40 +120,40 @@ library ("carecomp_sc__ss_100C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0955178, 0.114968, 0.201555, 0.356771", \
-            "0.129632, 0.149068, 0.235304, 0.390342", \
-            "0.202491, 0.225117, 0.314218, 0.469376", \
-            "0.300851, 0.330799, 0.431469, 0.587129" \
+            "0.0679906, 0.0833472, 0.157778, 0.294836", \
+            "0.0990975, 0.114476, 0.188761, 0.325939", \
+            "0.148202, 0.166764, 0.243025, 0.380393", \
+            "0.211452, 0.23556, 0.320716, 0.458749" \
           );
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.120217, 0.139111, 0.210346, 0.319325", \
-            "0.153965, 0.172445, 0.243635, 0.35261", \
-            "0.238711, 0.259471, 0.334981, 0.444943", \
-            "0.356897, 0.38327, 0.473543, 0.590317" \
+            "0.0810665, 0.0949448, 0.150637, 0.242797", \
+            "0.113414, 0.127255, 0.183352, 0.275529", \
+            "0.171974, 0.188758, 0.250528, 0.344711", \
+            "0.25233, 0.273278, 0.345416, 0.443151" \
           );
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0295528, 0.0486278, 0.165803, 0.399764", \
-            "0.0325011, 0.0515728, 0.166067, 0.399856", \
-            "0.0436173, 0.059177, 0.169258, 0.400276", \
-            "0.0574973, 0.0796994, 0.180273, 0.403784" \
+            "0.0225854, 0.039595, 0.145865, 0.354", \
+            "0.0268884, 0.0432585, 0.146373, 0.354139", \
+            "0.0380275, 0.0508157, 0.148498, 0.354886", \
+            "0.0503201, 0.0672657, 0.156801, 0.357719" \
           );
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0289712, 0.0432746, 0.113672, 0.249482", \
-            "0.0319227, 0.0456468, 0.114726, 0.249714", \
-            "0.0381743, 0.0543981, 0.119647, 0.251428", \
-            "0.0584784, 0.0746045, 0.140058, 0.263815" \
+            "0.020276, 0.0314401, 0.0923308, 0.212351", \
+            "0.0237353, 0.0350606, 0.0935208, 0.212575", \
+            "0.0336648, 0.0447152, 0.0998413, 0.21557", \
+            "0.0454752, 0.0594785, 0.113162, 0.222824" \
           );
         }
       }
@@ -163,20 +163,20 @@ library ("carecomp_sc__ss_100C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0273247, 0.0406314, 0.119592, 0.269073", \
-            "0.0267678, 0.0406129, 0.119198, 0.268783", \
-            "0.0296113, 0.041654, 0.119488, 0.269005", \
-            "0.0368681, 0.0481842, 0.124326, 0.273019" \
+            "0.0271958, 0.0410373, 0.120418, 0.269869", \
+            "0.0268303, 0.0393228, 0.118697, 0.268391", \
+            "0.0307224, 0.042716, 0.121279, 0.270904", \
+            "0.0445021, 0.0567931, 0.133052, 0.281993" \
           );
         }
         fall_power ("energy_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.027297, 0.0145955, -0.0619301, -0.21049", \
-            "0.0273841, 0.0141685, -0.0623072, -0.210754", \
-            "0.0295708, 0.016018, -0.0614952, -0.209917", \
-            "0.0383405, 0.0233116, -0.0560732, -0.204958" \
+            "0.0369049, 0.0248859, -0.0513031, -0.199897", \
+            "0.0362169, 0.0242975, -0.0517063, -0.200059", \
+            "0.0410351, 0.0282236, -0.0487591, -0.197031", \
+            "0.0566626, 0.0424604, -0.0358432, -0.184341" \
           );
         }
       }
@@ -209,14 +209,14 @@ library ("carecomp_sc__ss_100C_1v80") {
   }
   cell ("carecomp_sc__inv_2") {
     area : 4.7952;
-    cell_leakage_power : 3.94864;
+    cell_leakage_power : 4.24925;
     leakage_power () {
       when : "!A";
-      value : 0.0202756;
+      value : 0.0197273;
     }
     leakage_power () {
       when : "A";
-      value : 7.877;
+      value : 8.47877;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -240,9 +240,9 @@ library ("carecomp_sc__ss_100C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00513239;
-      rise_capacitance : 0.00512928;
-      fall_capacitance : 0.00513551;
+      capacitance : 0.00575872;
+      rise_capacitance : 0.00575639;
+      fall_capacitance : 0.00576106;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -261,40 +261,40 @@ library ("carecomp_sc__ss_100C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0319957, 0.0598292, 0.220357, 0.525953", \
-            "0.0534035, 0.0922884, 0.253033, 0.558812", \
-            "0.0798335, 0.148925, 0.358741, 0.663349", \
-            "0.116656, 0.223319, 0.578935, 0.966948" \
+            "0.0309618, 0.0553022, 0.195604, 0.462324", \
+            "0.0513161, 0.0869782, 0.228239, 0.495142", \
+            "0.076912, 0.139697, 0.334104, 0.599834", \
+            "0.113301, 0.209927, 0.537295, 0.899199" \
           );
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0270336, 0.0461152, 0.155189, 0.363058", \
-            "0.0442547, 0.0764171, 0.189171, 0.39716", \
-            "0.0669695, 0.124167, 0.295209, 0.505013", \
-            "0.0906284, 0.185047, 0.478144, 0.796296" \
+            "0.0261529, 0.0427741, 0.137256, 0.317079", \
+            "0.0421726, 0.0719999, 0.171244, 0.351147", \
+            "0.0631331, 0.115606, 0.274148, 0.45911", \
+            "0.0828947, 0.16943, 0.440679, 0.736974" \
           );
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0233909, 0.0632333, 0.307773, 0.776436", \
-            "0.04695, 0.0765882, 0.307979, 0.776519", \
-            "0.0818292, 0.137044, 0.333539, 0.776446", \
-            "0.153958, 0.23996, 0.521837, 0.880003" \
+            "0.0219963, 0.0565326, 0.270492, 0.680648", \
+            "0.0449354, 0.0718733, 0.270534, 0.680741", \
+            "0.0794022, 0.129605, 0.302634, 0.681107", \
+            "0.149684, 0.227398, 0.488837, 0.803688" \
           );
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0150364, 0.0379248, 0.185074, 0.467164", \
-            "0.0361249, 0.0537562, 0.185292, 0.467306", \
-            "0.067428, 0.104359, 0.223481, 0.470423", \
-            "0.141519, 0.202632, 0.391129, 0.610526" \
+            "0.0139249, 0.0335135, 0.16037, 0.403631", \
+            "0.0354616, 0.051714, 0.161132, 0.403774", \
+            "0.0659223, 0.098392, 0.205796, 0.410502", \
+            "0.138626, 0.194039, 0.366994, 0.566458" \
           );
         }
       }
@@ -304,20 +304,20 @@ library ("carecomp_sc__ss_100C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0166777, 0.0303286, 0.108724, 0.257891", \
-            "0.017401, 0.0299237, 0.108252, 0.2576", \
-            "0.0208064, 0.0327278, 0.109069, 0.257909", \
-            "0.0335761, 0.0437117, 0.115994, 0.261932" \
+            "0.0182461, 0.0319522, 0.110486, 0.259691", \
+            "0.0191185, 0.0316303, 0.10993, 0.259339", \
+            "0.0231989, 0.0349871, 0.111038, 0.259767", \
+            "0.0380144, 0.0479498, 0.119583, 0.264933" \
           );
         }
         fall_power ("energy_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "-0.00680981, -0.0190477, -0.0963195, -0.245257", \
-            "-0.00695536, -0.0195158, -0.096565, -0.245355", \
-            "-0.00408257, -0.018266, -0.0964988, -0.245366", \
-            "0.00817025, -0.00871805, -0.0925296, -0.243364" \
+            "-0.00738855, -0.0195497, -0.0967209, -0.245636", \
+            "-0.00754254, -0.0200478, -0.0970208, -0.245764", \
+            "-0.00405422, -0.0184318, -0.096895, -0.24576", \
+            "0.0101582, -0.0070747, -0.0919563, -0.243242" \
           );
         }
       }

@@ -68,14 +68,14 @@ library ("carecomp_sc__tt_025C_1v80") {
   }
   cell ("carecomp_sc__buf_4") {
     area : 11.1888;
-    cell_leakage_power : 1.24131;
+    cell_leakage_power : 1.59099;
     leakage_power () {
       when : "!A";
-      value : 1.97577;
+      value : 2.11432;
     }
     leakage_power () {
       when : "A";
-      value : 0.506853;
+      value : 1.06766;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -99,9 +99,9 @@ library ("carecomp_sc__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00264023;
-      rise_capacitance : 0.00263478;
-      fall_capacitance : 0.00264568;
+      capacitance : 0.00552856;
+      rise_capacitance : 0.00551727;
+      fall_capacitance : 0.00553985;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -120,40 +120,40 @@ library ("carecomp_sc__tt_025C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0805495, 0.0976352, 0.177708, 0.324202", \
-            "0.113525, 0.130956, 0.21052, 0.357074", \
-            "0.175436, 0.196112, 0.278189, 0.424586", \
-            "0.245529, 0.273689, 0.366486, 0.51258" \
+            "0.0587942, 0.0727202, 0.142668, 0.27244", \
+            "0.0869755, 0.101324, 0.171095, 0.301032", \
+            "0.12632, 0.143514, 0.214364, 0.344496", \
+            "0.162325, 0.18563, 0.265237, 0.395381" \
           );
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.108049, 0.124063, 0.182048, 0.268361", \
-            "0.142497, 0.158827, 0.217066, 0.303391", \
-            "0.231249, 0.24988, 0.313296, 0.401038", \
-            "0.36155, 0.386343, 0.466662, 0.562464" \
+            "0.0730508, 0.0845932, 0.129668, 0.202676", \
+            "0.106931, 0.11869, 0.164148, 0.237195", \
+            "0.169784, 0.185012, 0.236821, 0.311867", \
+            "0.262918, 0.282733, 0.347556, 0.427418" \
           );
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0247091, 0.0424358, 0.153286, 0.373129", \
-            "0.0274312, 0.0453436, 0.153861, 0.373269", \
-            "0.0379437, 0.0553956, 0.15633, 0.373565", \
-            "0.0546488, 0.0741356, 0.166113, 0.375939" \
+            "0.0195466, 0.0353547, 0.135794, 0.331366", \
+            "0.0248574, 0.0399399, 0.136057, 0.331529", \
+            "0.0353164, 0.0471482, 0.137781, 0.332159", \
+            "0.0480624, 0.0633544, 0.145842, 0.334177" \
           );
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0249686, 0.0363753, 0.0910648, 0.195233", \
-            "0.0293018, 0.0405571, 0.0923284, 0.195526", \
-            "0.0378567, 0.0481944, 0.0977873, 0.19801", \
-            "0.0545316, 0.0694134, 0.121352, 0.212614" \
+            "0.0171282, 0.0259589, 0.0736133, 0.166632", \
+            "0.0206027, 0.0287458, 0.0752997, 0.167073", \
+            "0.0321046, 0.0405769, 0.081158, 0.1704", \
+            "0.0446751, 0.0544041, 0.0981212, 0.179735" \
           );
         }
       }
@@ -163,20 +163,20 @@ library ("carecomp_sc__tt_025C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0261833, 0.0395933, 0.118602, 0.26807", \
-            "0.0252212, 0.0384136, 0.11752, 0.267131", \
-            "0.0272408, 0.0403897, 0.117956, 0.267493", \
-            "0.0331785, 0.0447332, 0.121352, 0.270243" \
+            "0.0260201, 0.0399195, 0.11932, 0.268765", \
+            "0.0261446, 0.0387227, 0.117875, 0.267613", \
+            "0.0275571, 0.0409486, 0.119007, 0.268673", \
+            "0.0387661, 0.0514316, 0.127883, 0.277015" \
           );
         }
         fall_power ("energy_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0262175, 0.0137248, -0.0626848, -0.21129", \
-            "0.0261306, 0.013304, -0.0631606, -0.211632", \
-            "0.0278208, 0.0146531, -0.0625412, -0.210936", \
-            "0.0354827, 0.0205465, -0.0582278, -0.206877" \
+            "0.035897, 0.0239202, -0.0523323, -0.201008", \
+            "0.0351702, 0.0231219, -0.0528631, -0.201238", \
+            "0.0388816, 0.0263507, -0.0504032, -0.198728", \
+            "0.052385, 0.0381055, -0.0397287, -0.188088" \
           );
         }
       }
@@ -209,14 +209,14 @@ library ("carecomp_sc__tt_025C_1v80") {
   }
   cell ("carecomp_sc__inv_2") {
     area : 4.7952;
-    cell_leakage_power : 0.496529;
+    cell_leakage_power : 0.530321;
     leakage_power () {
       when : "!A";
-      value : 0.00688862;
+      value : 0.00699498;
     }
     leakage_power () {
       when : "A";
-      value : 0.98617;
+      value : 1.05365;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -240,9 +240,9 @@ library ("carecomp_sc__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00513377;
-      rise_capacitance : 0.00513789;
-      fall_capacitance : 0.00512965;
+      capacitance : 0.00575108;
+      rise_capacitance : 0.00575456;
+      fall_capacitance : 0.00574761;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -261,40 +261,40 @@ library ("carecomp_sc__tt_025C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0307262, 0.0568527, 0.208574, 0.497107", \
-            "0.0535699, 0.0909228, 0.242667, 0.531325", \
-            "0.0854217, 0.153194, 0.353343, 0.640499", \
-            "0.139227, 0.243618, 0.5888, 0.95835" \
+            "0.0297812, 0.052647, 0.185446, 0.437619", \
+            "0.0516917, 0.0859031, 0.219576, 0.471825", \
+            "0.0825524, 0.144318, 0.330446, 0.581203", \
+            "0.135919, 0.230586, 0.549579, 0.895003" \
           );
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0231646, 0.0383137, 0.123402, 0.285639", \
-            "0.0365688, 0.0651945, 0.157246, 0.319447", \
-            "0.0486094, 0.101544, 0.255581, 0.426393", \
-            "0.0441807, 0.133367, 0.402192, 0.688017" \
+            "0.0224411, 0.0359151, 0.110125, 0.251469", \
+            "0.0351448, 0.0611309, 0.143935, 0.28523", \
+            "0.0451743, 0.0939138, 0.237552, 0.392205", \
+            "0.0373706, 0.119173, 0.369481, 0.636902" \
           );
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0215152, 0.058501, 0.287266, 0.725758", \
-            "0.0450107, 0.072548, 0.287349, 0.725858", \
-            "0.0821012, 0.133342, 0.31378, 0.725826", \
-            "0.156038, 0.239714, 0.503246, 0.831122" \
+            "0.0203727, 0.0522634, 0.25274, 0.636992", \
+            "0.042594, 0.0681054, 0.252824, 0.637068", \
+            "0.0786228, 0.126485, 0.285413, 0.637738", \
+            "0.152366, 0.22797, 0.47336, 0.761606" \
           );
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0126447, 0.0293455, 0.142679, 0.360279", \
-            "0.0311007, 0.0496595, 0.143945, 0.360515", \
-            "0.0619549, 0.0953195, 0.194519, 0.371013", \
-            "0.13532, 0.188648, 0.353989, 0.539403" \
+            "0.0120413, 0.0263356, 0.124691, 0.314027", \
+            "0.030455, 0.047808, 0.126987, 0.314312", \
+            "0.060802, 0.0902141, 0.18207, 0.329737", \
+            "0.13287, 0.181143, 0.333889, 0.505517" \
           );
         }
       }
@@ -304,20 +304,20 @@ library ("carecomp_sc__tt_025C_1v80") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "0.0162009, 0.0298438, 0.108353, 0.25756", \
-            "0.016958, 0.0293969, 0.107759, 0.257184", \
-            "0.0197987, 0.0318904, 0.108403, 0.257339", \
-            "0.0309269, 0.0413125, 0.114397, 0.260782" \
+            "0.0177057, 0.0313913, 0.110043, 0.259295", \
+            "0.0185904, 0.0310192, 0.109346, 0.258842", \
+            "0.0219357, 0.0339217, 0.110219, 0.259072", \
+            "0.0347359, 0.0449273, 0.117479, 0.263414" \
           );
         }
         fall_power ("energy_4x4") {
           index_1 ("0.03, 0.12, 0.4, 1.2");
           index_2 ("0.002, 0.01, 0.058, 0.15");
           values ( \
-            "-0.00697664, -0.0192324, -0.0965249, -0.245482", \
-            "-0.00742653, -0.0197681, -0.0967621, -0.245577", \
-            "-0.00513349, -0.0192061, -0.0970274, -0.24576", \
-            "0.00537255, -0.0118222, -0.0948539, -0.244867" \
+            "-0.00756099, -0.0197476, -0.0969451, -0.245883", \
+            "-0.00803354, -0.0203266, -0.097239, -0.246006", \
+            "-0.00533281, -0.0195814, -0.0975253, -0.246222", \
+            "0.0067721, -0.0107859, -0.0948182, -0.245104" \
           );
         }
       }

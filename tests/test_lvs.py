@@ -168,12 +168,21 @@ def test_w_just_inside_tolerance_passes(tmp_path, kind, sign):
 
 @pytest.mark.parametrize("sign", [+1, -1])
 @pytest.mark.parametrize("which", ["past", "inside"])
-def test_w_single_device_of_buf_4(tmp_path, sign, which):
-    """buf_4's stage-1 nfet is one unmerged device of W under 1 um: one grid step (0.005 um)
-    is inside 1 % and two (0.01 um) are past it, on either side."""
-    cell, devs, total, step = _w_case(tmp_path, "buf_4", "nfet", sign, which, single=True)
-    assert total < 1.0
-    assert step == pytest.approx(2 * GRID if which == "past" else GRID)
+def test_w_one_device_of_buf_4(tmp_path, sign, which):
+    """buf_4's stage-1 nfet (the nfets gated by A: fingers of one W under 1 um, which netgen
+    merges into one device of m > 1 and compares by that W) with every finger changed alike, as
+    the lvs_width fault does: one grid step (0.005 um) is inside 1 % and two (0.01 um) are past
+    it, on either side."""
+    cell, devs = devs_of("buf_4")
+    idx = next(i for k, i in groups(devs).items() if ex.kind_of(k[0]) == "nfet" and k[1] == "A")
+    ws = {devs[i][5] for i in idx}
+    assert len(idx) > 1 and len(ws) == 1, (idx, ws)
+    w = ws.pop()
+    assert w < 1.0
+    step = 2 * GRID if which == "past" else GRID
+    assert (delta(w, w + sign * step) > TOL) == (which == "past")
+    for i in idx:
+        devs[i][5] = round(w + sign * step, 6)
     v = run_lvs(tmp_path, cell, devs)
     if which == "past":
         assert_fails(v, "Property errors were found")

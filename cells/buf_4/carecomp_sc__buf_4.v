@@ -11,7 +11,7 @@ module carecomp_sc__buf_4 (X, A, VPWR, VGND, VPB, VNB);
   not (X, n_inner);
   // BEGIN SPECIFY (generated from the tt Liberty)
   specify
-    (A => X) = (0.2105, 0.2171);
+    (A => X) = (0.1711, 0.1641);
   endspecify
   // END SPECIFY
 endmodule

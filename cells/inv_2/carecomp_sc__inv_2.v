@@ -9,7 +9,7 @@ module carecomp_sc__inv_2 (Y, A, VPWR, VGND, VPB, VNB);
   not (Y, A);
   // BEGIN SPECIFY (generated from the tt Liberty)
   specify
-    (A => Y) = (0.2427, 0.1572);
+    (A => Y) = (0.2196, 0.1439);
   endspecify
   // END SPECIFY
 endmodule

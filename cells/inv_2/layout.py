@@ -4,7 +4,7 @@ One diffusion per row with two fingers  S | gate | D | gate | S :  the sources g
 rails, the shared drain column is the output Y (it runs through the poly-contact band).
 The input A has no column of its own: its poly contact sits in the band over the left source
 column, whose contacts are kept out of the band's reach (one licon on the nfet side at the
-foot of the diffusion, two on the pfet side at its head) so that the li1 pad of A can span
+foot of the diffusion, three on the pfet side at its head) so that the li1 pad of A can span
 the band from y=1.21 to 1.75 (two met1 track heights, 1.295 and 1.665) with li1 spacing to
 both source wires. Every contact and wire is listed here; the rows, rails, wells and
 implants are the template's (carecomp/template.yaml, drawn by prims.frame).
@@ -24,7 +24,7 @@ N_S1_TOP = 0.98          # the left nfet source's licons are placed below this y
 P_S1_BOT = 1.94          # the left pfet source's licons are placed above this y
 
 
-def draw(lay: kdb.Layout, nfet_w: float = 0.65, pfet_w: float = 0.98, l: float = 0.15) -> kdb.Cell:
+def draw(lay: kdb.Layout, nfet_w: float = 0.74, pfet_w: float = 1.12, l: float = 0.15) -> kdb.Cell:
     c = P.new_cell(lay, FOLDER)
     w = P.frame(c, SITES)
     P.body_pins(c, w)

@@ -9,14 +9,14 @@ with its reason. CI prints this file. No release is cut while it holds a row.
 |---|---|---|
 | DC test of tap_1 and fill_1 | met only trivially: the current reads 0 A at both corners | Magic extracts no n-well/substrate junction and the kit's combined models hold no n-well-to-substrate diode (only deep n-well ones), so no leakage path is simulated; a short or a leaking device would show (tests plant both), the junction's own leakage does not |
 | a licon1 on poly with no li1 over it | reported by neither DRC | found while planting buf4_inner_cut: Magic reads licon1 as a contact that carries its li1, and the kit's KLayout deck has no rule that flags it; LVS catches the open it makes; no project rule was added |
-| W differences under netgen's 1 % after parallel merging | not caught by LVS | the kit setup's tolerance (1 %) is applied to the summed W: one 5 nm step on inv_2's 1.30 um nfets is 0.38 %; the planted lvs_width fault uses buf_4's single stage-1 nfet, where +0.01 um (two grid steps, 1.5 %) is the smallest change past the limit; no exact W/L compare of the project's own is built |
+| W differences under netgen's 1 % after parallel merging | not caught by LVS | the kit setup's tolerance (1 %) is applied after netgen merges parallel fingers (equal fingers into one device of m > 1, compared by their W): one 5 nm step on one of inv_2's two 0.74 um nfet fingers is 0.34 % of their summed 1.48 um; the planted lvs_width fault widens both of buf_4's stage-1 nfet fingers from 0.74 to 0.75 um (two grid steps, netgen's delta 1.34 %), the smallest change past the limit (0.745 um, 0.67 %, passes); no exact W/L compare of the project's own is built |
 | kit XOR of a copy padded on two opposite sides | not caught | the near-copy ratio aligns the bounding boxes at each of the four corners only; a copy grown on one side is caught (tested), one grown on two opposite sides aligns at no corner |
 | LEF pin-on-metal check of VNB | weaker than for metal pins | there is no drawn pwell: the VNB pin is checked against the cell box less the n-well |
 | Liberty non-unate arcs and cells with several outputs | coded, not exercised | no such cell is built yet (xnx2, mux2tg_1, fa_1 will be the first) |
 | internal_power away from the bench point | checked by regeneration only | the separate energy bench runs at the bench point only |
 | planted DRC violation inside the merged block GDS | no such test | the block's DRC calls the same gate functions as the cells, whose planted cases are tested; no fault is planted in the block itself |
-| delay beside the kit's sky130_fd_sc_hs (reports/beside_kit.md) | not met: at 0.12 ns / 0.058 pF, tt, inv_2 cell_rise 0.243 ns against hs inv_2's 0.183 ns, buf_4 0.211 ns against 0.178 ns | our devices are smaller than the hs cells' (inv_2: nfet 2 x 0.65 um and pfet 2 x 0.98 um against hs's 2 x 0.74 and 2 x 1.12 um, measured from the hs GDS), and ours come from our own R+C extraction and bench while the kit's come from its own characterisation; the area is the same as hs (3 and 7 sites); no larger sizing was tried yet |
-| leakage beside the kit | higher: inv_2 cell_leakage_power 0.50 nW against hs inv_2's 0.15 nW and hd's 0.004 nW (tt) | our pfets are sky130_fd_pr__pfet_01v8 (the template allows no hvt device); the kit's figures come from its own characterisation |
+| delay beside the kit's sky130_fd_sc_hs (reports/beside_kit.md) | not met for inv_2: at 0.12 ns / 0.058 pF, tt, inv_2 cell_rise 0.220 ns against hs inv_2's 0.183 ns (cell_fall 0.144 against 0.121 ns); buf_4 cell_rise 0.171 ns against hs's 0.178 ns (met), cell_fall 0.164 ns against 0.161 ns (2 % over) | the devices are the hs cells' sizes (inv_2: nfet 2 x 0.74 um, pfet 2 x 1.12 um; buf_4 stage 2: 4 x 0.74 / 4 x 1.12 um, stage 1: 2 x 0.74 / 2 x 1.12 um), at the hs areas (3 and 7 sites); the inv_2 schematic alone (no diffusion areas, no wiring) on a plain ngspice bench at the bench point gives 0.197 / 0.132 ns, already over the kit's figures: ours come from our own R+C extraction and bench while the kit's come from its own characterisation |
+| leakage beside the kit | higher: inv_2 cell_leakage_power 0.53 nW against hs inv_2's 0.15 nW and hd's 0.004 nW (tt) | our pfets are sky130_fd_pr__pfet_01v8 (the template allows no hvt device); the kit's figures come from its own characterisation |
 | OpenRCX SPEFs of the two corners | not compared with each other | each corner's SPEF is judged present and annotating every signal net; nom against max is not checked |
 
 ## Product not yet built (issue 2 built the spine only)
