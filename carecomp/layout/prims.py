@@ -28,14 +28,16 @@ GRID = float(T["grid"])
 ROW_H = float(T["row_height"])
 SITE_W = float(T["site"]["width"])
 
-# contact and device rules the generators draw to (SKY130 periphery rules, um)
-LICON = 0.17            # licon1 square
-LICON_SPACE = 0.17      # licon1 to licon1
-DIFF_ENC_LICON = 0.06   # diff beyond the outermost licon of a column (ends of the column)
-GATE_TO_LICON = 0.055   # diff licon to gate poly
-POLY_ENDCAP = 0.13      # gate poly past the diffusion
-MCON = 0.17             # mcon square
-LI_ENC_LICON = 0.08     # li1 past a licon on two opposite sides
+# contact and device rules the generators draw to (the rule table's draw_rules, um)
+_R = T["draw_rules"]
+LICON = float(_R["licon"])
+LICON_SPACE = float(_R["licon_space"])
+DIFF_ENC_LICON = float(_R["diff_enc_licon"])
+DIFF_ENC_LICON_SIDE = float(_R["diff_enc_licon_side"])
+GATE_TO_LICON = float(_R["gate_to_licon"])
+POLY_ENDCAP = float(_R["poly_endcap"])
+MCON = float(_R["mcon"])
+LI_ENC_LICON = float(_R["li_enc_licon"])
 
 
 def dbu(v: float) -> int:

@@ -31,7 +31,7 @@ SITES = 7
 A_PAD = (0.105, 1.21, 0.435, 1.75)
 N_S0_TOP = 0.98          # S0's nfet licons are placed below this y
 P_S0_BOT = 1.94          # S0's pfet licons are placed above this y
-END_ENC = 0.04           # diffusion past the outer contact columns in x
+END_ENC = P.DIFF_ENC_LICON_SIDE   # diffusion past the outer contact columns in x
 
 
 def draw(lay: kdb.Layout, n1_w: float = 0.74, p1_w: float = 1.12, n2_w: float = 0.74,
