@@ -26,9 +26,18 @@ klayout, ngspice, openroad, sta) and the kit under `$PDK_ROOT` (`sky130A`); a mi
 | `carecomp/` | a package per concern: `layout`, `drc`, `lvs`, `sim`, `lef`, `char`, `block`; `flow.py` runs a step over every cell |
 | `blocks/spine/` | the small routed block that uses every cell |
 | `tests/` | the tests; `tests/faults/` the planted faults (patches applied to copies) |
+| `reports/` | the last sign-off report and the beside-the-kit table, each naming its run |
 | `UNMET.md` | every figure not met and every part of the product not yet built |
 
 One step: `.venv/bin/python -m carecomp.flow STEP [--cells inv_2]` with STEP one of gds, drc_magic,
 drc_klayout, kitxor, extract, lvs, sim, lef, liberty, block. Each writes one verdict per subject
 (pass/fail, figures, the report it read) to `build/verdicts/STEP/`. After a deliberate change of a
 cell, `make update-views` copies the regenerated LEF and Liberty over the committed ones.
+
+## Figures
+
+`reports/signoff.md` (every verdict with its figures) and `reports/beside_kit.md` (area, delay,
+energy, input capacitance and leakage of inv_2 and buf_4 beside sky130_fd_sc_hd and
+sky130_fd_sc_hs at the bench point) are copies of `build/signoff.md` and `build/beside_kit.md`
+from a `.ci/run` on a fresh clone; each names the command and the commit that made it. Figures
+not yet met are on `UNMET.md`.
