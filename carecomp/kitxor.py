@@ -9,9 +9,9 @@ joint bounding box is at (0, 0); then
   near copy  sum over the layers of XOR area / sum of union area is under kitxor.near_copy_ratio,
              computed against every kit cell that the area bound does not rule out (ratio_bound:
              a kit cell whose per-layer areas alone put the ratio at or over the limit cannot be
-             near), with the two bounding boxes aligned at each of their four corners (the least
-             ratio of the four counts). A copy padded on two opposite sides aligns at no corner:
-             that case is not caught (listed on UNMET.md).
+             near), with the two bounding boxes aligned at each of their four corners and at
+             their centres (the least ratio counts). A copy padded unequally on two opposite
+             sides aligns at none of these: that case is not caught (listed on UNMET.md).
 Either is a failure. A kit library that reads as zero cells fails too: a missing kit is not a pass.
 The kits are read once per process (cached) and every cell is compared in one call.
 """
@@ -197,8 +197,12 @@ def xor_ratio(a: Shape, b: Shape, dx: int = 0, dy: int = 0) -> float:
 
 def aligned_ratio(a: Shape, b: Shape) -> float:
     """The least XOR ratio of a against b with their bboxes aligned at each of the four corners
-    (a shape added beyond one side of a copied cell moves one corner, not the opposite one)."""
-    offsets = {(0, 0), (b.w - a.w, 0), (0, b.h - a.h), (b.w - a.w, b.h - a.h)}
+    and at their centres (a shape added beyond one side of a copied cell moves one corner, not
+    the opposite one; one added equally on two opposite sides keeps the centre). The centre is
+    rounded down to the 5 nm grid."""
+    g = max(1, int(round(float(tech.template()["grid"]) / float(tech.template()["dbu"]))))
+    cx, cy = ((b.w - a.w) // 2) // g * g, ((b.h - a.h) // 2) // g * g
+    offsets = {(0, 0), (b.w - a.w, 0), (0, b.h - a.h), (b.w - a.w, b.h - a.h), (cx, cy)}
     return min(xor_ratio(a, b, dx, dy) for dx, dy in sorted(offsets))
 
 

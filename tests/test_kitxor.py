@@ -302,3 +302,23 @@ def test_least_screen_bound_in_both_orders():
     for cells in ([far, farther], [farther, far]):
         near, least = kitxor.screen(cand, kitxor.Kit(cells=cells), 0.05)
         assert near == [] and abs(least - 500 / 2500) < 1e-12
+
+
+def test_copy_padded_equally_on_two_sides_is_caught():
+    """A kit-like cell with a thin strip added on the left and on the right aligns at no corner;
+    the centre alignment catches it."""
+    def shape(boxes):
+        li1 = kdb.Region()
+        for b in boxes:
+            li1.insert(kdb.Box(*b))
+        return kitxor.normalise("s", [kdb.Region(), kdb.Region(), li1, kdb.Region()])
+    kit_cell = shape([(0, 0, 1000, 3330), (200, 500, 800, 900)])
+    padded = shape([(-400, 0, 1400, 20), (0, 0, 1000, 3330), (200, 500, 800, 900)])
+    kit = kitxor.Kit(cells=[kit_cell], read={"k": 1}, by_fp={kit_cell.fp: ["k"]})
+    corners_only = min(kitxor.xor_ratio(padded, kit_cell, dx, dy)
+                       for dx, dy in {(0, 0), (kit_cell.w - padded.w, 0), (0, kit_cell.h - padded.h),
+                                      (kit_cell.w - padded.w, kit_cell.h - padded.h)})
+    assert corners_only >= 0.05          # the corners alone would miss it
+    exact, ratios = kitxor.compare(padded, kit, 0.05)
+    best = kitxor.least(ratios)
+    assert best is not None and best.ratio < 0.05 and not kitxor.judge(exact, best, 0.05)[0]

@@ -10,7 +10,7 @@ with its reason. CI prints this file. No release is cut while it holds a row.
 | DC test of tap_1 and fill_1 | met only trivially: the current reads 0 A at both corners | Magic extracts no n-well/substrate junction and the kit's combined models hold no n-well-to-substrate diode (only deep n-well ones), so no leakage path is simulated; a short or a leaking device would show (tests plant both), the junction's own leakage does not |
 | a licon1 on poly with no li1 over it | reported by neither DRC | found while planting buf4_inner_cut: Magic reads licon1 as a contact that carries its li1, and the kit's KLayout deck has no rule that flags it; LVS catches the open it makes; no project rule was added |
 | W differences under netgen's 1 % after parallel merging | not caught by LVS | the kit setup's tolerance (1 %) is applied after netgen merges parallel fingers (equal fingers into one device of m > 1, compared by their W): one 5 nm step on one of inv_2's two 0.74 um nfet fingers is 0.34 % of their summed 1.48 um; the planted lvs_width fault widens both of buf_4's stage-1 nfet fingers from 0.74 to 0.75 um (two grid steps, netgen's delta 1.34 %), the smallest change past the limit (0.745 um, 0.67 %, passes); no exact W/L compare of the project's own is built |
-| kit XOR of a copy padded on two opposite sides | not caught | the near-copy ratio aligns the bounding boxes at each of the four corners only; a copy grown on one side is caught (tested), one grown on two opposite sides aligns at no corner |
+| kit XOR of a copy padded unequally on two opposite sides | not caught | the near-copy ratio aligns the bounding boxes at each of the four corners and at their centres; a copy grown on one side, or equally on two opposite sides, is caught (both tested); one grown unequally on two opposite sides aligns at none of these |
 | LEF pin-on-metal check of VNB | weaker than for metal pins | there is no drawn pwell: the VNB pin is checked against the cell box less the n-well |
 | Liberty non-unate arcs and cells with several outputs | coded, not exercised | no such cell is built yet (xnx2, mux2tg_1, fa_1 will be the first) |
 | internal_power away from the bench point | checked by regeneration only | the separate energy bench runs at the bench point only |
