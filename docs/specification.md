@@ -52,14 +52,16 @@ As the kit's: delay at 50 %, slew 20-80 %, units ns, pF, nW, V. Table indices:
 Both include the bench point 0.12 ns / 0.058 pF.
 
 Characterisation, like the post-extraction simulation, runs on the cell's R+C extraction (Magic
-`extresist`), or on the C-only extraction where no R+C netlist was written. An input transition S of index_1 is a linear ramp whose 0-100 % time is S / 0.6. internal_power
+`extresist`), or on the C-only extraction where no R+C netlist was written. An input transition
+S of index_1 is a linear ramp whose 0-100 % time is S / 0.6. internal_power
 is the energy per output transition in pJ, in the kit's convention: the energy drawn from VPWR over
 the transition minus C_load x vdd^2 / 2. leakage_power is vdd x the VPWR current per static input
 state, in nW; cell_leakage_power is the mean over the states. Input capacitance is the charge into
 the pin over a ramp of the bench transition into the bench load, divided by vdd (rise, fall; the
 capacitance attribute is their mean). The separate bench of the Liberty gate re-simulates each
 cell's first arc at the bench point and at the table's far corner (1.2 ns / 0.15 pF) with decks of
-its own (PWL input, one ngspice run per point, `.meas` lines); each independent check must also be
+its own (PWL input, one ngspice run per point, `.meas` lines, deck heads written by the sim step's
+ngspice module); each independent check must also be
 tight enough to catch a factor of 2 at the point it checks, or it fails.
 
 ## Block SDC
