@@ -460,3 +460,104 @@ def test_one_corner_with_one_slew_or_cap_violation_fails_in_both_orders(kind):
         rs = {c: _r(c, **({kind: 1} if c == bad else {})) for c in (a, b)}
         v = sta.judge_corners(rs, "x")
         assert not v.passed and any(r.startswith(f"{bad}: 1 max") for r in v.reasons), v.reasons
+
+
+# ---------------------------------------------------------------------------------------------
+# a DRC violation planted in the merged block GDS (added by the test audit)
+
+PLANT_GAP = 135          # nm: 5 nm under the kit's met1 spacing rule m1.2 (0.14 um)
+PLANT_SIDE = 300         # nm: the planted met1 square (0.09 um2, over the 0.083 um2 minimum area)
+BLOCK_SPACING_RULE = {"magic": "(met1.2)", "klayout": "m1.2"}     # the rule name each gate reports
+
+
+def _plant_site(ly, top) -> tuple:
+    """(wire box, planted box) in dbu: the first met1 shape of the top cell itself (a routed wire,
+    in order of its box) at least 1 um long beside which a PLANT_SIDE square PLANT_GAP away from
+    the middle of its long side has no other met1 (the cells' own included) within 0.4 um."""
+    import klayout.db as kdb
+    li = ly.layer(*tech.layer("met1"))
+    every = kdb.Region(top.begin_shapes_rec(li))
+    every.merge()
+    g, s = PLANT_GAP, PLANT_SIDE
+    for w in sorted((sh.bbox() for sh in top.shapes(li).each()),
+                    key=lambda b: (b.left, b.bottom, b.right, b.top)):
+        if max(w.width(), w.height()) < 1000:
+            continue
+        if w.height() >= w.width():
+            ym = (w.bottom + w.top) // 10 * 5
+            cands = [kdb.Box(w.right + g, ym - s // 2, w.right + g + s, ym + s // 2),
+                     kdb.Box(w.left - g - s, ym - s // 2, w.left - g, ym + s // 2)]
+        else:
+            xm = (w.left + w.right) // 10 * 5
+            cands = [kdb.Box(xm - s // 2, w.top + g, xm + s // 2, w.top + g + s),
+                     kdb.Box(xm - s // 2, w.bottom - g - s, xm + s // 2, w.bottom - g)]
+        for b in cands:
+            near = every.interacting(kdb.Region(b.enlarged(kdb.Vector(400, 400))))
+            if (near.count() == 1 and not near.interacting(kdb.Region(w)).is_empty()
+                    and (every & kdb.Region(b.enlarged(kdb.Vector(g, g)))).is_empty()
+                    and top.bbox().contains(b.p1) and top.bbox().contains(b.p2)):
+                return w, b
+    raise AssertionError("no routed met1 wire of the block with room beside it for the planted square")
+
+
+def _block_copy(built: Path, tmp_path: Path, plant: bool) -> tuple:
+    """(GDS, planted box in dbu or None): a copy of the merged block GDS; with plant, one met1
+    square PLANT_GAP from a routed wire."""
+    import klayout.db as kdb
+    merged = built / "block" / "merge" / f"{bflow.TOP}.gds"
+    assert merged.is_file(), f"no merged block GDS {merged}"
+    out = tmp_path / f"{bflow.TOP}.gds"
+    if not plant:
+        shutil.copyfile(merged, out)
+        return out, None
+    ly = kdb.Layout()
+    ly.read(str(merged))
+    top = ly.cell(bflow.TOP)
+    wire, box = _plant_site(ly, top)
+    gap = max(box.left - wire.right, wire.left - box.right, box.bottom - wire.top, wire.bottom - box.top)
+    assert gap == PLANT_GAP and box.left % 5 == 0 and box.bottom % 5 == 0, (wire, box)
+    top.shapes(ly.layer(*tech.layer("met1"))).insert(box)
+    ly.write(str(out))
+    return out, box
+
+
+def _reported_points(kind: str, v) -> list:
+    """(x, y) um of every corner of the first error each rule reports (Magic: its listing's first
+    box of the rule; KLayout: the first edge pair of the category)."""
+    from carecomp.drc import klayout as kl
+    from carecomp.drc import magic as mg
+    if kind == "magic":
+        lst = mg.parse_listing((Path(v.report).parent / mg.LISTING).read_text(), bflow.TOP)
+        return [(b[i], b[j]) for b in lst.first.values() for i, j in ((0, 1), (2, 3))]
+    db = kl.parse_lyrdb(Path(v.report).read_text())
+    nums = [float(x) for f in db.first.values() for x in re.findall(r"-?\d+(?:\.\d+)?", f)]
+    assert nums and len(nums) % 2 == 0, db.first
+    return list(zip(nums[0::2], nums[1::2]))
+
+
+@pytest.mark.parametrize("kind", ["magic", "klayout"])
+@pytest.mark.parametrize("plant", [False, True], ids=["copy", "planted"])
+def test_block_drc_planted_met1_spacing(built, tmp_path, kind, plant):
+    """The merged block GDS copied unchanged passes both DRC gates; with one met1 square 0.135 um
+    from a routed met1 wire of the top cell (rule m1.2, 0.14 um) both fail on that rule alone."""
+    from carecomp.drc.klayout import klayout_drc
+    from carecomp.drc.magic import magic_drc
+    gds, box = _block_copy(built, tmp_path, plant)
+    check = magic_drc if kind == "magic" else klayout_drc
+    v = check(gds, bflow.TOP, tmp_path / "run")
+    if not plant:
+        assert v.passed and v.figures["violations"] == 0, v.line()
+        return
+    rule = BLOCK_SPACING_RULE[kind]
+    assert not v.passed and v.figures["violations"] >= 1, v.line()
+    assert v.figures["rules"] and all(rule in r for r in v.figures["rules"]), v.figures["rules"]
+    if kind == "klayout":
+        assert v.figures["rules"] == {rule: 1}, v.figures["rules"]
+    near = box.enlarged(PLANT_GAP + 5, PLANT_GAP + 5)        # the planted square and its gap, dbu
+    for x, y in _reported_points(kind, v):                     # um, dbu 0.001
+        assert near.contains(kdb_point(x, y)), (x, y, box)
+
+
+def kdb_point(x_um: float, y_um: float):
+    import klayout.db as kdb
+    return kdb.Point(round(x_um * 1000), round(y_um * 1000))

@@ -17,6 +17,7 @@ import klayout.db as kdb
 import pytest
 
 from carecomp import flow, spec
+from carecomp import tech
 from carecomp.cells import all_cells, load
 from carecomp.drc import klayout as kl
 from carecomp.drc import magic as mg
@@ -382,3 +383,93 @@ def test_command_uses_absolute_paths_and_spec_switches(tmp_path):
     for a in cmd:
         if a.startswith(("input=", "report=")):
             assert Path(a.split("=", 1)[1]).is_absolute()
+
+
+# ---- enclosure one grid step under and at the rule, both gates (added by the test audit) -------
+
+# mcon (67/44) for the enclosure cases, by the rule table's name
+LAYER.setdefault("mcon", tech.layer("mcon"))
+MCON = int(round(float(tech.template()["draw_rules"]["mcon"]) * 1000))      # 170 nm square
+
+# met1 enclosure of mcon, the two rules both gates check (the kit's KLayout deck sky130A_mr.drc
+# and Magic's sky130A.tech, drc section, read for these names):
+#   m1.4  0.03 um on every side: KLayout "791_m1.4" (enclosing 0.03, euclidian), Magic
+#         "... (met1.4)" (surround mcon/m1 *met1 30 absence_illegal)
+#   m1.5  0.06 um on both sides in at least one direction: KLayout "m1.5" (enclosing 0.06,
+#         projection, flagged where two adjacent edges fall short), Magic "... (met1.5)"
+#         (surround mcon/m1 *met1 60 directional)
+# The li1 enclosure of licon (li.5) is not used: Magic checks it only on a licon over poly or
+# diffusion (pc/ndc/...), which needs a device around the contact.
+ENCLOSURE = {"m1.4": (0.03, "(met1.4)", "791_m1.4"), "m1.5": (0.06, "(met1.5)", "m1.5")}
+
+
+def mcon_in_met1(rule: str, enc: int) -> list:
+    """One mcon on an li1 pad (0.1 um past the mcon on every side) under a met1 box. For m1.4 the
+    met1 is `enc` past the mcon on the left, 0.03 on the right and 0.2 above and below (m1.5
+    holds in the vertical direction); for m1.5 it is 0.03 on the left, 0.3 on the right and `enc`
+    above and below (m1.4 holds on every side; the left edge and the top or bottom edge are the
+    two adjacent edges short of 0.06 when enc < 0.06). Every met1 box is over 0.14 wide and over
+    the 0.083 um2 minimum area."""
+    m = MCON
+    if rule == "m1.4":
+        met1 = ("met1", -enc, -200, m + 30, m + 200)
+    else:
+        met1 = ("met1", -30, -enc, m + 300, m + enc)
+    return [("mcon", 0, 0, m, m), ("li1", -100, -100, m + 100, m + 100), met1]
+
+
+@pytest.mark.parametrize("rule", list(ENCLOSURE))
+@pytest.mark.parametrize("side", ["under", "at"])
+def test_enclosure_limit(tmp_path, rule, side):
+    """met1 enclosure of mcon 5 nm short of the rule fails both gates on that rule alone; at the
+    rule it passes both."""
+    rule_um, magic_rule, klayout_rule = ENCLOSURE[rule]
+    enc = int(round(rule_um * 1000)) - (5 if side == "under" else 0)    # 0.025 / 0.03, 0.055 / 0.06
+    gds = planted(tmp_path, "plante", mcon_in_met1(rule, enc))
+    vm = mg.magic_drc(gds, "plante", tmp_path / "magic")
+    vk = kl.klayout_drc(gds, "plante", tmp_path / "klayout")
+    if side == "under":
+        assert not vm.passed and rule_hits(vm, magic_rule) >= 1, vm.line()
+        assert all(magic_rule in r for r in vm.figures["rules"]), vm.figures["rules"]
+        assert not vk.passed and set(vk.figures["rules"]) == {klayout_rule}, vk.line()
+    else:
+        assert vm.passed and vm.figures["violations"] == 0, vm.line()
+        assert vk.passed and vk.figures["violations"] == 0 and vk.figures["categories"] > 0, vk.line()
+        assert klayout_rule in kl.parse_lyrdb(Path(vk.report).read_text()).categories
+
+
+# ---- minimum area one grid step (5 nm x 5 nm) under and at the rule, both gates (test audit) ---
+
+# minimum area rules of the kit: li.6 0.0561 um2 (KLayout "li.6": li.with_area(nil, 0.0561);
+# Magic "Local interconnect minimum area < ... (li.6)": area 56100) and m1.6 0.083 um2 (KLayout
+# "m1.6": m1.with_area(0..0.083); Magic "Metal1 minimum area < ... (met1.6)": area 83000).
+# The rectangle's sides (nm) multiply to the rule exactly and both exceed the width rule by more
+# than 5 nm, so the 5 nm corner notch of the "under" case leaves every width over the rule.
+AREA = {"li1": (0.0561, (220, 255), "(li.6)", "li.6"), "met1": (0.083, (200, 415), "(met1.6)", "m1.6")}
+
+
+def notched_rect(layer: str, w: int, h: int, notch: int) -> list:
+    """A w x h rectangle (nm) less a notch x notch square at its top right corner, as two boxes."""
+    if not notch:
+        return [(layer, 0, 0, w, h)]
+    return [(layer, 0, 0, w, h - notch), (layer, 0, h - notch, w - notch, h)]
+
+
+@pytest.mark.parametrize("layer", list(AREA))
+@pytest.mark.parametrize("side", ["under", "at"])
+def test_area_limit(tmp_path, layer, side):
+    """An isolated shape 25 nm2 (one 5 nm grid square) under the minimum area fails both gates on
+    that rule alone; a rectangle of exactly the minimum area passes both."""
+    rule_um2, (w, h), magic_rule, klayout_rule = AREA[layer]
+    assert w * h == int(round(rule_um2 * 1e6)), (w, h)
+    gds = planted(tmp_path, "planta", notched_rect(layer, w, h, 5 if side == "under" else 0))
+    vm = mg.magic_drc(gds, "planta", tmp_path / "magic")
+    vk = kl.klayout_drc(gds, "planta", tmp_path / "klayout")
+    if side == "under":
+        assert not vm.passed and rule_hits(vm, magic_rule) >= 1, vm.line()
+        assert all(magic_rule in r for r in vm.figures["rules"]), vm.figures["rules"]
+        assert not vk.passed and set(vk.figures["rules"]) == {klayout_rule}, vk.line()
+    else:
+        assert vm.passed and vm.figures["violations"] == 0, vm.line()
+        assert vk.passed and vk.figures["violations"] == 0 and vk.figures["categories"] > 0, vk.line()
+        assert klayout_rule in kl.parse_lyrdb(Path(vk.report).read_text()).categories
