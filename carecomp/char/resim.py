@@ -232,7 +232,9 @@ def jobs(build: Path, cell: Cell, cors: list, rundir: Path) -> list:
 
 
 def worst_of(values: list) -> float:
-    """The greatest of several values (the worst case over an arc's side-input vectors)."""
+    """The greatest of several values (the worst case over an arc's side-input vectors). Kept
+    apart from liberty.greatest on purpose: the separate bench takes its own worst case, so a
+    min taken for max in one shows against the other."""
     if not values:
         raise ToolError("no value to take the worst of")
     m = values[0]
