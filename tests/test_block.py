@@ -561,3 +561,235 @@ def test_block_drc_planted_met1_spacing(built, tmp_path, kind, plant):
 def kdb_point(x_um: float, y_um: float):
     import klayout.db as kdb
     return kdb.Point(round(x_um * 1000), round(y_um * 1000))
+
+
+# ---------------------------------------------------------------------------------------------
+# STA against SPICE (carecomp.block.sta_spice): the worst path's plain STA delay vs ngspice
+
+from carecomp.block import sta_spice  # noqa: E402
+
+SPICE_NS = {"rise": 0.40, "fall": 0.35}       # planted SPICE delays (edges apart by 12.5 %)
+
+
+def _cr(corner: str, sta_ns: dict | None = None, spice_ns: dict | None = None) -> sta_spice.CornerResult:
+    sp = dict(spice_ns or SPICE_NS)
+    return sta_spice.CornerResult(corner, "a4", "y9", dict(sta_ns or sp), sp, {"rise": "rise", "fall": "fall"})
+
+
+def _stasp_dir(built: Path, corner: str) -> Path:
+    return built / "block" / "sta_spice" / corner
+
+
+def test_sta_spice_verdict_passes(built):
+    v = block_verdicts(built)[bflow.subject("sta_spice")]
+    assert v.passed, v.line()
+    tol = float(spec.spec()["tolerances"]["sta_spice_rel"])
+    assert v.figures["tolerance_rel"] == tol and 0 < tol < 0.5
+    for c in CORNERS:
+        assert " -> " in v.figures[f"{c}_path"]
+        for e in sta_spice.EDGES:
+            st, sp = v.figures[f"{c}_sta_{e}_ns"], v.figures[f"{c}_spice_{e}_ns"]
+            assert st > 0 and sp > 0 and abs(st / sp - 1) <= tol + 1e-4, (c, e, st, sp)
+        assert (_stasp_dir(built, c) / "spice" / "sta_spice.log").is_file()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("side", [+1, -1], ids=["sta_slow", "sta_fast"])
+def test_sta_spice_just_past_the_tolerance_fails_just_inside_passes(corner, edge, side):
+    tol = sta_spice.tolerance()
+    other = next(c for c in CORNERS if c != corner)
+    for frac, ok in ((tol + 0.002, False), (tol - 0.002, True)):
+        sta_ns = dict(SPICE_NS)
+        sta_ns[edge] = SPICE_NS[edge] * (1 + side * frac)
+        for order in ((corner, other), (other, corner)):      # the planted corner first and last
+            res = {c: (_cr(c, sta_ns) if c == corner else _cr(c)) for c in order}
+            v = sta_spice.judge(res, "x", tol)
+            assert v.passed is ok, (corner, edge, side, frac, order, v.reasons)
+            if not ok:
+                assert len(v.reasons) == 1 and v.reasons[0].startswith(f"{corner}: {edge}"), v.reasons
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_sta_spice_factor_of_two_fails(corner, edge, factor):
+    sta_ns = dict(SPICE_NS)
+    sta_ns[edge] *= factor
+    res = {c: (_cr(c, sta_ns) if c == corner else _cr(c)) for c in CORNERS}
+    v = sta_spice.judge(res, "x")
+    assert not v.passed and any(r.startswith(f"{corner}: {edge}") for r in v.reasons), v.reasons
+
+
+def test_sta_spice_swapped_rise_and_fall_fails(built):
+    # the built figures with STA's rise and fall swapped
+    f = block_verdicts(built)[bflow.subject("sta_spice")].figures
+    for corner in CORNERS:
+        sp = {e: f[f"{corner}_spice_{e}_ns"] for e in sta_spice.EDGES}
+        st = {e: f[f"{corner}_sta_{e}_ns"] for e in sta_spice.EDGES}
+        assert sta_spice.judge({corner: _cr(corner, st, sp)}, "x").passed
+        swapped = {"rise": st["fall"], "fall": st["rise"]}
+        v = sta_spice.judge({corner: _cr(corner, swapped, sp)}, "x")
+        assert not v.passed, (corner, swapped, sp)
+    # each edge within the tolerance, but STA's slower edge is not SPICE's (SPICE's edges 1.5 tol apart)
+    tol = sta_spice.tolerance()
+    sp = {"rise": 0.40, "fall": 0.40 * (1 - 1.5 * tol)}
+    st = {"rise": sp["rise"] * (1 - 0.9 * tol), "fall": sp["fall"] * (1 + 0.9 * tol)}
+    assert st["fall"] > st["rise"]
+    assert abs(sp["rise"] - sp["fall"]) / sp["rise"] > tol
+    assert all(abs(st[e] / sp[e] - 1) <= tol for e in st)
+    v = sta_spice.judge({CORNERS[0]: _cr(CORNERS[0], st, sp)}, "x")
+    assert not v.passed and len(v.reasons) == 1 and "slower edge" in v.reasons[0], v.reasons
+    # the same pair with STA's slower edge SPICE's passes
+    assert sta_spice.judge({CORNERS[0]: _cr(CORNERS[0], {"rise": 0.41, "fall": sp["fall"]}, sp)}, "x").passed
+
+
+def test_sta_spice_corner_that_could_not_run_fails_in_both_orders():
+    a, b = CORNERS[0], CORNERS[1]
+    assert sta_spice.judge({a: _cr(a), b: _cr(b)}, "x").passed
+    assert not sta_spice.judge({a: _cr(a), b: "planted"}, "x").passed
+    assert not sta_spice.judge({a: "planted", b: _cr(b)}, "x").passed
+    assert not sta_spice.judge({}, "x").passed
+
+
+def _path_text(start: str, end: str, arrival: float, edge_in: str = "^", edge_out: str = "^") -> str:
+    """One report_checks path in OpenSTA's full format (input port -> output port, -digits 4)."""
+    slack = 1.8 - arrival
+    return "\n".join([
+        f"Startpoint: {start} (input port clocked by vclk)",
+        f"Endpoint: {end} (output port clocked by vclk)",
+        "Path Group: vclk", "Path Type: max", "",
+        "    Delay      Time   Description",
+        "-------------------------------------------------------------",
+        "   0.0000    0.0000   clock vclk (rise edge)",
+        "   0.0000    0.0000   clock network delay (ideal)",
+        f"   0.2000    0.2000 {edge_in} input external delay",
+        f"   0.0000    0.2000 {edge_in} {start} (in)",
+        f"{arrival - 0.2:9.4f} {arrival:9.4f} {edge_out} {end} (out)",
+        f"{'':9s} {arrival:9.4f}   data arrival time", "",
+        "   2.0000    2.0000   clock vclk (rise edge)",
+        "  -0.2000    1.8000   output external delay",
+        "             1.8000   data required time",
+        "-------------------------------------------------------------",
+        "             1.8000   data required time",
+        f"{'':9s} {-arrival:9.4f}   data arrival time",
+        "-------------------------------------------------------------",
+        f"{'':9s} {slack:9.4f}   slack (MET)", "", ""])
+
+
+def test_sta_spice_worst_path_on_unequal_inputs_both_orders():
+    slow, fast = _path_text("a4", "y9", 0.6583), _path_text("a0", "y0", 0.5120, "v", "^")
+    for text in (slow + fast, fast + slow):
+        paths = sta_spice.parse_paths(text)
+        assert [p.endpoint for p in paths] == (["y9", "y0"] if text.startswith(slow) else ["y0", "y9"])
+        w = sta_spice.worst_path(paths)
+        assert (w.startpoint, w.endpoint) == ("a4", "y9")
+        assert round(w.delay_ns, 4) == 0.4583 and w.start_edge == "rise" and w.end_edge == "rise"
+    f = sta_spice.parse_paths(fast)[0]
+    assert (f.start_edge, f.end_edge, round(f.delay_ns, 4)) == ("fall", "rise", 0.312)
+
+
+def test_sta_spice_reads_the_built_sta_logs(built):
+    v = block_verdicts(built)[bflow.subject("sta_spice")]
+    for c in CORNERS:
+        d = _stasp_dir(built, c)
+        ports, sections = sta_spice.split_log((d / "worst" / "sta.log").read_text(), "worst")
+        assert {n for n, k in ports.items() if k == "inout"} == set(sta_spice.SUPPLIES)
+        w = sta_spice.worst_path(sta_spice.parse_paths(sections["worst"]))
+        assert f"{w.startpoint} -> {w.endpoint}" == v.figures[f"{c}_path"]
+        paths = sta_spice.edge_paths((d / "edges" / "sta.log").read_text(), w.startpoint, w.endpoint, "edges")
+        for e in sta_spice.EDGES:
+            assert round(paths[e].delay_ns, 4) == v.figures[f"{c}_sta_{e}_ns"]
+
+
+def test_sta_spice_garbled_or_truncated_sta_report_fails(built):
+    d = _stasp_dir(built, CORNERS[0])
+    worst = (d / "worst" / "sta.log").read_text()
+    ports, sections = sta_spice.split_log(worst, "worst")
+    w = sta_spice.worst_path(sta_spice.parse_paths(sections["worst"]))
+    text = (d / "edges" / "sta.log").read_text()
+    sta_spice.edge_paths(text, w.startpoint, w.endpoint, "edges")
+    row = re.compile(rf"^(\s*-?[\d.]+\s+)(-?[\d.]+)(\s+\^ {re.escape(w.endpoint)} \(out\))$", re.M)
+    assert row.search(text)
+    bad = {
+        "empty": ("", "empty"),
+        "truncated": (text[: len(text) // 2], "stages"),
+        "no done": (text.replace("CCSTAGE done", ""), "stages"),
+        "row garbled": (row.sub(r"\1x.yz\3", text, count=1), "unparsed"),
+        "unknown line": (text.replace("Path Type: max", "Path Type: max\nsomething else", 1), "unparsed"),
+        "no fall section": (text.replace("CCPATH fall", "CCPATH fal"), "no fall"),
+        "warning": (text.replace("CCSTAGE report", "Warning: planted\nCCSTAGE report"), "warnings"),
+        "wrong endpoint": (text, "not"),
+        "min path": (text.replace("Path Type: max", "Path Type: min"), "not max"),
+    }
+    for what, (t, msg) in bad.items():
+        end = "y0" if what == "wrong endpoint" else w.endpoint
+        with pytest.raises(tech.ToolError, match=msg):
+            sta_spice.edge_paths(t, w.startpoint, end, "edges")
+    with pytest.raises(tech.ToolError, match="truncated|slack"):
+        sta_spice.parse_paths(sections["worst"][: sections["worst"].rfind("slack")])
+    with pytest.raises(tech.ToolError, match="no path report"):
+        sta_spice.parse_paths("\n\n")
+
+
+def _spice_inputs(built: Path, corner: str) -> tuple:
+    d = _stasp_dir(built, corner)
+    ports, sections = sta_spice.split_log((d / "worst" / "sta.log").read_text(), "worst")
+    w = sta_spice.worst_path(sta_spice.parse_paths(sections["worst"]))
+    pex = built / "block" / "sta_spice" / "rc" / f"{bflow.TOP}.rc.spice"
+    assert pex.is_file()
+    return pex, ports, w
+
+
+def test_sta_spice_missing_meas_fails(built, tmp_path):
+    # the endpoint of another chain never switches when the worst path's startpoint is driven
+    pex, ports, w = _spice_inputs(built, CORNERS[0])
+    other = next(p for p, k in sorted(ports.items()) if k == "output" and p != w.endpoint)
+    edges = {"rise": w.start_edge, "fall": "fall" if w.start_edge == "rise" else "rise"}
+    with pytest.raises(tech.ToolError, match=r"cc_d_rise (failed|missing)"):
+        sta_spice.spice_corner(tmp_path, pex, bflow.TOP, ports, w.startpoint, other, edges, CORNERS[0], 2.0)
+    # and a result text with one measure missing
+    with pytest.raises(tech.ToolError, match="cc_d_fall missing"):
+        sta_spice.ngspice.values("cc_d_rise = 4.0e-10\n", ["cc_d_rise", "cc_d_fall"])
+
+
+def test_sta_spice_extracted_ports_must_be_the_blocks(built, tmp_path):
+    pex, ports, _ = _spice_inputs(built, CORNERS[0])
+    assert sta_spice.check_ports(pex, bflow.TOP, ports)
+    with pytest.raises(tech.ToolError, match="missing"):
+        sta_spice.check_ports(pex, bflow.TOP, {**ports, "a99": "input"})
+
+
+def test_sta_spice_ngspice_not_on_path_fails(built, tmp_path, monkeypatch):
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    for t in ("magic", "sta"):
+        (bindir / t).symlink_to(shutil.which(t))
+    path = os.pathsep.join([str(bindir), "/usr/bin", "/bin"])
+    assert shutil.which("ngspice", path=path) is None
+    monkeypatch.setenv("PATH", path)
+    b = built / "block"
+    libs = {c: bflow.liberty(Context(build=built, lib_dir=_lib_used(built).parent), c) for c in CORNERS}
+    spefs = {c: b / "rcx" / c / f"{bflow.TOP}.{c}.spef" for c in CORNERS}
+    run = tmp_path / "block"
+    run.mkdir()
+    v = sta_spice.run_check(run, b / "merge" / f"{bflow.TOP}.gds", bflow.TOP, libs, b / "pnr" / f"{bflow.TOP}.routed.v",
+                            b / f"{bflow.TOP}.sdc", spefs, "x")
+    assert not v.passed
+    for c in CORNERS:
+        assert any(r.startswith(f"{c}: could not run") and "tool not found on PATH: ngspice" in r for r in v.reasons), v.reasons
+
+
+def test_sta_spice_ramp_must_be_the_sdc_input_transition(built, tmp_path, monkeypatch):
+    pex, ports, w = _spice_inputs(built, CORNERS[0])
+    order = sta_spice.check_ports(pex, bflow.TOP, ports)
+    edges = {"rise": "rise", "fall": "fall"}
+    text, _ = sta_spice.deck(pex, bflow.TOP, order, ports, w.startpoint, w.endpoint, edges, CORNERS[0], 2.0)
+    ramp = float(spec.spec()["bench"]["input_ramp_ns"])
+    assert f"{0.5 + ramp:.6f}n" in text
+    import copy
+    y = copy.deepcopy(spec.spec())
+    y["sdc"]["input_transition_ns"] = 0.13
+    monkeypatch.setattr(sta_spice.spec, "spec", lambda: y)
+    with pytest.raises(tech.ToolError, match="input transition"):
+        sta_spice.deck(pex, bflow.TOP, order, ports, w.startpoint, w.endpoint, edges, CORNERS[0], 2.0)

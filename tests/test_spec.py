@@ -223,7 +223,8 @@ def md_limits(text: str) -> dict:
         "kitxor.near_copy_ratio": _pct(kit, "not a kit cell")[0] / 100,
         "kitxor.layers": re.search(r"\bon ([\w, ]+?), in any", kit).group(1).replace(" ", "").split(","),
         "kitxor.orientations": _num(kit, rf"any of {N} orientations", "orientations"),
-        "sta.min_slack_ns": _num(row("block STA"), rf"at least {N} ns", "STA slack"),
+        "sta.min_slack_ns": _num(row("block STA, each corner"), rf"at least {N} ns", "STA slack"),
+        "sta_spice_rel": _pct(row("block STA against SPICE"), "STA against SPICE")[0] / 100,
         "ci.max_minutes": _num(row("CI wall time"), rf"^{N} minutes", "CI wall time"),
     }
 
@@ -239,7 +240,7 @@ def limits_diffs(md: dict, y: dict) -> list:
     want.update({k: t[k] for k in ("liberty_regen_rel", "liberty_regen_abs_ns", "resim_rel", "resim_abs_ns",
                                     "liberty_check_cap_rel", "liberty_check_energy_rel",
                                     "liberty_check_leakage_rel", "lef_grid_um", "output_margin_frac",
-                                    "dc_current_max_a", "netgen_wl_rel")})
+                                    "dc_current_max_a", "netgen_wl_rel", "sta_spice_rel")})
     out = []
     for k, w in want.items():
         g = md[k]

@@ -10,13 +10,15 @@ One run folder, BUILD/block/:
   ext/ lvs/             Magic extraction of the merged GDS; netgen against OpenROAD's netlist
   rcx/<corner>/         OpenRCX SPEF per corner; rcx/corners.json records rule file per corner
   sta/<corner>/         OpenSTA per corner
+  sta_spice/            the worst path's STA delay (derates unset) against ngspice on the Magic pex
+                        extraction of the merged GDS, per corner (carecomp.block.sta_spice)
   times.json            wall time of each stage
 The tech LEF is BUILD/lef/<library>.tlef (carecomp.block.techlef); the cell LEF is the merged
 library LEF BUILD/lef/<library>.lef (carecomp.lef.merge); the Liberty files are
 ctx.lib_dir/<library>__<corner suffix>.lib.
 
 Verdicts (step "block", subject "spine.<check>"): pnr, drc_magic, drc_klayout, lvs, rcx,
-sta_<corner> for each corner, and sta (every corner together). A check that cannot run fails,
+sta_<corner> for each corner, sta (every corner together) and sta_spice. A check that cannot run fails,
 and so does every check after it that needs its output.
 """
 from __future__ import annotations
@@ -33,7 +35,7 @@ from ..tech import ToolError
 from ..verdict import Verdict, fail
 from . import lvs as block_lvs
 from . import merge as block_merge
-from . import pnr, rcx, sdc, sta, techlef
+from . import pnr, rcx, sdc, sta, sta_spice, techlef
 
 STEP = "block"
 TOP = "spine"
@@ -45,7 +47,7 @@ def subject(check: str) -> str:
 
 
 def checks() -> list:
-    return ["pnr", "drc_magic", "drc_klayout", "lvs", "rcx"] + [f"sta_{c}" for c in spec.corners()] + ["sta"]
+    return ["pnr", "drc_magic", "drc_klayout", "lvs", "rcx"] + [f"sta_{c}" for c in spec.corners()] + ["sta", "sta_spice"]
 
 
 def liberty(ctx, corner: str) -> Path:
@@ -186,6 +188,9 @@ def run(ctx) -> list:
                      verilog=res["routed_v"], top=TOP, sdc=sdc_file, spef=spefs[corner])
         out[f"sta_{corner}"], results[corner] = v, r
     out["sta"] = sta.judge_corners(results, subject("sta"))
+    # the worst path's plain STA delay per edge against ngspice on the extracted block (sta_spice.py)
+    out["sta_spice"] = timer("sta_spice", sta_spice.run_check, b, merged, TOP, libs, res["routed_v"], sdc_file,
+                             spefs, subject("sta_spice"), ctx.jobs)
     _write_times(b, timer.times)
     for c in checks():
         out[c].figures.setdefault("seconds", _seconds(c, timer.times))
@@ -198,7 +203,7 @@ def _seconds(check: str, times: dict):
     if check == "rcx":
         return round(sum(v for k, v in times.items() if k.startswith("rcx_")), 2)
     if check == "sta":
-        return round(sum(v for k, v in times.items() if k.startswith("sta_")), 2)
+        return round(sum(v for k, v in times.items() if k.startswith("sta_") and k != "sta_spice"), 2)
     return times.get(check)
 
 

@@ -16,7 +16,7 @@ with its reason. CI prints this file. No release is cut while it holds a row.
 | internal_power away from the bench point | checked by regeneration only | the separate energy bench runs at the bench point only |
 | delay beside the kit's sky130_fd_sc_hs (reports/beside_kit.md) | not met for inv_2: at 0.12 ns / 0.058 pF, tt, inv_2 cell_rise 0.220 ns against hs inv_2's 0.183 ns (cell_fall 0.144 against 0.121 ns); buf_4 cell_rise 0.171 ns against hs's 0.178 ns (met), cell_fall 0.164 ns against 0.161 ns (2 % over) | the devices are the hs cells' sizes (inv_2: nfet 2 x 0.74 um, pfet 2 x 1.12 um; buf_4 stage 2: 4 x 0.74 / 4 x 1.12 um, stage 1: 2 x 0.74 / 2 x 1.12 um), at the hs areas (3 and 7 sites); the inv_2 schematic alone (no diffusion areas, no wiring) on a plain ngspice bench at the bench point gives 0.197 / 0.132 ns, already over the kit's figures: ours come from our own R+C extraction and bench while the kit's come from its own characterisation |
 | leakage beside the kit | higher: inv_2 cell_leakage_power 0.53 nW against hs inv_2's 0.15 nW and hd's 0.004 nW (tt) | our pfets are sky130_fd_pr__pfet_01v8 (the template allows no hvt device); the kit's figures come from its own characterisation |
-| the block's STA slacks and the sim step's level margins against an independent simulation | not compared | the Liberty entries behind the STA are compared with a separate bench, but no SPICE run of the block's worst path checks the slack, and the sim step's margins are read from one simulation only |
+| the sim step's level margins against an independent simulation | not compared | the margins are read from one simulation only (the block's worst-path STA delay is compared with ngspice on the block's R+C extraction: verdict spine.sta_spice) |
 | OpenRCX SPEFs of the two corners | not compared with each other | each corner's SPEF is judged present and annotating every signal net; nom against max is not checked |
 
 ## Product not yet built (issue 2 built the spine only)

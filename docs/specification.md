@@ -95,4 +95,5 @@ tight enough to catch a factor of 2 at the point it checks, or it fails.
 | not a kit cell | no kit cell equal, or with XOR area under 5 % of the union area on diff, poly, li1, met1, in any of 8 orientations (kit cells whose per-layer areas alone put the ratio at 5 % or more are not XORed) |
 | characterisation settling | every output ends each half of a characterisation run within 2 % of vdd of its rail |
 | block STA, each corner | worst setup and hold slack at least 0 ns, no max-transition or max-capacitance violation |
+| block STA against SPICE, each corner | the worst max path's data path delay (timing derates unset) within 10 % of ngspice on the Magic extraction with resistance and capacitance of the merged block, for the endpoint's rise and fall; where SPICE's two edges differ by more than 10 %, STA's slower edge is SPICE's |
 | CI wall time | 60 minutes |
