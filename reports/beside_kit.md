@@ -1,6 +1,6 @@
 # carecomp beside the kit
 
-Made by `python -m carecomp.beside` at commit cea2b74, 2026-12-17 10:31 UTC.
+Made by `python -m carecomp.beside` at commit 97bbf0c, 2026-12-17 10:46 UTC.
 
 Read from Liberty at tt, 25 C, 1.80 V; the first input to the first output at 0.12 ns input transition and 0.058 pF load (the bench point). Energies are internal_power (pJ per transition); leakage is cell_leakage_power. The kit's figures are the kit's own characterisation, interpolated inside its table indices.
 

@@ -1,6 +1,6 @@
 # carecomp sign-off report
 
-Made by `make flow` at commit cea2b74, 2026-12-17 10:31 UTC. Flow exit status 0.
+Made by `make flow` at commit 97bbf0c, 2026-12-17 10:46 UTC. Flow exit status 0.
 
 | step | subject | verdict | figures | reasons |
 |---|---|---|---|---|
@@ -12,14 +12,14 @@ Made by `make flow` at commit cea2b74, 2026-12-17 10:31 UTC. Flow exit status 0.
 | gds | tit_buf_4 | pass | instances=3, width_um=4.32 |  |
 | gds | tit_fill_1 | pass | instances=3, width_um=1.44 |  |
 | gds | tit_inv_2 | pass | instances=3, width_um=2.4 |  |
-| drc_magic | abut_array | pass | offgrid_snapped=0, report=/tmp/ci.m9Yc/p/build/arrays/drc_magic/abut_array/abut_array.magic_drc.rpt, violations=0 |  |
-| drc_magic | tit_buf_4 | pass | offgrid_snapped=0, report=/tmp/ci.m9Yc/p/build/cells/buf_4/drc_magic/tit_buf_4.magic_drc.rpt, violations=0 |  |
-| drc_magic | tit_fill_1 | pass | offgrid_snapped=0, report=/tmp/ci.m9Yc/p/build/cells/fill_1/drc_magic/tit_fill_1.magic_drc.rpt, violations=0 |  |
-| drc_magic | tit_inv_2 | pass | offgrid_snapped=0, report=/tmp/ci.m9Yc/p/build/cells/inv_2/drc_magic/tit_inv_2.magic_drc.rpt, violations=0 |  |
-| drc_klayout | abut_array | pass | categories=236, report=/tmp/ci.m9Yc/p/build/arrays/drc_klayout/abut_array/abut_array.lyrdb, violations=0 |  |
-| drc_klayout | tit_buf_4 | pass | categories=236, report=/tmp/ci.m9Yc/p/build/cells/buf_4/drc_klayout/tit_buf_4.lyrdb, violations=0 |  |
-| drc_klayout | tit_fill_1 | pass | categories=236, report=/tmp/ci.m9Yc/p/build/cells/fill_1/drc_klayout/tit_fill_1.lyrdb, violations=0 |  |
-| drc_klayout | tit_inv_2 | pass | categories=236, report=/tmp/ci.m9Yc/p/build/cells/inv_2/drc_klayout/tit_inv_2.lyrdb, violations=0 |  |
+| drc_magic | abut_array | pass | offgrid_snapped=0, report=/tmp/ci.iAVn/p/build/arrays/drc_magic/abut_array/abut_array.magic_drc.rpt, violations=0 |  |
+| drc_magic | tit_buf_4 | pass | offgrid_snapped=0, report=/tmp/ci.iAVn/p/build/cells/buf_4/drc_magic/tit_buf_4.magic_drc.rpt, violations=0 |  |
+| drc_magic | tit_fill_1 | pass | offgrid_snapped=0, report=/tmp/ci.iAVn/p/build/cells/fill_1/drc_magic/tit_fill_1.magic_drc.rpt, violations=0 |  |
+| drc_magic | tit_inv_2 | pass | offgrid_snapped=0, report=/tmp/ci.iAVn/p/build/cells/inv_2/drc_magic/tit_inv_2.magic_drc.rpt, violations=0 |  |
+| drc_klayout | abut_array | pass | categories=236, report=/tmp/ci.iAVn/p/build/arrays/drc_klayout/abut_array/abut_array.lyrdb, violations=0 |  |
+| drc_klayout | tit_buf_4 | pass | categories=236, report=/tmp/ci.iAVn/p/build/cells/buf_4/drc_klayout/tit_buf_4.lyrdb, violations=0 |  |
+| drc_klayout | tit_fill_1 | pass | categories=236, report=/tmp/ci.iAVn/p/build/cells/fill_1/drc_klayout/tit_fill_1.lyrdb, violations=0 |  |
+| drc_klayout | tit_inv_2 | pass | categories=236, report=/tmp/ci.iAVn/p/build/cells/inv_2/drc_klayout/tit_inv_2.lyrdb, violations=0 |  |
 | kitxor | carecomp_sc__buf_4 | pass | compared=240, least_screen_bound=0.051902, least_xored_kit_cell=sky130_fd_sc_hs__o21ai_2, least_xored_orientation=r0, least_xored_ratio=0.336514, limit=0.05, screened_out=1140 |  |
 | kitxor | carecomp_sc__fill_1 | pass | compared=0, least_screen_bound=0.071429, least_xored_kit_cell=None, least_xored_orientation=None, least_xored_ratio=None, limit=0.05, screened_out=1170 | every kit cell's area bound is at or over 0.05: none can be a near copy |
 | kitxor | carecomp_sc__inv_2 | pass | compared=16, least_screen_bound=0.052924, least_xored_kit_cell=sky130_fd_sc_hd__inv_2, least_xored_orientation=r0, least_xored_ratio=0.502518, limit=0.05, screened_out=1168 |  |
@@ -33,10 +33,10 @@ Made by `make flow` at commit cea2b74, 2026-12-17 10:31 UTC. Flow exit status 0.
 | lvs | carecomp_sc__fill_1 | pass | compare=ports and pin wrapper (no devices on either side), devices_layout=0, devices_schematic=0, pin_check=pass, property_errors=0 |  |
 | lvs | carecomp_sc__inv_2 | pass | compare=netgen, devices_layout=4, devices_schematic=4, json_property_errors=0, merged_devices_layout=2, merged_devices_schematic=2, nets_layout=6, nets_schematic=6, pin_check=pass, property_errors=0 |  |
 | lvs | carecomp_sc__tap_1 | pass | compare=ports and pin wrapper (no devices on either side), devices_layout=0, devices_schematic=0, pin_check=pass, property_errors=0 |  |
-| sim | carecomp_sc__buf_4 | pass | margin_frac=0.1, netlist=rc, netlist_file=/tmp/ci.m9Yc/p/build/cells/buf_4/ext/carecomp_sc__buf_4.rc.spice, ss_seconds=8.1, ss_worst_level_v=5e-06, ss_worst_margin_v=0.179995, ss_worst_output=X, ss_worst_vector=A=0, ss_worst_window=2, tt_seconds=8.3, tt_worst_level_v=0.0, tt_worst_margin_v=0.18, tt_worst_output=X, tt_worst_vector=A=0, tt_worst_window=0, vectors=2, verilog=match, windows=3, worst_corner=ss, worst_margin_v=0.179995 |  |
-| sim | carecomp_sc__fill_1 | pass | devices=0, limit_a=1e-09, netlist=rc, netlist_file=/tmp/ci.m9Yc/p/build/cells/fill_1/ext/carecomp_sc__fill_1.rc.spice, ss_current_a=0.0, ss_seconds=7.5, tt_current_a=0.0, tt_seconds=8.9, worst_corner=tt, worst_current_a=0.0 |  |
-| sim | carecomp_sc__inv_2 | pass | margin_frac=0.1, netlist=rc, netlist_file=/tmp/ci.m9Yc/p/build/cells/inv_2/ext/carecomp_sc__inv_2.rc.spice, ss_seconds=7.9, ss_worst_level_v=1.799992, ss_worst_margin_v=0.179992, ss_worst_output=Y, ss_worst_vector=A=0, ss_worst_window=2, tt_seconds=7.4, tt_worst_level_v=1.799998, tt_worst_margin_v=0.179998, tt_worst_output=Y, tt_worst_vector=A=0, tt_worst_window=2, vectors=2, verilog=match, windows=3, worst_corner=ss, worst_margin_v=0.179992 |  |
-| sim | carecomp_sc__tap_1 | pass | devices=0, limit_a=1e-09, netlist=rc, netlist_file=/tmp/ci.m9Yc/p/build/cells/tap_1/ext/carecomp_sc__tap_1.rc.spice, ss_current_a=0.0, ss_seconds=7.9, tt_current_a=0.0, tt_seconds=8.3, worst_corner=tt, worst_current_a=0.0 |  |
+| sim | carecomp_sc__buf_4 | pass | margin_frac=0.1, netlist=rc, netlist_file=/tmp/ci.iAVn/p/build/cells/buf_4/ext/carecomp_sc__buf_4.rc.spice, ss_seconds=8.5, ss_worst_level_v=5e-06, ss_worst_margin_v=0.179995, ss_worst_output=X, ss_worst_vector=A=0, ss_worst_window=2, tt_seconds=9.2, tt_worst_level_v=0.0, tt_worst_margin_v=0.18, tt_worst_output=X, tt_worst_vector=A=0, tt_worst_window=0, vectors=2, verilog=match, windows=3, worst_corner=ss, worst_margin_v=0.179995 |  |
+| sim | carecomp_sc__fill_1 | pass | devices=0, limit_a=1e-09, netlist=rc, netlist_file=/tmp/ci.iAVn/p/build/cells/fill_1/ext/carecomp_sc__fill_1.rc.spice, ss_current_a=0.0, ss_seconds=7.7, tt_current_a=0.0, tt_seconds=8.4, worst_corner=tt, worst_current_a=0.0 |  |
+| sim | carecomp_sc__inv_2 | pass | margin_frac=0.1, netlist=rc, netlist_file=/tmp/ci.iAVn/p/build/cells/inv_2/ext/carecomp_sc__inv_2.rc.spice, ss_seconds=7.5, ss_worst_level_v=1.799992, ss_worst_margin_v=0.179992, ss_worst_output=Y, ss_worst_vector=A=0, ss_worst_window=2, tt_seconds=8.4, tt_worst_level_v=1.799998, tt_worst_margin_v=0.179998, tt_worst_output=Y, tt_worst_vector=A=0, tt_worst_window=2, vectors=2, verilog=match, windows=3, worst_corner=ss, worst_margin_v=0.179992 |  |
+| sim | carecomp_sc__tap_1 | pass | devices=0, limit_a=1e-09, netlist=rc, netlist_file=/tmp/ci.iAVn/p/build/cells/tap_1/ext/carecomp_sc__tap_1.rc.spice, ss_current_a=0.0, ss_seconds=7.8, tt_current_a=0.0, tt_seconds=8.4, worst_corner=tt, worst_current_a=0.0 |  |
 | lef | carecomp_sc | pass | macros=4 |  |
 | lef | carecomp_sc__buf_4 | pass | pin_off_metal_max_um2=0.0, pin_off_metal_um2=0.0, pin_off_metal_worst=-, pins=6, xor_area_max_um2=0.0, xor_area_um2=0.0, xor_worst=- |  |
 | lef | carecomp_sc__fill_1 | pass | pin_off_metal_max_um2=0.0, pin_off_metal_um2=0.0, pin_off_metal_worst=-, pins=4, xor_area_max_um2=0.0, xor_area_um2=0.0, xor_worst=- |  |
@@ -51,11 +51,12 @@ Made by `make flow` at commit cea2b74, 2026-12-17 10:31 UTC. Flow exit status 0.
 | liberty | carecomp_sc__tap_1/ss | pass | regen_diffs=0 |  |
 | liberty | carecomp_sc__tap_1/tt | pass | regen_diffs=0 |  |
 | liberty | liberty_opensta | pass | files=4 |  |
-| block | spine.drc_klayout | pass | categories=236, merged_layers=31, report=/tmp/ci.m9Yc/p/build/block/drc_klayout/spine.lyrdb, seconds=7.51, violations=0 |  |
-| block | spine.drc_magic | pass | merged_layers=31, offgrid_snapped=0, report=/tmp/ci.m9Yc/p/build/block/drc_magic/spine.magic_drc.rpt, seconds=1.98, violations=0 |  |
-| block | spine.lvs | pass | json_property_errors=0, merged_devices_layout=40, merged_devices_schematic=40, merged_layers=31, nets_layout=48, nets_schematic=48, property_errors=0, seconds=0.96 |  |
-| block | spine.pnr | pass | drvs=0, instances=260, n_buf_4=15, n_fill_1=215, n_inv_2=25, n_tap_1=5, rows=8, seconds=1.56, warnings=11 |  |
-| block | spine.rcx | pass | seconds=0.45, ss_nets=46, ss_rules=rules.openrcx.sky130A.max.calibre, tt_nets=46, tt_rules=rules.openrcx.sky130A.nom.calibre |  |
-| block | spine.sta | pass | max_cap_violations=0, max_slew_violations=0, seconds=0.14, worst_hold_corner=tt, worst_hold_slack_ns=0.6786, worst_setup_corner=ss, worst_setup_slack_ns=1.0609 |  |
-| block | spine.sta_ss | pass | endpoints=11, hold_slack_ns=0.7239, liberty=/tmp/ci.m9Yc/p/lib/carecomp_sc__ss_100C_1v80.lib, max_cap_violations=0, max_slew_violations=0, seconds=0.07, setup_slack_ns=1.0609 |  |
-| block | spine.sta_tt | pass | endpoints=11, hold_slack_ns=0.6786, liberty=/tmp/ci.m9Yc/p/lib/carecomp_sc__tt_025C_1v80.lib, max_cap_violations=0, max_slew_violations=0, seconds=0.07, setup_slack_ns=1.1188 |  |
+| block | spine.drc_klayout | pass | categories=236, merged_layers=31, report=/tmp/ci.iAVn/p/build/block/drc_klayout/spine.lyrdb, seconds=6.19, violations=0 |  |
+| block | spine.drc_magic | pass | merged_layers=31, offgrid_snapped=0, report=/tmp/ci.iAVn/p/build/block/drc_magic/spine.magic_drc.rpt, seconds=1.92, violations=0 |  |
+| block | spine.lvs | pass | json_property_errors=0, merged_devices_layout=40, merged_devices_schematic=40, merged_layers=31, nets_layout=48, nets_schematic=48, property_errors=0, seconds=0.89 |  |
+| block | spine.pnr | pass | drvs=0, instances=260, n_buf_4=15, n_fill_1=215, n_inv_2=25, n_tap_1=5, rows=8, seconds=1.44, warnings=11 |  |
+| block | spine.rcx | pass | seconds=0.36, ss_nets=46, ss_rules=rules.openrcx.sky130A.max.calibre, tt_nets=46, tt_rules=rules.openrcx.sky130A.nom.calibre |  |
+| block | spine.sta | pass | max_cap_violations=0, max_slew_violations=0, seconds=0.15, worst_hold_corner=tt, worst_hold_slack_ns=0.6786, worst_setup_corner=ss, worst_setup_slack_ns=1.0609 |  |
+| block | spine.sta_spice | pass | seconds=33.79, ss_path=a4 -> y9, ss_rel_fall=-0.063, ss_rel_rise=-0.0519, ss_slower_edge_spice=rise, ss_slower_edge_sta=rise, ss_spice_fall_ns=0.497, ss_spice_rise_ns=0.5415, ss_sta_fall_ns=0.4657, ss_sta_rise_ns=0.5134, tolerance_rel=0.1, tt_path=a4 -> y9, tt_rel_fall=-0.0608, tt_rel_rise=-0.0504, tt_slower_edge_spice=rise, tt_slower_edge_sta=rise, tt_spice_fall_ns=0.4272, tt_spice_rise_ns=0.4826, tt_sta_fall_ns=0.4012, tt_sta_rise_ns=0.4583 |  |
+| block | spine.sta_ss | pass | endpoints=11, hold_slack_ns=0.7239, liberty=/tmp/ci.iAVn/p/lib/carecomp_sc__ss_100C_1v80.lib, max_cap_violations=0, max_slew_violations=0, seconds=0.08, setup_slack_ns=1.0609 |  |
+| block | spine.sta_tt | pass | endpoints=11, hold_slack_ns=0.6786, liberty=/tmp/ci.iAVn/p/lib/carecomp_sc__tt_025C_1v80.lib, max_cap_violations=0, max_slew_violations=0, seconds=0.07, setup_slack_ns=1.1188 |  |
