@@ -428,6 +428,11 @@ def test_enclosure_limit(tmp_path, rule, side):
     gds = planted(tmp_path, "plante", mcon_in_met1(rule, enc))
     vm = mg.magic_drc(gds, "plante", tmp_path / "magic")
     vk = kl.klayout_drc(gds, "plante", tmp_path / "klayout")
+    assert_one_rule(side, vm, vk, magic_rule, klayout_rule)
+
+
+def assert_one_rule(side: str, vm, vk, magic_rule: str, klayout_rule: str) -> None:
+    """'under': both gates fail on that rule alone; 'at': both pass, and the deck declared the rule."""
     if side == "under":
         assert not vm.passed and rule_hits(vm, magic_rule) >= 1, vm.line()
         assert all(magic_rule in r for r in vm.figures["rules"]), vm.figures["rules"]
@@ -465,11 +470,4 @@ def test_area_limit(tmp_path, layer, side):
     gds = planted(tmp_path, "planta", notched_rect(layer, w, h, 5 if side == "under" else 0))
     vm = mg.magic_drc(gds, "planta", tmp_path / "magic")
     vk = kl.klayout_drc(gds, "planta", tmp_path / "klayout")
-    if side == "under":
-        assert not vm.passed and rule_hits(vm, magic_rule) >= 1, vm.line()
-        assert all(magic_rule in r for r in vm.figures["rules"]), vm.figures["rules"]
-        assert not vk.passed and set(vk.figures["rules"]) == {klayout_rule}, vk.line()
-    else:
-        assert vm.passed and vm.figures["violations"] == 0, vm.line()
-        assert vk.passed and vk.figures["violations"] == 0 and vk.figures["categories"] > 0, vk.line()
-        assert klayout_rule in kl.parse_lyrdb(Path(vk.report).read_text()).categories
+    assert_one_rule(side, vm, vk, magic_rule, klayout_rule)

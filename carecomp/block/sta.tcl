@@ -2,13 +2,7 @@
 #   sta -no_init -no_splash -exit sta.tcl      (in the run folder BUILD/block/sta/<corner>)
 # Environment: CC_LIB, CC_VERILOG (routed netlist, no power pins), CC_TOP, CC_SDC, CC_SPEF.
 # carecomp/block/sta.py reads the CCRESULT lines and the reports; a missing one is a failure.
-puts "CCSTAGE read_liberty"
-read_liberty $::env(CC_LIB)
-puts "CCSTAGE read_verilog"
-read_verilog $::env(CC_VERILOG)
-link_design $::env(CC_TOP)
-puts "CCSTAGE read_sdc"
-read_sdc $::env(CC_SDC)
+source [file join [file dirname [info script]] sta_read.tcl]
 puts "CCSTAGE read_spef"
 read_spef $::env(CC_SPEF)
 report_parasitic_annotation -report_unannotated

@@ -4,13 +4,7 @@
 #   worst  every input and output port (CCPORT lines) and the worst max path to each endpoint
 #   edges  the max path from port CC_FROM to port CC_TO ending in a rise, then in a fall
 # carecomp/block/sta_spice.py reads the CCSTAGE/CCPORT/CCPATH lines and the path reports strictly.
-puts "CCSTAGE read_liberty"
-read_liberty $::env(CC_LIB)
-puts "CCSTAGE read_verilog"
-read_verilog $::env(CC_VERILOG)
-link_design $::env(CC_TOP)
-puts "CCSTAGE read_sdc"
-read_sdc $::env(CC_SDC)
+source [file join [file dirname [info script]] sta_read.tcl]
 # the SDC's derates (early/late) scale every delay; the comparison with SPICE wants the plain delay
 unset_timing_derate
 puts "CCSTAGE read_spef"
