@@ -93,6 +93,43 @@ def test_schematic_pins_in_canonical_order(cell):
             assert re.search(r"\bw=[0-9.]+\s+l=0\.15\b", line), line
 
 
+KIT_BIAS_ORDER = ["VGND", "VNB", "VPB", "VPWR"]
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.folder)
+def test_pin_order_is_the_kits(cell):
+    """cell.yaml, the .subckt line and the Verilog port list follow the kit's order: inputs, then
+    VGND VNB VPB VPWR (those the cell has), then outputs (sky130_fd_sc_hd__inv_2 is
+    `A VGND VNB VPB VPWR Y`)."""
+    want = cell.inputs + [p for p in KIT_BIAS_ORDER if p in cell.pin_names] + cell.outputs
+    assert cell.pin_names == want
+    v = cell.file(".v").read_text()
+    m = re.search(rf"^\s*module\s+{cell.name}\s*\(([^)]*)\)", v, re.M)
+    assert m, f"no module {cell.name} port list"
+    assert [x.strip() for x in m.group(1).split(",")] == want
+
+
+KIT_TWIN = {"inv_2": "inv_2", "buf_4": "buf_4", "fill_1": "fill_1", "tap_1": "tapvpwrvgnd_1"}
+
+
+@pytest.mark.parametrize("folder", sorted(KIT_TWIN))
+def test_pin_order_equals_the_kit_twin(folder):
+    """Our .subckt line names its ports in the order of the kit's cell of the same job, read from
+    the kit's SPICE file under $PDK_ROOT at run time."""
+    kit = tech.kit_file("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
+    m = re.search(rf"^\.subckt\s+sky130_fd_sc_hd__{KIT_TWIN[folder]}\s+(.*)$", kit, re.M)
+    assert m, f"no kit cell {KIT_TWIN[folder]}"
+    assert load(folder, ROOT / "cells").pin_names == m.group(1).split()
+
+
+def test_pin_order_rule_fails_on_the_old_order():
+    """The rule above rejects the old order (outputs first, VPWR VGND VPB VNB)."""
+    inv = load("inv_2", ROOT / "cells")
+    old = ["Y", "A", "VPWR", "VGND", "VPB", "VNB"]
+    want = inv.inputs + [p for p in KIT_BIAS_ORDER if p in inv.pin_names] + inv.outputs
+    assert old != want
+
+
 def test_step_writes_every_cell_and_structure(tmp_path):
     ctx = Context(build=tmp_path, cells=list(CELLS), cells_dir=ROOT / "cells")
     vs = build.run(ctx)

@@ -418,3 +418,22 @@ def sim_netlist(build: Path, cell) -> tuple:
         if p.is_file():
             return p, kind
     raise ToolError(f"extracted netlist missing: {ext / (cell.name + '.rc.spice')} (run the extract step)")
+
+
+# which extracted netlist each Liberty figure is read from (docs/specification.md, "Which netlist
+# for which figure"): Magic's extresist moves the coupling capacitors of a net it splits to the
+# substrate on both sides, so the R+C netlist counts a pin's coupling twice; capacitance is read
+# from the C-only extraction, every other figure from the R+C one.
+FIGURE_NETLIST = {"capacitance": "pex", "delay": "rc", "transition": "rc", "power": "rc", "leakage": "rc"}
+
+
+def figure_netlist(build: Path, cell, figure: str) -> tuple:
+    """(path, 'rc'|'pex') of the netlist the figure `figure` is read from (FIGURE_NETLIST); the
+    netlist must exist: no fallback to the other one."""
+    if figure not in FIGURE_NETLIST:
+        raise ToolError(f"no netlist is named for the figure {figure!r} (have {sorted(FIGURE_NETLIST)})")
+    kind = FIGURE_NETLIST[figure]
+    p = Path(build) / "cells" / cell.folder / "ext" / f"{cell.name}.{kind}.spice"
+    if not p.is_file():
+        raise ToolError(f"extracted netlist missing for {figure}: {p} (run the extract step)")
+    return p, kind

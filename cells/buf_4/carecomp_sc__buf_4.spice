@@ -6,7 +6,7 @@
 * All L=0.15 um; pfet/nfet 1.51 as in inv_2. Bodies: pfets on VPB, nfets on VNB.
 * netgen merges the parallel fingers of each stage and row (equal W and L) into one device of m=2 or m=4.
 * n_inner is the named inner node between the stages.
-.subckt carecomp_sc__buf_4 X A VPWR VGND VPB VNB
+.subckt carecomp_sc__buf_4 A VGND VNB VPB VPWR X
 * stage 1, two fingers per row
 X0 n_inner A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 X1 n_inner A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15

@@ -2,7 +2,7 @@
 // block is written from the tt Liberty file by the Liberty step (between the markers).
 `timescale 1ns/1ps
 `celldefine
-module carecomp_sc__buf_4 (X, A, VPWR, VGND, VPB, VNB);
+module carecomp_sc__buf_4 (A, VGND, VNB, VPB, VPWR, X);
   output X;
   input  A;
   inout  VPWR, VGND, VPB, VNB;

@@ -1,4 +1,4 @@
 * carecomp_sc__fill_1: one-site filler. Written from the circuit, not extracted from the layout.
 * No devices: rails, n-well (VPB) and substrate (VNB) only, each its own port.
-.subckt carecomp_sc__fill_1 VPWR VGND VPB VNB
+.subckt carecomp_sc__fill_1 VGND VNB VPB VPWR
 .ends

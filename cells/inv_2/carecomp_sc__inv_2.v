@@ -2,7 +2,7 @@
 // from the tt Liberty file by the Liberty step (between the markers), never edited here.
 `timescale 1ns/1ps
 `celldefine
-module carecomp_sc__inv_2 (Y, A, VPWR, VGND, VPB, VNB);
+module carecomp_sc__inv_2 (A, VGND, VNB, VPB, VPWR, Y);
   output Y;
   input  A;
   inout  VPWR, VGND, VPB, VNB;
