@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Write BUILD/signoff.md: every verdict of the last flow run, naming the command and the commit."""
+"""Write BUILD/signoff.md: every verdict of the last flow run, naming the command and the commit.
+Files are named by their path inside the build folder (carecomp.paths); a report that would still
+hold a machine path is not written (exit 1)."""
 from __future__ import annotations
 
 import argparse
@@ -9,18 +11,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from carecomp import provenance  # noqa: E402
 from carecomp.flow import STEPS  # noqa: E402
+from carecomp.paths import absolute_paths, machine_free  # noqa: E402
 from carecomp.verdict import Verdict  # noqa: E402
 
 
-def main() -> int:
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--build", default="build")
-    a = ap.parse_args()
-    build = Path(a.build)
+def report_text(build: Path) -> str:
     rc = (build / "flow.rc").read_text().strip() if (build / "flow.rc").exists() else "not recorded"
-    out = [f"# carecomp sign-off report",
+    out = ["# carecomp sign-off report",
            "",
-           provenance("make flow") + f" Flow exit status {rc}.",
+           provenance("make flow") + f" Flow exit status {rc}. Files are named by their path inside "
+           "the build folder.",
            "", "| step | subject | verdict | figures | reasons |", "|---|---|---|---|---|"]
     for step in STEPS:
         vdir = build / "verdicts" / step
@@ -32,7 +32,20 @@ def main() -> int:
             figs = ", ".join(f"{k}={v2}" for k, v2 in v.figures.items() if not isinstance(v2, (dict, list)))
             out.append(f"| {step} | {v.subject} | {'pass' if v.passed else 'FAIL'} | {figs} | "
                        f"{'; '.join(map(str, v.reasons))[:300]} |")
-    (build / "signoff.md").write_text("\n".join(out) + "\n")
+    return machine_free("\n".join(out) + "\n", build)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--build", default="build")
+    a = ap.parse_args(argv)
+    build = Path(a.build)
+    text = report_text(build)
+    left = absolute_paths(text)
+    if left:
+        print(f"report: FAIL: machine paths left in the report: {left[:5]}", file=sys.stderr)
+        return 1
+    (build / "signoff.md").write_text(text)
     print(f"report: {build / 'signoff.md'}")
     return 0
 

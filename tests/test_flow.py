@@ -78,3 +78,50 @@ def test_liberty_function_evaluator():
     assert [eval_expr("A", {"A": a}) for a in (0, 1)] == [0, 1]
     assert eval_expr("(A&B)|C", {"A": 1, "B": 0, "C": 0}) == 0
     assert eval_expr("A^B", {"A": 1, "B": 0}) == 1
+
+
+# ---- committed reports name files by their path inside the build folder
+
+def _report_module():
+    import importlib.util
+    from carecomp import ROOT
+    spec = importlib.util.spec_from_file_location("cc_report_script", ROOT / "scripts" / "report.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_report_names_build_files_inside_the_build_folder(tmp_path, monkeypatch):
+    from carecomp.paths import absolute_paths
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    build = tmp_path / "build"
+    for step in flow.STEPS:
+        Verdict(step, "a", True, {"report": str(build / "cells" / "inv_2" / "x.rpt"),
+                                  "deck": "/opt/pdk/sky130A/libs.tech/x.drc"}, str(build / "y.json")
+                ).write(flow.verdict_path(build, step, "a"))
+    text = _report_module().report_text(build)
+    assert absolute_paths(text) == [], absolute_paths(text)
+    assert "report=cells/inv_2/x.rpt" in text and "deck=$PDK_ROOT/sky130A/libs.tech/x.drc" in text
+    assert str(tmp_path) not in text
+
+
+def test_report_with_a_foreign_machine_path_is_refused(tmp_path):
+    build = tmp_path / "build"
+    for step in flow.STEPS:
+        Verdict(step, "a", False, {}, "", ["see /var/tmp/elsewhere/netgen.log"]).write(
+            flow.verdict_path(build, step, "a"))
+    assert _report_module().main(["--build", str(build)]) == 1
+    assert not (build / "signoff.md").exists()
+
+
+def test_committed_reports_hold_no_machine_path():
+    from carecomp import ROOT
+    from carecomp.paths import absolute_paths
+    for f in sorted((ROOT / "reports").glob("*.md")):
+        assert absolute_paths(f.read_text()) == [], f.name
+
+
+def test_absolute_path_finder():
+    from carecomp.paths import absolute_paths
+    assert absolute_paths("report=/tmp/ci.x/p/build/a.rpt ok") == ["/tmp/ci.x/p/build/a.rpt"]
+    assert absolute_paths("0.12 ns / 0.058 pF, 1/2, cells/inv_2/x, $PDK_ROOT/sky130A/y") == []

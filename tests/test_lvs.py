@@ -639,3 +639,71 @@ def test_tap_tie_step_without_magic_or_with_nokit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     v = ex.tap_tie(Context(build=tmp_path / "b2", cells=cells, jobs=1, cells_dir=ROOT / "cells"))
     assert not v.passed and "nokit" in " ".join(v.reasons), v.line()
+
+
+# --------------------------------------------------------------------------------- lvs, pex and rc agree
+# the devices of the simulated netlists (pex, rc) against the netlist LVS compared
+
+def _built_netlists(tmp_path, folder="buf_4"):
+    name = tech.cell_name(folder)
+    out = {}
+    for m in ex.MODES:
+        src = BUILD / "cells" / folder / "ext" / f"{name}.{m}.spice"
+        assert src.is_file(), f"no built extraction {src}: run `make flow` first"
+        out[m] = tmp_path / f"{m}.spice"
+        out[m].write_text(src.read_text())
+    return name, out
+
+
+def test_built_netlists_hold_the_same_devices(tmp_path):
+    name, nl = _built_netlists(tmp_path)
+    assert ex.same_devices(nl, name) == []
+
+
+@pytest.mark.parametrize("mode", ["pex", "rc"])
+def test_a_device_missing_from_a_simulated_netlist_fails(tmp_path, mode):
+    name, nl = _built_netlists(tmp_path)
+    lines = nl[mode].read_text().splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("X"))
+    del lines[k]
+    nl[mode].write_text("\n".join(lines) + "\n")
+    r = ex.same_devices(nl, name)
+    assert any(f"{mode}: 11 devices" in x for x in r), r
+
+
+@pytest.mark.parametrize("mode", ["pex", "rc"])
+def test_a_width_changed_in_a_simulated_netlist_fails(tmp_path, mode):
+    name, nl = _built_netlists(tmp_path)
+    t = nl[mode].read_text().replace("w=0.74 l=0.15", "w=0.75 l=0.15", 1)
+    nl[mode].write_text(t)
+    r = ex.same_devices(nl, name)
+    assert len(r) == 1 and f"{mode}: device" in r[0], r
+
+
+@pytest.mark.parametrize("mode", ["pex", "rc"])
+def test_a_terminal_moved_to_another_net_fails(tmp_path, mode):
+    name, nl = _built_netlists(tmp_path)
+    lines = nl[mode].read_text().splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("X") and "nfet" in ln)
+    tok = lines[k].split()
+    tok[1], tok[3] = tok[3], tok[2]          # drain onto the gate's net
+    lines[k] = " ".join(tok)
+    nl[mode].write_text("\n".join(lines) + "\n")
+    r = ex.same_devices(nl, name)
+    assert any(f"{mode}: device {tok[0]}" in x for x in r), r
+
+
+def test_a_resistor_across_two_nets_fails(tmp_path):
+    name, nl = _built_netlists(tmp_path)
+    lines = nl["rc"].read_text().splitlines()
+    lines.insert(lines.index(".ends"), "R999 VPWR.t0 VGND.t0 10")
+    nl["rc"].write_text("\n".join(lines) + "\n")
+    r = ex.same_devices(nl, name)
+    assert r == ["rc: resistor R999 joins two nets (VPWR.t0, VGND.t0)"], r
+
+
+def test_base_net_names():
+    assert ex.base_net("a_112_91.t11") == "a_112_91"
+    assert ex.base_net("a_112_91#") == "a_112_91"
+    assert ex.base_net("VGND.n13") == "VGND"
+    assert ex.base_net("Y") == "Y"

@@ -1,5 +1,6 @@
 """The main flow's verdicts (made by `make flow` before the tests): every gate passes on every
-cell, array and the block, and every step wrote verdicts for every cell it covers."""
+cell, array and the block, and every step wrote verdicts for every cell it covers. Nothing is
+collected at import time: with no build folder every test here fails."""
 from __future__ import annotations
 
 import pytest
@@ -8,18 +9,6 @@ from carecomp.cells import all_cells
 from carecomp.flow import STEPS
 from carecomp.verdict import Verdict
 from conftest import BUILD
-
-
-def _verdicts():
-    out = []
-    for step in STEPS:
-        vdir = BUILD / "verdicts" / step
-        for f in sorted(vdir.glob("*.json")) if vdir.is_dir() else []:
-            out.append((step, f))
-    return out
-
-
-VERDICTS = _verdicts()
 
 
 def test_flow_ran_and_exited_zero():
@@ -46,7 +35,12 @@ def test_every_cell_has_a_verdict(step, cell):
     assert any(cell in s for s in subjects), f"{step}: no verdict names {cell} (have {subjects})"
 
 
-@pytest.mark.parametrize("step,path", VERDICTS, ids=[f"{s}:{p.stem}" for s, p in VERDICTS])
-def test_gate_passes(step, path):
-    v = Verdict.read(path)
-    assert v.passed, v.line()
+@pytest.mark.parametrize("step", list(STEPS))
+def test_gate_passes(step):
+    """Every verdict of the step passes; verdicts are read when the test runs, so a missing build
+    folder or a step with no verdict fails here (never an empty, skipped parameter set)."""
+    vdir = BUILD / "verdicts" / step
+    files = sorted(vdir.glob("*.json")) if vdir.is_dir() else []
+    assert files, f"step {step} wrote no verdict under {vdir}: run `make flow` first"
+    bad = [v.line() for v in map(Verdict.read, files) if not v.passed]
+    assert not bad, "\n".join(bad)

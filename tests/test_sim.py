@@ -393,3 +393,48 @@ def test_dc_cell_bench_and_failure_on_a_leak(tmp_path):
     for c in CORNERS:
         assert v.figures[f"{c}_current_a"] == pytest.approx(VDD / 1e9, rel=1e-3)
     assert v.figures["devices"] == 1
+
+
+def test_dc_cell_fails_on_a_short_through_an_on_device(tmp_path):
+    """A pfet from VPWR to VGND with its gate on VGND (on: a short through a device) fails the DC
+    test at both corners, far past the limit."""
+    fill = next(c for c in all_cells(CELLS_DIR) if c.kind == "fill")
+    ctx = _ctx(tmp_path, [fill])
+    _place_netlist(ctx, fill, f".subckt {fill.name} VGND VNB VPB VPWR\n"
+                              f"X0 VGND VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n")
+    [v] = postext.run(ctx)
+    assert not v.passed
+    limit = specmod.tol("dc_current_max_a")
+    for c in CORNERS:
+        assert abs(v.figures[f"{c}_current_a"]) > 1e3 * limit, v.figures
+        assert any(r.startswith(f"{c}: |I(VPWR)|") for r in v.reasons), v.reasons
+
+
+# an off nfet (gate, source and body on VGND, drain on VPWR) 200 um wide: its subthreshold leakage
+# is about 15 pA at tt (25 C) and about 1.5 nA at ss (100 C), read from ngspice runs of this
+# netlist with the kit's models: under the 1 nA limit at tt, over it at ss.
+LEAKY_FILL = ".subckt {name} VGND VNB VPB VPWR\nX0 VPWR VGND VGND VNB sky130_fd_pr__nfet_01v8 w=200 l=0.15\n.ends\n"
+
+
+def test_dc_cell_fails_on_a_leaking_device_at_one_corner_only(tmp_path):
+    """A leaking off device whose current crosses the limit at ss alone: the verdict fails, the ss
+    reason is given, the tt current is under the limit and not named as a failure, and the worst
+    corner reported is ss (the greater current, not the lesser)."""
+    fill = next(c for c in all_cells(CELLS_DIR) if c.kind == "fill")
+    ctx = _ctx(tmp_path, [fill])
+    _place_netlist(ctx, fill, LEAKY_FILL.format(name=fill.name))
+    [v] = postext.run(ctx)
+    limit = specmod.tol("dc_current_max_a")
+    assert not v.passed
+    assert abs(v.figures["tt_current_a"]) < limit < abs(v.figures["ss_current_a"]), v.figures
+    assert any(r.startswith("ss: |I(VPWR)|") for r in v.reasons), v.reasons
+    assert not any(r.startswith("tt:") for r in v.reasons), v.reasons
+    assert v.figures["worst_corner"] == "ss"
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_judge_dc_worst_is_the_greatest_in_both_orders(order):
+    """judge_dc reports the corner of the greatest |current| whichever order the corners come in."""
+    cur = {"tt": 2e-12, "ss": 5e-10}
+    j = postext.judge_dc({c: cur[c] for c in order}, 1e-9, list(order))
+    assert j.passed and j.worst_corner == "ss" and j.worst_current_a == 5e-10

@@ -11,7 +11,9 @@ run(ctx) extracts each cell of ctx.cells in the three modes and copies the netli
 BUILD/cells/<folder>/ext/<name>.{lvs,pex,rc}.spice. The verdict of a cell: each netlist holds a
 .subckt <name> whose port set equals the pins of its cell.yaml; its devices are only the models
 the rule table lists (template.yaml `devices`), the lvs netlist has no R or C and the pex
-netlist has capacitors; the device count and the W/L list are its figures.
+netlist has capacitors; the pex and rc netlists hold the lvs netlist's devices (same names,
+models, W, L and terminal nets: what is simulated is what LVS compared), and no resistor of the rc
+netlist joins two nets; the device count and the W/L list are its figures.
 
 When the tap cell is among ctx.cells, the verdict "tap_tie" reads the hierarchical lvs
 extraction of each tap sandwich tit_<folder> (tap | logic cell | tap, drawn by
@@ -255,6 +257,58 @@ def check_netlist(path: Path, name: str, pins: list, mode: str) -> tuple:
     return figs, reasons
 
 
+_NODE_SUFFIX = re.compile(r"\.[tn]\d+$")
+
+
+def base_net(node: str) -> str:
+    """The net a node of an extraction belongs to: extresist names the nodes of a split net
+    <net>.t<k> (device terminals) and <net>.n<k> (inner nodes), and drops the '#' of Magic's
+    generated names (a_112_91# -> a_112_91.t5)."""
+    return _NODE_SUFFIX.sub("", node).rstrip("#")
+
+
+def device_signature(path: Path, name: str) -> dict:
+    """{device name: (model, (net of each terminal), W, L, m)} of the cell's devices."""
+    subs = read_spice(path)
+    sub = find_subckt(subs, name)
+    if sub is None:
+        raise ToolError(f"no .subckt {name} in {path}")
+    out = {}
+    for e in devices(sub, subs):
+        model, w, l, m = device_wl(e)
+        out[e.name] = (model, tuple(base_net(n) for n in e.nodes), w, l, m)
+    return out
+
+
+def split_net_reasons(path: Path, name: str) -> list:
+    """Resistors of an R+C extraction join nodes of one net only (a resistor across two nets
+    would be a short the lvs netlist does not have)."""
+    sub = find_subckt(read_spice(path), name)
+    if sub is None:
+        return [f"no .subckt {name} in {path}"]
+    bad = [e for e in sub.of_kind("R") if base_net(e.nodes[0]) != base_net(e.nodes[1])]
+    return [f"rc: resistor {e.name} joins two nets ({e.nodes[0]}, {e.nodes[1]})" for e in bad[:4]] + \
+        ([f"rc: {len(bad) - 4} more resistors across nets"] if len(bad) > 4 else [])
+
+
+def same_devices(netlists: dict, name: str) -> list:
+    """The pex and rc netlists (what is simulated and characterised) hold the devices of the lvs
+    netlist (what netgen compared): the same names, models, W, L, m and terminal nets."""
+    ref = device_signature(netlists["lvs"], name)
+    reasons = []
+    for mode in [m for m in netlists if m != "lvs"]:
+        sig = device_signature(netlists[mode], name)
+        if len(sig) != len(ref):
+            reasons.append(f"{mode}: {len(sig)} devices, the lvs netlist has {len(ref)}")
+        for dev in sorted(set(ref) | set(sig)):
+            a, b = ref.get(dev), sig.get(dev)
+            if a != b:
+                reasons.append(f"{mode}: device {dev} is {b}, in the lvs netlist {a}")
+        if mode == "rc":
+            reasons += split_net_reasons(netlists[mode], name)
+    return reasons
+
+
 def ext_dir(ctx, cell) -> Path:
     d = ctx.cell_dir(cell) / "ext"
     d.mkdir(parents=True, exist_ok=True)
@@ -287,6 +341,13 @@ def cell_verdict(ctx, cell) -> Verdict:
         figs.update(f)
         reasons += r
     figs["modes"] = "+".join(ran) or "none"
+    if len(ran) == len(MODES):
+        try:
+            r = same_devices({m: netlist_path(ctx, cell, m) for m in MODES}, cell.name)
+        except ToolError as e:
+            r = [str(e)]
+        figs["devices_agree"] = not r
+        reasons += r
     if "lvs_devices" in figs:
         figs["devices"] = figs["lvs_devices"]
     passed = not reasons and len(ran) == len(MODES)
