@@ -2,11 +2,18 @@
 
 ## Adding a cell
 A cell is a folder `cells/<name>/` (name = function and drive, e.g. `inv_2`): `cell.yaml` (kind,
-pins in canonical order, Liberty function), the hand-written schematic
+pins in the kit's order, Liberty function), the hand-written schematic
 `carecomp_sc__<name>.spice` (X devices, full `sky130_fd_pr__` model names, written from the
 circuit, never extracted), the Verilog model `carecomp_sc__<name>.v`, the generator `layout.py`
 (`draw(layout) -> Cell`, drawing primitives from `carecomp/layout/prims.py`), and the generated
 views (`.lef` here, Liberty in `lib/`). No step needs new code for a new cell.
+
+Pin order: inputs, then the bias and supply pins VGND VNB VPB VPWR (those the cell has), then
+outputs, as in the kit's SPICE (`sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y`,
+`sky130_fd_sc_hd__fa_1 A B CIN VGND VNB VPB VPWR COUT SUM`), so our CDL drops in beside the kit's.
+The `.subckt` line and the Verilog port list both use it (the kit's Verilog models list their
+ports in another order, outputs first; instances in Verilog connect by name). `tests/test_layout.py`
+checks the order against the kit's SPICE file at run time.
 
 ## Sign-off steps
 Every step is `run(ctx) -> list[Verdict]` in its own package and returns the same verdict shape
@@ -39,6 +46,8 @@ written as literals in code.
 - Nothing is skipped. A test case that fails stays in and is listed on `UNMET.md`.
 
 ## Words
-Comments, reports and docs say what was run or read. A figure in the docs names the command and
+Comments, reports and docs say what was run or read. Committed reports name files by their path
+inside the build folder (`carecomp/paths.py` rewrites them; a report that still holds a machine
+path is not written). A figure in the docs names the command and
 the commit that made it. Cite the reference paper by title and section. A wrong-kit test uses the
 made-up name `nokit`; the paper's process is "the paper's 0.18 um process".
