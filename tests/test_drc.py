@@ -97,7 +97,7 @@ def test_spacing_limit(tmp_path, layer, side):
         assert vk.passed and vk.figures["violations"] == 0 and vk.figures["categories"] > 0, vk.line()
 
 
-# ---- width just under and at the rule, each layer, both gates (added by the test audit) -------
+# ---- width just under and at the rule, each layer, both gates -------
 
 # width rules of the kit (SKY130 periphery rules li.1 and m1.1), um; the rule names each gate uses
 WIDTH = {"li1": (0.17, "li.1", "li.1"), "met1": (0.14, "met1.1", "m1.1")}
@@ -385,7 +385,7 @@ def test_command_uses_absolute_paths_and_spec_switches(tmp_path):
             assert Path(a.split("=", 1)[1]).is_absolute()
 
 
-# ---- enclosure one grid step under and at the rule, both gates (added by the test audit) -------
+# ---- enclosure one grid step under and at the rule, both gates -------
 
 # mcon (67/44) for the enclosure cases, by the rule table's name
 LAYER.setdefault("mcon", tech.layer("mcon"))
@@ -443,7 +443,7 @@ def assert_one_rule(side: str, vm, vk, magic_rule: str, klayout_rule: str) -> No
         assert klayout_rule in kl.parse_lyrdb(Path(vk.report).read_text()).categories
 
 
-# ---- minimum area one grid step (5 nm x 5 nm) under and at the rule, both gates (test audit) ---
+# ---- minimum area one grid step (5 nm x 5 nm) under and at the rule, both gates ---
 
 # minimum area rules of the kit: li.6 0.0561 um2 (KLayout "li.6": li.with_area(nil, 0.0561);
 # Magic "Local interconnect minimum area < ... (li.6)": area 56100) and m1.6 0.083 um2 (KLayout

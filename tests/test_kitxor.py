@@ -224,7 +224,7 @@ def test_missing_candidate_gds_and_wrong_top_fail(tmp_path, kit):
 
 
 def test_truncated_or_garbled_candidate_gds_fails(tmp_path, kit):
-    """(added by the test audit) A candidate GDS cut short or not a GDS at all fails with a reason."""
+    """A candidate GDS cut short or not a GDS at all fails with a reason."""
     c = load("inv_2")
     src = BUILD / "cells" / "inv_2" / f"{c.name}.gds"
     cut = tmp_path / "cut.gds"
@@ -248,7 +248,7 @@ def test_candidate_with_nothing_on_the_compared_layers_fails(tmp_path, kit):
 
 @pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
 def test_aligned_ratio_takes_the_least_corner_alignment(side):
-    """(added by the test audit) A kit cell of two bars, with a thin strip added 50 nm beyond one
+    """A kit cell of two bars, with a thin strip added 50 nm beyond one
     side: the least ratio over the four corner alignments is the strip's share (50/850), whichever
     side it is on; the greatest of the four is larger (so taking the max would be caught)."""
     def shape(boxes):
@@ -270,7 +270,7 @@ def test_aligned_ratio_takes_the_least_corner_alignment(side):
 
 @pytest.mark.parametrize("past,fails", [(0.99, True), (1.01, False)])
 def test_near_copy_just_past_and_just_inside_the_limit_on_real_geometry(tmp_path, kit, past, fails):
-    """(added by the test audit) A kit cell (hs inv_2, as read by the gate) with one li1 strip
+    """A kit cell (hs inv_2, as read by the gate) with one li1 strip
     added 20 nm beyond its right edge, sized so that XOR/union is 1 % under / 1 % over
     kitxor.near_copy_ratio: under fails as a near copy, over passes."""
     ks = next(s for s in kit.cells if s.name == HS_INV)

@@ -547,7 +547,7 @@ def test_tap_tie_on_drawn_cells(tmp_path, side, tied):
 
 
 # --------------------------------------------------------------------------------- extraction netlist kinds
-# (added by the test audit) the pex/lvs netlist checks of the extract step on garbled copies of
+# the pex/lvs netlist checks of the extract step on garbled copies of
 # the built extraction
 
 def _pex_lines(folder: str = "inv_2") -> list:
@@ -598,7 +598,7 @@ def test_netlist_with_a_foreign_element_fails(tmp_path, line, why):
 
 
 # --------------------------------------------------------------------------------- tap tie step
-# (added by the test audit) the step-level tap tie verdict on a cells folder without a tap or
+# the step-level tap tie verdict on a cells folder without a tap or
 # without a logic cell, with no Magic on PATH, and with PDK=nokit
 
 def _cells_copy(tmp_path: Path, keep: list) -> Path:
