@@ -8,6 +8,8 @@ One run folder, BUILD/block/:
   merge/spine.gds       Magic merge of the DEF with the cells' GDS (BUILD/cells/*/*.gds)
   drc_magic/ drc_klayout/   the two DRC gates on the merged GDS
   ext/ lvs/             Magic extraction of the merged GDS; netgen against OpenROAD's netlist
+  lvs_source/           the same extraction against the source design blocks/spine/spine.v, written as
+                        X instances of the cells' schematics (spine.source.spice; carecomp.block.lvs_source)
   rcx/<corner>/         OpenRCX SPEF per corner; rcx/corners.json records rule file per corner
   sta/<corner>/         OpenSTA per corner
   sta_spice/            the worst path's STA delay (derates unset) against ngspice on the Magic pex
@@ -17,9 +19,14 @@ The tech LEF is BUILD/lef/<library>.tlef (carecomp.block.techlef); the cell LEF 
 library LEF BUILD/lef/<library>.lef (carecomp.lef.merge); the Liberty files are
 ctx.lib_dir/<library>__<corner suffix>.lib.
 
-Verdicts (step "block", subject "spine.<check>"): pnr, drc_magic, drc_klayout, lvs, rcx,
+Verdicts (step "block", subject "spine.<check>"): pnr, drc_magic, drc_klayout, lvs, lvs_source, rcx,
 sta_<corner> for each corner, sta (every corner together) and sta_spice. A check that cannot run fails,
 and so does every check after it that needs its output.
+
+lvs and lvs_source read one extraction: lvs compares it with OpenROAD's netlist (spine.pwr.v), and
+lvs_source with spine.v itself, so a netlist OpenROAD changed on the way (a lost, added or rewired
+instance) fails lvs_source even when lvs passes. The source LVS runs in the extraction's thread,
+beside the two DRCs.
 """
 from __future__ import annotations
 
@@ -35,7 +42,7 @@ from ..tech import ToolError
 from ..verdict import Verdict, fail
 from . import lvs as block_lvs
 from . import merge as block_merge
-from . import pnr, rcx, sdc, sta, sta_spice, techlef
+from . import lvs_source, pnr, rcx, sdc, sta, sta_spice, techlef
 
 STEP = "block"
 TOP = "spine"
@@ -47,7 +54,7 @@ def subject(check: str) -> str:
 
 
 def checks() -> list:
-    return ["pnr", "drc_magic", "drc_klayout", "lvs", "rcx"] + [f"sta_{c}" for c in spec.corners()] + ["sta", "sta_spice"]
+    return ["pnr", "drc_magic", "drc_klayout", "lvs", "lvs_source", "rcx"] + [f"sta_{c}" for c in spec.corners()] + ["sta", "sta_spice"]
 
 
 def liberty(ctx, corner: str) -> Path:
@@ -150,15 +157,16 @@ def run(ctx) -> list:
     except ToolError as e:
         merged, lfigs, lreasons = None, {}, [f"merge: {e}"]
     if merged is None or lreasons:
-        for c in ("drc_magic", "drc_klayout", "lvs"):
+        for c in ("drc_magic", "drc_klayout", "lvs", "lvs_source"):
             out[c] = fail(STEP, subject(c), "; ".join(lreasons), str(b / "merge"), **lfigs)
     else:
         with ThreadPoolExecutor(max_workers=3) as ex:
             fm = ex.submit(timer, "drc_magic", _drc, "magic", merged, b / "drc_magic")
             fk = ex.submit(timer, "drc_klayout", _drc, "klayout", merged, b / "drc_klayout")
-            fl = ex.submit(timer, "extract_lvs", _lvs, b, merged, spices, res["pwr_v"], taps + fills)
-            out["drc_magic"], out["drc_klayout"], out["lvs"] = fm.result(), fk.result(), fl.result()
-        for c in ("drc_magic", "drc_klayout", "lvs"):
+            fl = ex.submit(_lvs_both, timer, b, merged, spices, res["pwr_v"], taps + fills, cells, verilog)
+            out["drc_magic"], out["drc_klayout"] = fm.result(), fk.result()
+            out["lvs"], out["lvs_source"] = fl.result()
+        for c in ("drc_magic", "drc_klayout", "lvs", "lvs_source"):
             out[c].figures.update({"merged_" + k: v for k, v in lfigs.items() if k == "layers"})
 
     # ---- parasitics per corner, then STA per corner
@@ -199,7 +207,7 @@ def run(ctx) -> list:
 
 def _seconds(check: str, times: dict):
     if check == "lvs":
-        return times.get("extract_lvs")
+        return round(times.get("extract", 0) + times.get("lvs", 0), 2)
     if check == "rcx":
         return round(sum(v for k, v in times.items() if k.startswith("rcx_")), 2)
     if check == "sta":
@@ -225,11 +233,16 @@ def _drc(kind: str, gds: Path, rundir: Path) -> Verdict:
     return v
 
 
-def _lvs(b: Path, merged: Path, spices: list, pwr_v: Path, ignored: list) -> Verdict:
-    s = subject("lvs")
+def _lvs_both(timer, b: Path, merged: Path, spices: list, pwr_v: Path, ignored: list, cells: list,
+              verilog: Path) -> tuple:
+    """One extraction, then LVS against OpenROAD's netlist and LVS against the source design."""
     try:
         from ..lvs.extract import extract
-        lay = extract(merged, TOP, b / "ext", "lvs")
+        lay = timer("extract", extract, merged, TOP, b / "ext", "lvs")
     except Exception as e:
-        return fail(STEP, s, f"extraction of the merged GDS failed: {type(e).__name__}: {e}", str(b / "ext"))
-    return block_lvs.block_lvs(b / "lvs", lay, TOP, spices, pwr_v, TOP, ignored, s)
+        why = f"extraction of the merged GDS failed: {type(e).__name__}: {e}"
+        return tuple(fail(STEP, subject(c), why, str(b / "ext")) for c in ("lvs", "lvs_source"))
+    v = timer("lvs", block_lvs.block_lvs, b / "lvs", lay, TOP, spices, pwr_v, TOP, ignored, subject("lvs"))
+    vs = timer("lvs_source", lvs_source.run_check, b / lvs_source.RUNDIR, lay, TOP, cells, verilog,
+               subject("lvs_source"))
+    return v, vs

@@ -96,4 +96,5 @@ tight enough to catch a factor of 2 at the point it checks, or it fails.
 | characterisation settling | every output ends each half of a characterisation run within 2 % of vdd of its rail |
 | block STA, each corner | worst setup and hold slack at least 0 ns, no max-transition or max-capacitance violation |
 | block STA against SPICE, each corner | the worst max path's data path delay (timing derates unset) within 10 % of ngspice on the Magic extraction with resistance and capacitance of the merged block, for the endpoint's rise and fall; where SPICE's two edges differ by more than 10 %, STA's slower edge is SPICE's |
+| block LVS against its source | netgen: the Magic extraction of the merged block against blocks/spine/spine.v written as X instances of the cells' schematics (VPB to VPWR, VNB to VGND) must match uniquely with no property error, with equal device counts (the top's devices are the cell instances) and net counts, and equal transistor counts of the flat netlists; taps and fills flattened in the extraction and holding no element |
 | CI wall time | 60 minutes |
