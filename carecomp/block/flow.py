@@ -24,8 +24,9 @@ sta_<corner> for each corner, sta (every corner together) and sta_spice. A check
 and so does every check after it that needs its output.
 
 lvs and lvs_source read one extraction: lvs compares it with OpenROAD's netlist (spine.pwr.v), and
-lvs_source with spine.v itself, so a netlist OpenROAD changed on the way (a lost, added or rewired
-instance) fails lvs_source even when lvs passes. The source LVS runs in the extraction's thread,
+lvs_source with spine.v itself (carecomp.block.lvs_source), so a routed block that differs from
+spine.v (an instance lost, added or rewired on the way) fails lvs_source whatever OpenROAD's
+netlist says. The source LVS runs in the extraction's thread,
 beside the two DRCs.
 """
 from __future__ import annotations
@@ -243,6 +244,10 @@ def _lvs_both(timer, b: Path, merged: Path, spices: list, pwr_v: Path, ignored: 
         why = f"extraction of the merged GDS failed: {type(e).__name__}: {e}"
         return tuple(fail(STEP, subject(c), why, str(b / "ext")) for c in ("lvs", "lvs_source"))
     v = timer("lvs", block_lvs.block_lvs, b / "lvs", lay, TOP, spices, pwr_v, TOP, ignored, subject("lvs"))
-    vs = timer("lvs_source", lvs_source.run_check, b / lvs_source.RUNDIR, lay, TOP, cells, verilog,
-               subject("lvs_source"))
+    try:
+        vs = timer("lvs_source", lvs_source.run_check, b / lvs_source.RUNDIR, lay, TOP, cells, verilog,
+                   subject("lvs_source"))
+    except Exception as e:             # a crash of the check is a failure, never a pass
+        vs = fail(STEP, subject("lvs_source"), f"LVS against the source crashed: {type(e).__name__}: {e}",
+                  str(b / lvs_source.RUNDIR))
     return v, vs
