@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from carecomp.char import libfile as LF          # noqa: E402
-from carecomp.char import resim as R             # noqa: E402
+from carecomp.char.check import points as bench_points  # noqa: E402
 
 CELL = "inv_2"
 HEADER = """# DELIBERATE TEST BUG: halves one cell_rise value of carecomp_sc__inv_2 (the entry at 0.12 ns / 0.058 pF) in the committed tt Liberty.
@@ -40,7 +40,7 @@ def halve(text: str, cell: str) -> str:
     out_pin = next(p for p in lc.sub("pin") if p.attr("direction") == "output")
     timing = out_pin.sub("timing")[0]
     tab = LF.table(timing, "cell_rise")
-    s, c = R.bench_points()[0]
+    s, c = bench_points()[0]
     i, j = LF.find_index(tab.index_1, s), LF.find_index(tab.index_2, c)
     lines = text.splitlines(keepends=True)
     # locate the cell_rise group of that timing group by walking the text from the cell's line

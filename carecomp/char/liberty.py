@@ -7,16 +7,21 @@ files ("liberty_opensta"). A (cell, corner) verdict passes when
       tolerances.liberty_regen_rel (time figures: or liberty_regen_abs_ns, whichever is larger;
       capacitances, powers, areas and indices: the relative tolerance only) of the regenerated
       one, and both files hold the same groups, tables and indices (a missing one fails);
-  (b) the separate bench (carecomp.char.resim) re-simulates the cell's first arc at the bench
-      point and at the table's far corner: cell_rise, cell_fall, rise_transition,
-      fall_transition within resim_rel or resim_abs_ns of the committed table (index points only);
-  (c) checks of the other entry types against the separate bench (its own decks and .meas; it
-      shares the table indices, thresholds and netlist binding with the characterisation): timing_sense
-      against the measured crossing order, rise/fall/average input capacitance against its own
-      ramp-charge bench, rise_power/fall_power at the bench point against its energy bench,
-      every leakage_power state and cell_leakage_power against its own .dc bench; each within
-      its tolerance (tolerances.liberty_check_*), and each tolerance must be tight enough to
-      catch a factor of 2 at the point checked (else the check fails as too loose);
+  (b) the check bench (carecomp.char.check: its own decks, PWL stimulus, time windows, .tran
+      settings and settle rule; measurement, energy and charge integration from the waveforms
+      ngspice writes, in Python; its own arcs and side states from the cell's function and its
+      own worst case over them) re-simulates every arc of the cell under every sensitising side
+      state, at the bench point and at the table's far point (largest index_1, largest
+      index_2): cell_rise, cell_fall, rise_transition, fall_transition within resim_rel or
+      resim_abs_ns of the committed table, rise_power and fall_power within
+      liberty_check_energy_rel, and timing_sense equal to the direction measured;
+  (c) the same bench's input capacitance (rise, fall, mean; from the C-only extraction, the
+      rest from the R+C one) within liberty_check_cap_rel, and its leakage per input state and
+      their mean within liberty_check_leakage_rel of leakage_power and cell_leakage_power. It
+      shares with the characterisation only the extracted netlists, the kit's models, the
+      corners, indices, thresholds and bench point of docs/spec.yaml, and the pin binding
+      VPB = VPWR, VNB = VGND. Each tolerance must be tight enough to catch a factor of 2 at the
+      point checked (else the check fails as too loose);
   (d) tt only: the specify region of cells/<folder>/<name>.v equals the text generated from the
       committed tt Liberty (cell_rise, cell_fall at the bench point, in ns);
   (e) the area equals the committed LEF's SIZE width x height (Magic's view of the GDS).
@@ -26,6 +31,7 @@ from __future__ import annotations
 import json
 import re
 import statistics
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import spec as specmod
@@ -35,7 +41,8 @@ from ..tools import need, run as run_tool
 from ..verdict import Verdict, fail
 from . import bench as B
 from . import libfile as LF
-from . import resim as R
+from . import check as IB
+from .check.judge import bench_checks, check_value, factor2_ok  # noqa: F401 (the gate's (b)/(c))
 
 STEP = "liberty"
 SPECIFY_BEGIN = "// BEGIN SPECIFY"
@@ -49,6 +56,12 @@ def tol(name: str) -> float:
         return specmod.tol(name)
     except KeyError:
         raise ToolError(f"docs/spec.yaml has no tolerances.{name}") from None
+
+
+def bench_point() -> tuple:
+    """(slew ns, load pF) of the bench point, docs/spec.yaml bench."""
+    b = specmod.spec()["bench"]
+    return float(b["input_slew_ns"]), float(b["load_pf"])
 
 
 def sdc_max_transition() -> float:
@@ -128,7 +141,7 @@ def pin_caps(entry: dict, pin: str, point_ij: tuple) -> tuple:
 
 def bench_ij() -> tuple:
     conv = B.lib_conventions()
-    s, c = R.bench_points()[0]
+    s, c = bench_point()
     return LF.find_index(conv["slews"], s), LF.find_index(conv["loads"], c)
 
 
@@ -156,7 +169,7 @@ HEADER = """/*
 
 def lib_text(cor: B.Corner, cells: list, char: dict, widths: dict) -> str:
     conv = B.lib_conventions()
-    bs, bl = R.bench_points()[0]
+    bs, bl = bench_point()
     w = LF.Writer()
     w.lines.append(HEADER.format(lib=cor.libname, models=cor.models, temp=cor.temp_c, vdd=cor.vdd,
                                  bslew=bs, bload=bl).rstrip("\n"))
@@ -288,7 +301,7 @@ def write_cell(w: LF.Writer, cell: Cell, entry: dict | None, width: float, dtmpl
 def specify_text(lib: LF.Group, cell: Cell) -> list:
     """The lines between the specify markers: one (in => out) = (rise, fall) path per arc, the
     committed tt Liberty's cell_rise and cell_fall at the bench point, in ns."""
-    s, c = R.bench_points()[0]
+    s, c = bench_point()
     cells = LF.cells_of(lib)
     if cell.name not in cells:
         raise LF.LibertyError(f"{cell.name} is not in the Liberty file")
@@ -356,97 +369,6 @@ def regen_diffs(committed: LF.Group, regenerated: LF.Group, cell: str) -> list:
     return [str(x) for x in d]
 
 
-def factor2_ok(ref: float, tol_abs: float) -> bool:
-    """A tolerance band catches a halved (and a doubled) value only if it is under |ref| / 2."""
-    return tol_abs < 0.5 * abs(ref)
-
-
-def check_value(name: str, lib_v: float, bench_v: float, rel: float, abs_: float, probs: list,
-                figs: dict, need_factor2: bool = True) -> None:
-    band = max(rel * abs(bench_v), abs_)
-    figs[name] = round(lib_v, 6)
-    figs[name + "_bench"] = round(bench_v, 6)
-    if need_factor2 and not factor2_ok(bench_v, band):
-        probs.append(f"{name}: tolerance {band:.3g} is too loose to catch a factor of 2 on {bench_v:.4g}")
-    if abs(lib_v - bench_v) > band:
-        probs.append(f"{name}: Liberty {lib_v:.6g} vs separate bench {bench_v:.6g} "
-                     f"(limit {rel:.0%}{f' or {abs_ * 1000:g} ps' if abs_ else ''})")
-
-
-def bench_checks(cell: Cell, lib: LF.Group, bres: dict, figs: dict) -> list:
-    """(b) and (c) for one cell at one corner: committed Liberty vs the separate bench."""
-    probs = []
-    cells = LF.cells_of(lib)
-    if cell.name not in cells:
-        return [f"{cell.name} is not in the committed Liberty"]
-    lc = cells[cell.name]
-    # every item the separate bench must have measured (a missing one is a failure, not a skip)
-    if len(bres.get("points", {})) != len(R.bench_points()):
-        probs.append(f"separate bench: {len(bres.get('points', {}))} points, not {len(R.bench_points())}")
-    if set(bres.get("cap", {})) != set(cell.inputs):
-        probs.append(f"separate bench: input capacitance of {sorted(bres.get('cap', {}))}, not {sorted(cell.inputs)}")
-    want_states = {B.when_of(s) for s in B.states(cell)}
-    if set(bres.get("leakage", {})) != want_states:
-        probs.append(f"separate bench: leakage states {sorted(bres.get('leakage', {}))}, not {sorted(want_states)}")
-    related, pin = bres["arc"]
-    p = LF.pin_of(lc, pin)
-    t = LF.timing_of(p, related)
-    pw = LF.power_of(p, related)
-    rel, abs_ns = tol("resim_rel"), tol("resim_abs_ns")
-    first = True
-    for pname, bv in bres["points"].items():
-        s, c = bv["slew_ns"], bv["load_pf"]
-        for k in LF.TIME_TABLES:
-            check_value(f"{k}@{pname}", LF.table(t, k).at(s, c), bv[k], rel, abs_ns, probs, figs,
-                        need_factor2=first)
-        if first:                                        # the bench point: senses and energies
-            ts = t.attr("timing_sense")
-            figs["timing_sense"] = ts
-            figs["timing_sense_bench"] = bv["sense"]
-            if ts != bv["sense"]:
-                probs.append(f"timing_sense: Liberty {ts} vs measured {bv['sense']}")
-            erel = tol("liberty_check_energy_rel")
-            for k in LF.POWER_TABLES:
-                check_value(f"{k}@{pname}", LF.table(pw, k).at(s, c), bv[k], erel, 0.0, probs, figs)
-        first = False
-    crel = tol("liberty_check_cap_rel")
-    for ipin, cv in sorted(bres["cap"].items()):
-        ip = LF.pin_of(lc, ipin)
-        for attr, bval in (("rise_capacitance", cv["rise"]), ("fall_capacitance", cv["fall"]),
-                           ("capacitance", (cv["rise"] + cv["fall"]) / 2)):
-            v = ip.attr(attr)
-            if v is None:
-                probs.append(f"pin {ipin}: no {attr}")
-                continue
-            check_value(f"{ipin}.{attr}", float(v), bval, crel, 0.0, probs, figs)
-    lrel = tol("liberty_check_leakage_rel")
-    lib_leak = {g.attr("when"): float(g.attr("value")) for g in lc.sub("leakage_power")}
-    for when, bval in sorted(bres["leakage"].items()):
-        if when not in lib_leak:
-            probs.append(f"leakage_power when {when}: missing")
-            continue
-        check_value(f"leakage[{when}]", lib_leak[when], bval, lrel, 0.0, probs, figs)
-    extra = sorted(set(lib_leak) - set(bres["leakage"]))
-    if extra:
-        probs.append(f"leakage_power states {extra} are not input states of the cell")
-    if bres["leakage"]:
-        v = lc.attr("cell_leakage_power")
-        if v is None:
-            probs.append("no cell_leakage_power")
-        else:
-            check_value("cell_leakage_power", float(v), statistics.fmean(bres["leakage"].values()),
-                        lrel, 0.0, probs, figs)
-    # greatest values written: max_transition from the SDC, max_capacitance the largest load index
-    mt = p.attr("max_transition")
-    if mt is None or abs(float(mt) - sdc_max_transition()) > 1e-9:
-        probs.append(f"pin {pin}: max_transition {mt} is not the SDC's {sdc_max_transition()}")
-    mc = p.attr("max_capacitance")
-    want_mc = greatest(B.lib_conventions()["loads"])
-    if mc is None or abs(float(mc) - want_mc) > 1e-9:
-        probs.append(f"pin {pin}: max_capacitance {mc} is not the largest load index {want_mc}")
-    return probs
-
-
 # ------------------------------------------------------------------------------------ the step
 
 def lib_path(folder: Path, cor: B.Corner) -> Path:
@@ -465,8 +387,27 @@ def read_lib(path: Path) -> LF.Group:
         raise ToolError(f"{path}: {e}") from None
 
 
+def bench_corners(cors: list) -> list:
+    """The check bench's own corners (read by it from docs/spec.yaml) of the names in cors."""
+    names = [c.name for c in cors]
+    mine = [c for c in IB.corners() if c.name in names]
+    if [c.name for c in mine] != names:
+        raise ToolError(f"check bench corners {[c.name for c in mine]} are not {names}")
+    return mine
+
+
+def run_pool(jobs_char: list, jobs_bench: list, workers: int) -> tuple:
+    """The characterisation's and the check bench's jobs in one pool of `workers` threads (each
+    job one ngspice process with one thread); returns both lists finished."""
+    need("ngspice")
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        fc = [ex.submit(B.run_ngspice, j) for j in jobs_char]
+        fb = [ex.submit(IB.run_job, j) for j in jobs_bench]
+        return [f.result() for f in fc], [f.result() for f in fb]
+
+
 def characterise(ctx, cors: list) -> tuple:
-    """Run the batched characterisation and the separate bench in one pool.
+    """Run the batched characterisation and the check bench (carecomp.char.check) in one pool.
     Returns (char {corner: {cell: entry}}, bench {corner: {cell: result}}, errors {(cell, corner): reason})."""
     errors = {}
     jobs_char, jobs_bench = [], []
@@ -475,12 +416,11 @@ def characterise(ctx, cors: list) -> tuple:
         rundir = ctx.cell_dir(cell) / "liberty"
         try:
             jobs_char += B.char_jobs(ctx.build, [cell], cors, lambda c: rundir)
-            jobs_bench += R.jobs(ctx.build, cell, cors, rundir)
+            jobs_bench += IB.jobs(ctx.build, cell, bench_corners(cors), rundir)
         except ToolError as e:
             for cor in cors:
                 errors[(cell.name, cor.name)] = str(e)
-    done = B.run_all(jobs_char + jobs_bench, ctx.jobs)
-    done_char, done_bench = done[:len(jobs_char)], done[len(jobs_char):]
+    done_char, done_bench = run_pool(jobs_char, jobs_bench, ctx.jobs)
     char = {cor.name: {} for cor in cors}
     bres = {cor.name: {} for cor in cors}
     for cell in logic:
@@ -489,7 +429,7 @@ def characterise(ctx, cors: list) -> tuple:
                 continue
             try:
                 char[cor.name].update(B.collect([cell], [cor], done_char)[cor.name])
-                bres[cor.name][cell.name] = R.collect(cell, cor, done_bench)
+                bres[cor.name][cell.name] = IB.collect(cell, cor, done_bench)
             except ToolError as e:
                 errors[(cell.name, cor.name)] = str(e)
     return char, bres, errors
@@ -546,7 +486,7 @@ def gate_cell(cell: Cell, cor: B.Corner, committed: LF.Group | None, regenerated
     probs += [f"(e) {x}" for x in area_diffs(committed, cell, cells_dir)]
     if cell.kind == "logic":
         if bres is None:
-            raise ToolError("no separate-bench result")
+            raise ToolError("no check-bench result")
         probs += [f"(b/c) {x}" for x in bench_checks(cell, committed, bres, figs)]
         tables = LF.cells_of(regenerated)[cell.name] if cell.name in LF.cells_of(regenerated) else None
         if tables is not None:
