@@ -2,11 +2,13 @@
 
 Limits come from docs/spec.yaml (tolerances.liberty_regen_rel / liberty_regen_abs_ns,
 resim_rel / resim_abs_ns, liberty_check_*). The judging functions are fed the built
-characterisation (BUILD/liberty/<libname>.lib and the separate bench's results
+characterisation (BUILD/liberty/<libname>.lib and the check bench's results
 BUILD/liberty/bench_<corner>.json, made by `make flow`), with one figure moved just inside or
-just past a limit; no test here re-runs the characterisation. Garbled inputs (a missing,
-truncated or unreadable Liberty file, a missing table, a failed .meas, no ngspice, PDK=nokit)
-must fail with a message naming the cause.
+just past a limit; no test here re-runs the characterisation. The check bench itself
+(carecomp.char.check) is run here only on the stand-in cell tests/cases/standin_aoi21 (its worst
+case over side states) and fed written waveforms (its measurement). Garbled inputs (a missing,
+truncated or unreadable Liberty file or waveform, a missing table, a failed .meas, no ngspice,
+PDK=nokit) must fail with a message naming the cause.
 """
 from __future__ import annotations
 
@@ -21,7 +23,8 @@ from carecomp.cells import all_cells, load
 from carecomp.char import bench as B
 from carecomp.char import libfile as LF
 from carecomp.char import liberty as L
-from carecomp.char import resim as R
+from carecomp.char import check as IB
+from carecomp.char.check import deck as D, judge as J, measure as M, plan as P, wave as W
 from carecomp.flow import Context
 from carecomp.tech import ToolError
 from conftest import BUILD, ROOT
@@ -51,7 +54,7 @@ def _built_text(corner: str) -> str:
 def _bench(corner: str) -> dict:
     p = BUILD / "liberty" / f"bench_{corner}.json"
     if not p.is_file():
-        pytest.fail(f"no separate-bench results {p}: run `make flow` first")
+        pytest.fail(f"no check-bench results {p}: run `make flow` first")
     return json.loads(p.read_text())
 
 
@@ -67,7 +70,7 @@ def _key(flat: dict, cell: str, table: str, i: int, j: int) -> str:
 
 def _bench_ij():
     conv = B.lib_conventions()
-    s, c = R.bench_points()[0]
+    s, c = P.points()[0]
     return LF.find_index(conv["slews"], s), LF.find_index(conv["loads"], c)
 
 
@@ -94,10 +97,13 @@ def _regen(corner: str, committed_text: str, cell: str = INV) -> list:
 
 # ------------------------------------------------------------------------------------ (a) regeneration
 
-def test_regenerated_equals_itself():
-    for c in CORNERS:
-        for cell in [x.name for x in all_cells() if x.kind == "logic"]:
-            assert _regen(c, _built_text(c), cell) == []
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_equals_regenerated(corner):
+    """The committed Liberty (lib/) against the one regenerated in the build folder: every cell
+    within the regeneration tolerances (the gate's (a) on the real files)."""
+    committed = L.lib_path(ROOT / "lib", _corner(corner)).read_text()
+    for cell in [x.name for x in all_cells()]:
+        assert _regen(corner, committed, cell) == [], cell
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
@@ -186,21 +192,75 @@ def _checks(corner: str, text: str, bench: dict | None = None, cell: str = INV) 
     return L.bench_checks(cellobj, LF.parse(text), (bench or _bench(corner))[cell], {})
 
 
+LOGIC = [x.folder for x in all_cells() if x.kind == "logic"]
+BP = P.point_name(P.points()[0])
+FAR = P.point_name(P.points()[1])
+
+
+def _arc(cell: str) -> str:
+    """The first arc of a cell, 'A->Y'."""
+    rel, out, _ = P.arcs(load(cell, CELLS_DIR))[0]
+    return f"{rel}->{out}"
+
+
+def _bench_of_lib(text: str, folder: str) -> dict:
+    """A bench result holding exactly the Liberty's figures (the judge's own baseline): one
+    figure of it is then moved past or inside its limit."""
+    c = load(folder, CELLS_DIR)
+    lc = LF.cells_of(LF.parse(text))[c.name]
+    res = {"arcs": {}, "cap": {}, "leakage": {}}
+    for rel, out, _ in P.arcs(c):
+        t, pw = LF.timing_of(LF.pin_of(lc, out), rel), LF.power_of(LF.pin_of(lc, out), rel)
+        res["arcs"][f"{rel}->{out}"] = {
+            P.point_name(p): dict({k: LF.table(t, k).at(*p) for k in J.TIME},
+                                  **{k: LF.table(pw, k).at(*p) for k in J.POWER},
+                                  sense=t.attr("timing_sense"), slew_ns=p[0], load_pf=p[1])
+            for p in P.points()}
+    for pin in c.inputs:
+        ip = LF.pin_of(lc, pin)
+        res["cap"][pin] = {"rise": float(ip.attr("rise_capacitance")), "fall": float(ip.attr("fall_capacitance"))}
+    res["leakage"] = {g.attr("when"): float(g.attr("value")) for g in lc.sub("leakage_power")}
+    res["cell_leakage"] = float(lc.attr("cell_leakage_power"))
+    return {c.name: res}
+
+
+def _caught(corner: str, cell: str, bad: str, name: str) -> None:
+    """The built Liberty passes the real check bench on `name`; the damaged text fails on it."""
+    text = _built_text(corner)
+    assert not [p for p in _checks(corner, text, cell=cell) if p.startswith(name)], \
+        f"the built Liberty already fails {name}: nothing to show the check catches"
+    assert any(p.startswith(name) for p in _checks(corner, bad, cell=cell)), name
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-def test_built_lib_passes_the_bench(corner):
-    for cell in [x.name for x in all_cells() if x.kind == "logic"]:
-        assert _checks(corner, _built_text(corner), cell=cell) == []
+@pytest.mark.parametrize("folder", LOGIC)
+def test_built_lib_passes_the_bench(corner, folder):
+    """The regenerated Liberty against the check bench: every arc at both points, every entry."""
+    cell = load(folder, CELLS_DIR).name
+    figs = {}
+    probs = L.bench_checks(load(folder, CELLS_DIR), LF.parse(_built_text(corner)), _bench(corner)[cell], figs)
+    assert probs == []
+    arcs = P.arcs(load(folder, CELLS_DIR))
+    assert figs["arcs_checked"] == len(arcs)
+    for rel, out, _ in arcs:
+        for pn in (BP, FAR):
+            for k in J.TIME + J.POWER + ("timing_sense",):
+                assert f"{rel}->{out}.{k}@{pn}" in figs and f"{rel}->{out}.{k}@{pn}_bench" in figs
+    assert "cell_leakage_power_bench" in figs and any(k.endswith(".capacitance_bench") for k in figs)
 
 
 @pytest.mark.parametrize("table", LF.TIME_TABLES)
+@pytest.mark.parametrize("pn", ["bench", "far"])
 @pytest.mark.parametrize("past,fails", [(1.0 + 1e-3, True), (1.0 - 1e-3, False)])
-def test_resim_relative_limit(table, past, fails):
-    """The bench's value moved just past / inside 5 % of the table (values above 40 ps)."""
-    bench = copy.deepcopy(_bench("tt"))
-    pt = next(iter(bench[INV]["points"].values()))
+def test_resim_relative_limit(table, pn, past, fails):
+    """The bench's value moved just past / inside 5 % of the table (values above 40 ps), at
+    both points."""
+    text = _built_text("tt")
+    bench = _bench_of_lib(text, "inv_2")
+    pt = bench[INV]["arcs"][_arc("inv_2")][BP if pn == "bench" else FAR]
     assert RESIM_REL * pt[table] > RESIM_ABS
     pt[table] = pt[table] / (1 + RESIM_REL * past)          # |table - bench| = 5 % x past of bench
-    assert bool(_checks("tt", _built_text("tt"), bench)) == fails
+    assert bool(_checks("tt", text, bench)) == fails
 
 
 @pytest.mark.parametrize("past,fails", [(1.0 + 1e-2, True), (1.0 - 1e-2, False)])
@@ -212,77 +272,129 @@ def test_resim_absolute_limit_on_a_small_value(past, fails):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_halved_delay_fails(corner):
-    bad = _edit_value(_built_text(corner), INV, "cell_rise", lambda v: v / 2)
-    assert any("cell_rise" in p for p in _checks(corner, bad))
-    assert _regen(corner, bad)
+@pytest.mark.parametrize("folder", LOGIC)
+@pytest.mark.parametrize("table", LF.TIME_TABLES)
+def test_halved_time_figure_fails(corner, folder, table):
+    cell = load(folder, CELLS_DIR).name
+    bad = _edit_value(_built_text(corner), cell, table, lambda v: v / 2)
+    _caught(corner, cell, bad, f"{_arc(folder)}.{table}@{BP}")
+    assert _regen(corner, bad, cell)
 
 
-def test_rise_and_fall_swapped_fails():
+@pytest.mark.parametrize("folder", LOGIC)
+def test_far_point_doubled_fails(folder):
+    """cell_rise at the far point (largest slew, largest load) doubled."""
+    cell = load(folder, CELLS_DIR).name
+    slews, loads = P.indices()
+    i, j = slews.index(max(slews)), loads.index(max(loads))
+    bad = _edit_value(_built_text("tt"), cell, "cell_rise", lambda v: v * 2, i, j)
+    _caught("tt", cell, bad, f"{_arc(folder)}.cell_rise@{FAR}")
+
+
+@pytest.mark.parametrize("folder", LOGIC)
+def test_rise_and_fall_swapped_fails(folder):
+    cell = load(folder, CELLS_DIR).name
+    bad = _swap_in(_built_text("tt"), cell, "cell_rise", "cell_fall")
+    _caught("tt", cell, bad, f"{_arc(folder)}.cell_rise@")
+    _caught("tt", cell, bad, f"{_arc(folder)}.cell_fall@")
+    assert _regen("tt", bad, cell)
+
+
+@pytest.mark.parametrize("folder,have,other", [("inv_2", "negative_unate", "positive_unate"),
+                                               ("buf_4", "positive_unate", "negative_unate")])
+def test_timing_sense_flipped_fails(folder, have, other):
+    cell = load(folder, CELLS_DIR).name
     text = _built_text("tt")
-    start = text.index(f'cell ("{INV}")')
-    tail = text[start:]
-    tail = tail.replace('cell_rise ("', 'cell_XXXX ("', 1).replace('cell_fall ("', 'cell_rise ("', 1) \
-               .replace('cell_XXXX ("', 'cell_fall ("', 1)
-    bad = text[:start] + tail
-    probs = _checks("tt", bad)
-    assert any(p.startswith("cell_rise") for p in probs) and any(p.startswith("cell_fall") for p in probs)
-    assert _regen("tt", bad)
-
-
-def test_timing_sense_flipped_fails():
-    text = _built_text("tt")
-    start = text.index(f'cell ("{INV}")')
-    bad = text[:start] + text[start:].replace("timing_sense : negative_unate", "timing_sense : positive_unate", 1)
+    start = text.index(f'cell ("{cell}")')
+    bad = text[:start] + text[start:].replace(f"timing_sense : {have}", f"timing_sense : {other}", 1)
     assert bad != text
-    assert any("timing_sense" in p for p in _checks("tt", bad))
+    _caught("tt", cell, bad, f"{_arc(folder)}.timing_sense@{BP}")
 
 
+@pytest.mark.parametrize("folder", LOGIC)
 @pytest.mark.parametrize("what", ["rise_power", "fall_power"])
-def test_internal_power_factor_of_two_fails(what):
-    bad = _edit_value(_built_text("tt"), INV, what, lambda v: v * 2)
-    assert any(p.startswith(what) for p in _checks("tt", bad))
+def test_internal_power_factor_of_two_fails(folder, what):
+    cell = load(folder, CELLS_DIR).name
+    bad = _edit_value(_built_text("tt"), cell, what, lambda v: v * 2)
+    _caught("tt", cell, bad, f"{_arc(folder)}.{what}@{BP}")
 
 
+@pytest.mark.parametrize("folder", LOGIC)
 @pytest.mark.parametrize("attr", ["capacitance", "rise_capacitance", "fall_capacitance"])
-def test_input_capacitance_factor_of_two_fails(attr):
+def test_input_capacitance_factor_of_two_fails(folder, attr):
+    cell = load(folder, CELLS_DIR).name
     text = _built_text("tt")
-    start = text.index(f'cell ("{INV}")')
+    start = text.index(f'cell ("{cell}")')
     bad = text[:start] + re.sub(rf"(\n\s*{attr} : )([0-9.eE+-]+);",
                                 lambda m: f"{m.group(1)}{float(m.group(2)) * 2!r};", text[start:], count=1)
     assert bad != text
-    assert any(f"A.{attr}" in p for p in _checks("tt", bad))
+    _caught("tt", cell, bad, f"A.{attr}")
 
 
+@pytest.mark.parametrize("folder", LOGIC)
 @pytest.mark.parametrize("when_index", [0, 1])
-def test_leakage_factor_of_two_fails(when_index):
+def test_leakage_factor_of_two_fails(folder, when_index):
+    cell = load(folder, CELLS_DIR).name
     text = _built_text("tt")
-    start = text.index(f'cell ("{INV}")')
+    start = text.index(f'cell ("{cell}")')
     count = [0]
+    whens = re.findall(r'when : "([^"]+)";', text[start:])[:2]
 
     def dbl(m):
         count[0] += 1
         return f"{m.group(1)}{float(m.group(2)) * 2!r};" if count[0] == when_index + 1 else m.group(0)
     bad = text[:start] + re.sub(r"(\n\s*value : )([0-9.eE+-]+);", dbl, text[start:], count=2)
-    assert any(p.startswith("leakage[") for p in _checks("tt", bad))
+    _caught("tt", cell, bad, f"leakage[{whens[when_index]}]")
 
 
-def test_cell_leakage_min_for_mean_fails():
-    """cell_leakage_power written as the least state (min) instead of the mean is caught."""
+@pytest.mark.parametrize("folder", LOGIC)
+@pytest.mark.parametrize("pick", [min, max])
+def test_cell_leakage_min_or_max_for_mean_fails(folder, pick):
+    """cell_leakage_power written as the least or the greatest state instead of the mean."""
+    cell = load(folder, CELLS_DIR).name
     text = _built_text("tt")
-    lc = LF.cells_of(LF.parse(text))[INV]
+    lc = LF.cells_of(LF.parse(text))[cell]
     states = [float(g.attr("value")) for g in lc.sub("leakage_power")]
     assert max(states) > min(states) * 1.2, "the states must differ for this test"
-    start = text.index(f'cell ("{INV}")')
-    bad = text[:start] + re.sub(r"cell_leakage_power : [0-9.eE+-]+;", f"cell_leakage_power : {min(states)!r};",
+    start = text.index(f'cell ("{cell}")')
+    bad = text[:start] + re.sub(r"cell_leakage_power : [0-9.eE+-]+;", f"cell_leakage_power : {pick(states)!r};",
                                 text[start:], count=1)
-    assert any(p.startswith("cell_leakage_power") for p in _checks("tt", bad))
+    _caught("tt", cell, bad, "cell_leakage_power")
 
 
 def test_bench_measured_sense_is_checked():
-    bench = copy.deepcopy(_bench("tt"))
-    next(iter(bench[INV]["points"].values()))["sense"] = "positive_unate"
-    assert any("timing_sense" in p for p in _checks("tt", _built_text("tt"), bench))
+    text = _built_text("tt")
+    bench = _bench_of_lib(text, "inv_2")
+    assert _checks("tt", text, bench) == []
+    bench[INV]["arcs"][_arc("inv_2")][FAR]["sense"] = "positive_unate"
+    assert [p.split(":")[0] for p in _checks("tt", text, bench)] == [f"{_arc('inv_2')}.timing_sense@{FAR}"]
+
+
+def test_bench_missing_arc_point_or_state_fails():
+    """A bench result without an arc, a point, a pin's capacitance or a leakage state fails."""
+    text = _built_text("tt")
+    for drop in ("arc", "point", "cap", "leak", "cell_leak"):
+        bench = _bench_of_lib(text, "inv_2")
+        b = bench[INV]
+        if drop == "arc":
+            b["arcs"].clear()
+        elif drop == "point":
+            b["arcs"][_arc("inv_2")].pop(FAR)
+        elif drop == "cap":
+            b["cap"].clear()
+        elif drop == "leak":
+            b["leakage"].pop("A")
+        else:
+            b.pop("cell_leakage")
+        assert any("check bench" in p or "missing" in p for p in _checks("tt", text, bench)), drop
+
+
+def test_liberty_arc_not_in_the_function_fails():
+    """A timing group whose related pin is not an input the function names (A renamed B)."""
+    text = _built_text("tt")
+    start = text.index(f'cell ("{INV}")')
+    bad = text[:start] + text[start:].replace('related_pin : "A";', 'related_pin : "B";')
+    assert any("Liberty timing arcs" in p for p in _checks("tt", bad, _bench_of_lib(text, "inv_2")))
 
 
 def test_factor_of_two_guard():
@@ -300,7 +412,7 @@ def test_factor_of_two_guard():
 @pytest.mark.parametrize("vals", [[0.1, 0.3], [0.3, 0.1]])
 def test_greatest_in_both_orders(vals):
     assert L.greatest(vals) == 0.3
-    assert R.worst_of(vals) == 0.3
+    assert P.worst(vals) == 0.3
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -415,11 +527,6 @@ def test_ngspice_output_cut_short_fails():
         B.parse_points(text, ())
 
 
-def test_bench_meas_missing_fails():
-    with pytest.raises(ToolError, match="t_or"):
-        R.meas_values("t_ir = 1e-10\n", ["t_ir", "t_or"], "test")
-
-
 def test_sense_against_simulation_fails():
     """The function says the output follows the input; the simulated output went the other way."""
     g = B.arc_groups(load("buf_4", CELLS_DIR))[0]
@@ -482,13 +589,13 @@ def test_opensta_warning_fails(tmp_path):
     assert probs and "OpenSTA" in probs[0]
 
 
-# ------------------------------------------------------------------------------------ added by the test audit
-# Each Liberty entry type against an independent source, swapped rise/fall, min or max taken for
-# the mean, and the merge over side-input groups in both orders.
+# ------------------------------------------------------------------------------------ more entries
+# Each Liberty entry type against the check bench: swapped rise/fall, min or max taken for the
+# mean, states swapped, and the merge over side-input states in both orders.
 
-def _swap_in_inv(text: str, a: str, b: str) -> str:
-    """inv_2's first `a (` and first `b (` group names exchanged (e.g. rise_transition/fall_transition)."""
-    start = text.index(f'cell ("{INV}")')
+def _swap_in(text: str, cell: str, a: str, b: str) -> str:
+    """The cell's first `a (` and first `b (` group names exchanged (e.g. rise_transition/fall_transition)."""
+    start = text.index(f'cell ("{cell}")')
     tail = text[start:].replace(f'{a} ("', 'XXSWAPXX ("', 1).replace(f'{b} ("', f'{a} ("', 1) \
                        .replace('XXSWAPXX ("', f'{b} ("', 1)
     assert tail != text[start:]
@@ -496,49 +603,29 @@ def _swap_in_inv(text: str, a: str, b: str) -> str:
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_rise_and_fall_transition_swapped_fails(corner):
-    bad = _swap_in_inv(_built_text(corner), "rise_transition", "fall_transition")
-    probs = _checks(corner, bad)
-    assert any(p.startswith("rise_transition@") for p in probs), probs
-    assert any(p.startswith("fall_transition@") for p in probs), probs
+@pytest.mark.parametrize("folder", LOGIC)
+@pytest.mark.parametrize("pair", [("rise_transition", "fall_transition"), ("rise_power", "fall_power")])
+def test_rise_and_fall_tables_swapped_fails(corner, folder, pair):
+    cell = load(folder, CELLS_DIR).name
+    bad = _swap_in(_built_text(corner), cell, *pair)
+    for k in pair:
+        _caught(corner, cell, bad, f"{_arc(folder)}.{k}@{BP}")
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_rise_and_fall_power_swapped_fails(corner):
-    bad = _swap_in_inv(_built_text(corner), "rise_power", "fall_power")
-    probs = _checks(corner, bad)
-    assert any(p.startswith("rise_power@") for p in probs), probs
-    assert any(p.startswith("fall_power@") for p in probs), probs
-
-
-@pytest.mark.parametrize("cell", ["inv_2", "buf_4"])
-def test_cell_leakage_max_for_mean_fails(cell):
-    """cell_leakage_power written as the greatest state (max) instead of the mean is caught."""
-    name = load(cell, CELLS_DIR).name
-    text = _built_text("tt")
-    lc = LF.cells_of(LF.parse(text))[name]
-    states = [float(g.attr("value")) for g in lc.sub("leakage_power")]
-    assert max(states) > min(states) * 1.2, "the states must differ for this test"
-    start = text.index(f'cell ("{name}")')
-    bad = text[:start] + re.sub(r"cell_leakage_power : [0-9.eE+-]+;", f"cell_leakage_power : {max(states)!r};",
-                                text[start:], count=1)
-    assert _checks("tt", text, cell=name) == []
-    assert any(p.startswith("cell_leakage_power") for p in _checks("tt", bad, cell=name))
-
-
-@pytest.mark.parametrize("cell", ["inv_2", "buf_4"])
-def test_leakage_states_swapped_fails(cell):
+@pytest.mark.parametrize("folder", LOGIC)
+def test_leakage_states_swapped_fails(folder):
     """The values of the two input states' leakage_power groups exchanged ('when' kept) are caught."""
-    name = load(cell, CELLS_DIR).name
+    name = load(folder, CELLS_DIR).name
     text = _built_text("tt")
     start = text.index(f'cell ("{name}")')
     vals = re.findall(r"\n\s*value : ([0-9.eE+-]+);", text[start:])[:2]
+    whens = re.findall(r'when : "([^"]+)";', text[start:])[:2]
     assert len(vals) == 2 and vals[0] != vals[1]
     it = iter([vals[1], vals[0]])
     bad = text[:start] + re.sub(r"(\n\s*value : )([0-9.eE+-]+);", lambda m: f"{m.group(1)}{next(it)};",
                                 text[start:], count=2)
-    probs = _checks("tt", bad, cell=name)
-    assert sum(p.startswith("leakage[") for p in probs) == 2, probs
+    for w in whens:
+        _caught("tt", name, bad, f"leakage[{w}]")
 
 
 def _lef_size(folder: str) -> tuple:
@@ -594,23 +681,25 @@ def _ramp_from_spec(slew_ns: float) -> float:
     return slew_ns * float(b["input_ramp_ns"]) / float(b["input_slew_ns"])
 
 
-def test_separate_bench_deck_input_ramp_matches_the_specification():
-    """The separate bench's PWL input at each of its points rises over the specification's ramp
-    (0.2 ns for the 0.12 ns bench slew), and its load is the point's load."""
+def test_check_bench_deck_input_ramp_matches_the_specification():
+    """The check bench's PWL input at each point rises over the ramp whose 20-80 % time is the
+    point's slew (0.2 ns for the 0.12 ns bench slew; the specification's pair input_ramp_ns /
+    input_slew_ns), and the output under test carries the point's load."""
     cell = load("inv_2", CELLS_DIR)
-    net = B.cell_netlist(BUILD, cell)
-    g = R.bench_arc(cell)[0]
-    for cor in B.corners():
-        for slew, load_pf in R.bench_points():
-            deck = R.delay_deck(cell, cor, net, g, (slew, load_pf))
-            m = re.search(r"^Vdrv \S+ 0 PWL\(0 0 ([0-9.e+-]+)n 0 ([0-9.e+-]+)n ([0-9.e+-]+) ", deck, re.M)
-            assert m, deck
-            t0, t1, v = map(float, m.groups())
-            assert t1 - t0 == pytest.approx(_ramp_from_spec(slew), rel=1e-4), (slew, t0, t1)
-            assert v == pytest.approx(cor.vdd)
-            assert re.search(rf"^Cload nload 0 {load_pf:g}p$", deck, re.M), deck
-    assert R.bench_points()[0] == (float(specmod.spec()["bench"]["input_slew_ns"]),
-                                   float(specmod.spec()["bench"]["load_pf"]))
+    for job in IB.jobs(BUILD, cell, IB.corners(), BUILD / "unused"):
+        if job.tag[0] != "rc":
+            continue
+        blocks = job.deck.split("* run ")[1:]
+        edges = [b for b in blocks if " edge " in b.splitlines()[0]]
+        assert len(edges) == len(P.points())
+        for b, (slew, load_pf) in zip(edges, P.points()):
+            m = re.search(r"alter @vd_a\[pwl\] = \[ (\S+)n (\S+) (\S+)n (\S+) (\S+)n (\S+) ", b)
+            t0, v0, t1, v1, t2, v2 = map(float, m.groups())
+            assert t2 - t1 == pytest.approx(_ramp_from_spec(slew), rel=1e-6), (slew, t1, t2)
+            assert (v1, v2) == (0.0, pytest.approx(job.corner.vdd))
+            assert re.search(rf"^alter cl_y = {load_pf!r}p$", b, re.M), b
+    assert P.points()[0] == (float(specmod.spec()["bench"]["input_slew_ns"]),
+                             float(specmod.spec()["bench"]["load_pf"]))
 
 
 def test_characterisation_deck_input_ramp_matches_the_specification():
@@ -654,62 +743,317 @@ def test_arc_tables_and_pin_caps_take_the_greatest_group_in_both_orders(order):
     assert L.pin_caps(e, "A", (0, 0)) == (0.005, 0.006)
 
 
-def test_bench_worst_over_groups_in_both_orders():
-    """resim.collect's merge of two side-vector groups: the greatest of each figure, either order."""
-    for vals in ([0.2, 0.5], [0.5, 0.2]):
-        assert R.worst_of(vals) == 0.5
+@pytest.mark.parametrize("vals", [[0.2, 0.5, 0.3], [0.5, 0.3, 0.2], [0.3, 0.2, 0.5]])
+def test_bench_worst_over_states_in_every_order(vals):
+    """The check bench's merge over side states: the greatest, wherever it stands."""
+    assert P.worst(vals) == 0.5
     with pytest.raises(ToolError):
-        R.worst_of([])
+        P.worst([])
 
 
-def _lib_value(text: str, what: tuple) -> float:
+@pytest.mark.parametrize("senses,want", [(["negative"], "negative_unate"), (["positive", "positive"], "positive_unate"),
+                                         (["positive", "negative"], "non_unate"), (["negative", "positive"], "non_unate")])
+def test_bench_sense_from_measured_directions(senses, want):
+    assert P.merged_sense(senses) == want
+
+
+def test_bench_arcs_and_states_from_the_function(tmp_path):
+    """inv_2: one arc, no side input; the stand-in AOI21: B1 -> Y under A1 A2 = 00, 01, 10;
+    an XOR (made here): A -> Y under B = 0 and B = 1."""
+    assert [(r, o, s) for r, o, s in P.arcs(load("inv_2", CELLS_DIR))] == [("A", "Y", [{}])]
+    aoi = load("standin_aoi21", CASES)
+    arcs = {(r, o): s for r, o, s in P.arcs(aoi)}
+    assert arcs[("B1", "Y")] == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    assert arcs[("A1", "Y")] == [{"A2": 1, "B1": 0}]
+    d = tmp_path / "xor"
+    d.mkdir()
+    (d / "cell.yaml").write_text((CASES / "standin_aoi21" / "cell.yaml").read_text()
+                                 .replace('"!((A1&A2)|B1)"', '"A1^A2"').replace("{name: B1", "{name: B9"))
+    xor = load("xor", tmp_path)
+    assert {(r, o): s for r, o, s in P.arcs(xor)}[("A1", "Y")] == [{"A2": 0, "B9": 0}, {"A2": 0, "B9": 1},
+                                                                  {"A2": 1, "B9": 0}, {"A2": 1, "B9": 1}]
+
+
+CHECKED = [("time", k) for k in LF.TIME_TABLES] + [("power", k) for k in LF.POWER_TABLES] + \
+          [("cap", "rise"), ("cap", "fall"), ("leak", "A"), ("leak", "!A"), ("cell_leak", "")]
+CHECK_TOL = {"time": "resim_rel", "power": "liberty_check_energy_rel", "cap": "liberty_check_cap_rel",
+             "leak": "liberty_check_leakage_rel", "cell_leak": "liberty_check_leakage_rel"}
+
+
+def _lib_value(text: str, what: tuple, pn: str) -> float:
     lc = LF.cells_of(LF.parse(text))[INV]
     kind, key = what
-    if kind == "time" or kind == "power":
+    if kind in ("time", "power"):
         grp = LF.timing_of(LF.pin_of(lc, "Y"), "A") if kind == "time" else LF.power_of(LF.pin_of(lc, "Y"), "A")
-        s, c = R.bench_points()[0]
-        return LF.table(grp, key).at(s, c)
+        return LF.table(grp, key).at(*P.points()[[BP, FAR].index(pn)])
     if kind == "cap":
         return float(LF.pin_of(lc, "A").attr(f"{key}_capacitance"))
+    if kind == "cell_leak":
+        return float(lc.attr("cell_leakage_power"))
     return {g.attr("when"): float(g.attr("value")) for g in lc.sub("leakage_power")}[key]
 
 
-def _set_bench(bench: dict, what: tuple, value: float) -> str:
-    """Move one figure of inv_2's separate-bench result; returns the name its problem starts with."""
+def _set_bench(bench: dict, what: tuple, value: float, pn: str) -> str:
+    """Move one figure of inv_2's bench result; returns the name its problem starts with."""
     kind, key = what
     b = bench[INV]
     if kind in ("time", "power"):
-        next(iter(b["points"].values()))[key] = value
-        return f"{key}@"
+        b["arcs"][_arc("inv_2")][pn][key] = value
+        return f"{_arc('inv_2')}.{key}@{pn}"
     if kind == "cap":
         b["cap"]["A"][key] = value
         return f"A.{key}_capacitance"
+    if kind == "cell_leak":
+        b["cell_leakage"] = value
+        return "cell_leakage_power"
     b["leakage"][key] = value
     return f"leakage[{key}]"
 
 
-CHECKED = [("time", k) for k in LF.TIME_TABLES] + [("power", k) for k in LF.POWER_TABLES] + \
-          [("cap", "rise"), ("cap", "fall"), ("leak", "A"), ("leak", "!A")]
-CHECK_TOL = {"time": "resim_rel", "power": "liberty_check_energy_rel", "cap": "liberty_check_cap_rel",
-             "leak": "liberty_check_leakage_rel"}
-
-
 @pytest.mark.parametrize("what", CHECKED, ids=lambda w: f"{w[0]}-{w[1]}")
+@pytest.mark.parametrize("pn", [BP, FAR])
 @pytest.mark.parametrize("sign", [+1, -1])
 @pytest.mark.parametrize("past,fails", [(1.0 + 1e-3, True), (1.0 - 1e-3, False)])
-def test_each_bench_check_just_past_and_inside_its_limit_on_each_side(what, sign, past, fails):
-    """(added by the test audit) Each entry checked against the separate bench, with the bench's
-    value put just past / just inside its relative tolerance above and below the Liberty value:
+def test_each_bench_check_just_past_and_inside_its_limit_on_each_side(what, pn, sign, past, fails):
+    """Each entry checked against the bench, with the bench's value put just past / just inside
+    its relative tolerance above and below the Liberty value (at both points for the tables):
     only that entry's check reports a problem, and only past the limit."""
+    if what[0] not in ("time", "power") and pn == FAR:
+        pn = BP                                   # capacitance and leakage have no point
     text = _built_text("tt")
     rel = specmod.tol(CHECK_TOL[what[0]])
-    lib_v = _lib_value(text, what)
-    bench = copy.deepcopy(_bench("tt"))
+    lib_v = _lib_value(text, what, pn)
+    bench = _bench_of_lib(text, "inv_2")
     if what[0] == "time":
         assert rel * abs(lib_v) > RESIM_ABS, "the value must be large enough for the relative limit"
-    name = _set_bench(bench, what, lib_v / (1 + sign * rel * past))   # |lib - bench| = rel x past x |bench|
+    name = _set_bench(bench, what, lib_v / (1 + sign * rel * past), pn)   # |lib - bench| = rel x past x |bench|
     probs = _checks("tt", text, bench)
     mine = [p for p in probs if p.startswith(name)]
     assert bool(mine) == fails, probs
     others = [p for p in probs if not p.startswith(name) and not p.startswith("A.capacitance")]
     assert others == [], others
+
+
+# ------------------------------------------------------------------------------------ bench measurement
+
+def _raw_text(names: list, rows: list, plot: str = "Transient Analysis") -> str:
+    """An ascii raw file as ngspice's `write` makes it."""
+    out = ["Title: test", "Date: -", f"Plotname: {plot}", "Flags: real", f"No. Variables: {len(names)}",
+           f"No. Points: {len(rows)}", "Variables:"]
+    out += [f"\t{k}\t{n}\t{'time' if n == 'time' else 'voltage'}" for k, n in enumerate(names)]
+    out.append("Values:")
+    for k, r in enumerate(rows):
+        out.append(f" {k}\t{r[0]:.15e}")
+        out += [f"\t{x:.15e}" for x in r[1:]]
+        out.append("")
+    return "\n".join(out) + "\n"
+
+
+def _edge_raw(tmp_path, slew: float, load_pf: float, d_fall: float, d_rise: float, tr: float) -> tuple:
+    """A written waveform of an inverting arc with known figures: the input ramps as the bench
+    drives it; the output falls / rises linearly over tr / 0.6 ns, its mid crossing d_fall /
+    d_rise ns after the input's; after the output's rise, VPWR gives a triangle of 1 mA peak and
+    0.2 ns base, the load meter one of 0.5 mA peak, while the output is at 1.8 V."""
+    tm = P.times(slew, load_pf)
+    vdd, r = 1.8, tm["ramp"]
+    t1m, t2m = tm["t1"] + r / 2, tm["t2"] + r / 2
+    ro = tr / 0.6
+    ts = sorted({round(x, 9) for x in [0.0, tm["t1"], tm["t1"] + r, tm["t2"], tm["t2"] + r, tm["tstop"],
+                 t1m + d_fall - ro / 2, t1m + d_fall + ro / 2, t2m + d_rise - ro / 2, t2m + d_rise + ro / 2,
+                 tm["t2"] + 1.0, tm["t2"] + 1.1, tm["t2"] + 1.2] + [k * 0.01 for k in range(int(tm["tstop"] * 100))]})
+
+    def lin(t, pts):
+        for (a, va), (b, vb) in zip(pts, pts[1:]):
+            if a <= t <= b:
+                return va + (vb - va) * (t - a) / (b - a) if b > a else vb
+        return pts[-1][1]
+    vin = [(0, 0), (tm["t1"], 0), (tm["t1"] + r, vdd), (tm["t2"], vdd), (tm["t2"] + r, 0), (tm["tstop"], 0)]
+    vout = [(0, vdd), (t1m + d_fall - ro / 2, vdd), (t1m + d_fall + ro / 2, 0), (t2m + d_rise - ro / 2, 0),
+            (t2m + d_rise + ro / 2, vdd), (tm["tstop"], vdd)]
+    isup = [(0, 0), (tm["t2"] + 1.0, 0), (tm["t2"] + 1.1, -1e-3), (tm["t2"] + 1.2, 0), (tm["tstop"], 0)]
+    imet = [(0, 0), (tm["t2"] + 1.0, 0), (tm["t2"] + 1.1, 5e-4), (tm["t2"] + 1.2, 0), (tm["tstop"], 0)]
+    names = ["time", "v(dut_a)", "i(vd_a)", "i(vsup)", "v(dut_y)", "i(vm_y)"]
+    rows = []
+    for t in ts:
+        x = t * 1e-9
+        rows.append([x, lin(t, vin), 0.0, lin(t, isup), lin(t, vout), lin(t, imet)])
+    p = tmp_path / "w0.raw"
+    p.write_text(_raw_text(names, rows))
+    return p
+
+
+def test_bench_measures_a_written_waveform(tmp_path):
+    """Delay, transition, direction and energies read from a waveform with known figures."""
+    cor = [c for c in IB.corners() if c.name == "tt"][0]
+    run = D.Run("edge", {}, "A", "Y", P.points()[0])
+    raw = W.read_raw(_edge_raw(tmp_path, *P.points()[0], d_fall=0.15, d_rise=0.22, tr=0.25))
+    f = M.edge_figures(cor, run, raw, "test")
+    assert f["sense"] == "negative"
+    assert f["cell_fall"] == pytest.approx(0.15, abs=1e-6) and f["cell_rise"] == pytest.approx(0.22, abs=1e-6)
+    assert f["fall_transition"] == pytest.approx(0.25, abs=1e-6)
+    assert f["rise_transition"] == pytest.approx(0.25, abs=1e-6)
+    e_load = 1.8 * 5e-4 * 0.1e-9 * 1e12            # v(out) is vdd while the meter conducts
+    assert f["load_energy"] == pytest.approx(e_load, rel=1e-6)
+    assert f["rise_power"] == pytest.approx(1.8 * 1e-3 * 0.1e-9 * 1e12 - e_load, rel=1e-6)
+    assert f["fall_power"] == pytest.approx(-e_load, rel=1e-6)
+
+
+def test_bench_unsettled_or_unswitched_output_fails(tmp_path):
+    cor = [c for c in IB.corners() if c.name == "tt"][0]
+    run = D.Run("edge", {}, "A", "Y", P.points()[0])
+    hold = P.times(*P.points()[0])["hold"]
+    raw = W.read_raw(_edge_raw(tmp_path, *P.points()[0], d_fall=hold * 0.95, d_rise=0.2, tr=0.2))
+    with pytest.raises(ToolError, match="not settled"):
+        M.edge_figures(cor, run, raw, "test")
+    raw = W.read_raw(_edge_raw(tmp_path, *P.points()[0], d_fall=0.15, d_rise=0.2, tr=0.2))
+    raw["vectors"]["v(dut_y)"] = [1.8] * len(raw["vectors"]["time"])
+    with pytest.raises(ToolError, match="did not switch"):
+        M.edge_figures(cor, run, raw, "test")
+
+
+def test_wave_integral_and_crossings():
+    t, v = [0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 2.0, 0.0]
+    assert W.integral(t, v, 0.0, 3.0) == pytest.approx(4.0)
+    assert W.integral(t, v, 0.5, 2.5) == pytest.approx(0.75 + 2.0 + 0.75)
+    assert W.crossings(t, v, 1.0, True) == [0.5] and W.crossings(t, v, 1.0, False) == [2.5]
+    with pytest.raises(ToolError, match="outside"):
+        W.integral(t, v, -1.0, 1.0)
+
+
+@pytest.mark.parametrize("damage", ["missing", "cut", "nan", "count", "vector", "flags"])
+def test_garbled_waveform_fails(tmp_path, damage):
+    p = tmp_path / "w.raw"
+    text = _raw_text(["time", "v(a)"], [[0.0, 0.0], [1e-9, 1.8], [2e-9, 1.8]])
+    if damage == "cut":
+        text = text[: len(text) * 2 // 3]
+    elif damage == "nan":
+        text = text.replace("1.800000000000000e+00", "nan", 1)
+    elif damage == "count":
+        text = text.replace("No. Points: 3", "No. Points: 4")
+    elif damage == "flags":
+        text = text.replace("Flags: real", "Flags: complex")
+    if damage != "missing":
+        p.write_text(text)
+    with pytest.raises(ToolError):
+        raw = W.read_raw(p)
+        W.vector(raw, "v(b)" if damage == "vector" else "v(a)")
+
+
+def test_bench_binding_port_not_a_pin_fails(tmp_path):
+    cell = load("inv_2", CELLS_DIR)
+    net = tmp_path / "n.spice"
+    net.write_text(f".subckt {cell.name} A VGND VNB VPB VPWR Y Z\n.ends\n")
+    with pytest.raises(ToolError, match="not pins"):
+        D.binding(cell, net)
+    net.write_text(f".subckt {cell.name} A VGND VPWR\n.ends\n")
+    with pytest.raises(ToolError, match="missing"):
+        D.binding(cell, net)
+    net.write_text(f".subckt {cell.name} Y VPWR VPB VNB VGND A\n.ends\n")
+    assert D.binding(cell, net) == f"xdut dut_y rail_vdd rail_vdd 0 0 dut_a {cell.name}"
+
+
+def test_bench_netlists_per_figure(tmp_path):
+    """Capacitance from the C-only extraction, every other figure from the R+C one; a missing
+    netlist fails (no fallback)."""
+    cell = load("inv_2", CELLS_DIR)
+    rc, pex = D.netlists(BUILD, cell)
+    assert rc.name.endswith(".rc.spice") and pex.name.endswith(".pex.spice")
+    jobs = IB.jobs(BUILD, cell, IB.corners(), tmp_path)
+    for j in jobs:
+        assert (j.netlist == pex) == (j.tag[0] == "pex")
+        kinds = {r.kind for r in j.runs}
+        assert kinds == ({"cap"} if j.tag[0] == "pex" else {"edge", "leak"})
+    with pytest.raises(ToolError, match="extracted netlist missing"):
+        D.netlists(tmp_path, cell)
+
+
+# ------------------------------------------------------------------------------------ stand-in cell
+# tests/cases/standin_aoi21: its arc B1 -> Y rises slowest under A1 A2 = 10 (the narrow A2 pfet
+# alone) and fastest under 00. The bench's worst case must be that state's, whatever the order of
+# the states; a Liberty table holding the best state must fail, one holding the worst must pass.
+
+STANDIN = "standin_aoi21"
+
+
+def _standin(tmp_path_factory, order: str):
+    """The stand-in cell with its inputs in the given order (A1 A2 B1 or A2 A1 B1), and its B1
+    arc run through the check bench at tt: (cell, {point: merged}, {point: {state: figures}})."""
+    d = tmp_path_factory.mktemp(f"standin_{order}")
+    src = CASES / STANDIN
+    (d / STANDIN).mkdir()
+    text = (src / "cell.yaml").read_text()
+    if order == "A2A1":
+        a1, a2 = "  - {name: A1,   direction: input,  use: signal}", "  - {name: A2,   direction: input,  use: signal}"
+        assert a1 in text and a2 in text
+        text = text.replace(a1, "@@").replace(a2, a1).replace("@@", a2)
+    (d / STANDIN / "cell.yaml").write_text(text)
+    cell = load(STANDIN, d)
+    assert cell.inputs[:2] == (["A1", "A2"] if order == "A1A2" else ["A2", "A1"])
+    net = src / f"{cell.name}.spice"
+    cor = [c for c in IB.corners() if c.name == "tt"]
+    jobs = [j for j in IB.jobs(None, cell, cor, d / "run", nets=(net, net)) if j.tag == ("rc", "tt", "B1")]
+    assert len(jobs) == 1
+    IB.run_job(jobs[0])
+    assert not jobs[0].error, jobs[0].error
+    per = {}
+    for k, r in enumerate(jobs[0].runs):
+        if r.kind == "edge":
+            per.setdefault(P.point_name(r.point), {})[P.state_key(r.state)] = jobs[0].result[k]
+    merged = {pn: M.merge_states(st, p) for (pn, st), p in zip(per.items(), P.points())}
+    return cell, merged, per
+
+
+@pytest.fixture(scope="module", params=["A1A2", "A2A1"])
+def standin(request, tmp_path_factory):
+    return _standin(tmp_path_factory, request.param)
+
+
+def _standin_lib(cell, per: dict, pick) -> LF.Group:
+    """A Liberty cell with the arc B1 -> Y whose tables hold, at the bench and far points, the
+    figure of the state `pick` chooses (min: the best state, max: the worst)."""
+    slews, loads = P.indices()
+    w = LF.Writer()
+    w.open('library ("standin")')
+    w.open(f'cell ("{cell.name}")')
+    w.open('pin ("Y")')
+    w.attr("direction", "output")
+    for grp, keys in (("timing", J.TIME), ("internal_power", J.POWER)):
+        w.open(f"{grp} ()")
+        w.attr("related_pin", LF.q("B1"))
+        if grp == "timing":
+            w.attr("timing_sense", "negative_unate")
+        for k in keys:
+            vals = [[1.0] * len(loads) for _ in slews]
+            for p in P.points():
+                vals[slews.index(p[0])][loads.index(p[1])] = pick(v[k] for v in per[P.point_name(p)].values())
+            w.table(k, "t", LF.Table(slews, loads, vals))
+        w.close()
+    w.close()
+    w.close()
+    w.close()
+    return LF.cells_of(LF.parse(w.text()))[cell.name]
+
+
+def test_standin_states_differ(standin):
+    """The test is meaningful: at both points the worst state's cell_rise lies past the
+    tolerance from the best state's, and the worst is the state A1 A2 = 10."""
+    cell, merged, per = standin
+    for pn, st in per.items():
+        rises = {s: v["cell_rise"] for s, v in st.items()}
+        assert set(rises) == {"A10A20", "A10A21", "A11A20"}
+        assert max(rises, key=rises.get) == "A11A20" and min(rises, key=rises.get) == "A10A20"
+        assert max(rises.values()) > (1 + 2 * RESIM_REL) * min(rises.values()), rises
+        assert merged[pn]["cell_rise"] == rises["A11A20"]
+        assert merged[pn]["sense"] == "negative_unate"
+
+
+def test_standin_worst_table_passes_best_table_fails(standin):
+    cell, merged, per = standin
+    probs = []
+    J._arc_checks(_standin_lib(cell, per, max), "B1", "Y", merged, probs, {})
+    assert probs == []
+    probs = []
+    J._arc_checks(_standin_lib(cell, per, min), "B1", "Y", merged, probs, {})
+    for pn in (BP, FAR):
+        assert any(p.startswith(f"B1->Y.cell_rise@{pn}") for p in probs), probs
+        assert any(p.startswith(f"B1->Y.rise_transition@{pn}") for p in probs), probs

@@ -139,6 +139,18 @@ TIME = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGY = ("rise_power", "fall_power", "load_energy")
 
 
+def merge_states(got: dict, point: tuple) -> dict:
+    """One arc at one point: every figure the worst (greatest) over the side states measured
+    ({state: figures}), the sense from the directions measured."""
+    if not got:
+        raise ToolError(f"no side state measured at {P.point_name(point)}")
+    m = {k: P.worst([v[k] for v in got.values()]) for k in TIME + ENERGY}
+    m["sense"] = P.merged_sense([v["sense"] for v in got.values()])
+    m["slew_ns"], m["load_pf"] = point
+    m["states"] = got
+    return m
+
+
 def collect(cell, cor, finished: list) -> dict:
     """The bench's result for one cell and corner:
     {"arcs": {"A->Y": {point name: {entry: worst value, "sense": ..., "slew_ns", "load_pf",
@@ -160,11 +172,7 @@ def collect(cell, cor, finished: list) -> dict:
             if set(got) != {P.state_key(s) for s in sts}:
                 raise ToolError(f"{cell.name} {cor.name} {rel}->{out} at {P.point_name(p)}: states "
                                 f"{sorted(got)} measured, not {sorted(P.state_key(s) for s in sts)}")
-            m = {k: P.worst([v[k] for v in got.values()]) for k in TIME + ENERGY}
-            m["sense"] = P.merged_sense([v["sense"] for v in got.values()])
-            m["slew_ns"], m["load_pf"] = p
-            m["states"] = got
-            arc[P.point_name(p)] = m
+            arc[P.point_name(p)] = merge_states(got, p)
     for pin in cell.inputs:
         got = {P.state_key(r.state): v for r, v in per if r.kind == "cap" and r.rel == pin}
         if not got:
