@@ -58,11 +58,21 @@ is the energy per output transition in pJ, in the kit's convention: the energy d
 the transition minus C_load x vdd^2 / 2. leakage_power is vdd x the VPWR current per static input
 state, in nW; cell_leakage_power is the mean over the states. Input capacitance is the charge into
 the pin over a ramp of the bench transition into the bench load, divided by vdd (rise, fall; the
-capacitance attribute is their mean). The separate bench of the Liberty gate re-simulates each
-cell's first arc at the bench point and at the table's far corner (1.2 ns / 0.15 pF) with decks of
-its own (PWL input, one ngspice run per point, `.meas` lines, deck heads written by the sim step's
-ngspice module); each independent check must also be
-tight enough to catch a factor of 2 at the point it checks, or it fails.
+capacitance attribute is their mean). The Liberty gate checks the committed
+Liberty against a bench of its own (carecomp.char.check). It shares with the characterisation the
+object under test (the extracted netlists, capacitance from the C-only extraction and every other
+figure from the R+C one, and the kit's models), the corners, table indices, thresholds and bench
+point of docs/spec.yaml, and the pin binding VPB = VPWR, VNB = VGND. Independent of the
+characterisation are its deck writer and stimulus (a PWL input, its own time windows, .tran
+settings, settle rule, and gmin 1e-15 S for leakage), its measurement (delays, 20-80 %
+transitions, energies and input charges read in Python from the waveforms ngspice writes, no
+.meas), its arcs and sensitising side states (derived from the cell's function) and its worst
+case over them. It checks every arc of every logic cell, under every sensitising side state, at
+the bench point and at the table's far point (largest index_1 slew, largest index_2 load), and
+every entry type: cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power,
+timing_sense (from the measured output direction), the input capacitances, each leakage_power
+state and cell_leakage_power. Each check must also be tight enough to catch a factor of 2 at
+the point it checks, or it fails.
 
 ## Block SDC
 
@@ -83,11 +93,11 @@ tight enough to catch a factor of 2 at the point it checks, or it fails.
 | Magic DRC `drc(full)` | 0 violations |
 | KLayout `sky130A_mr.drc` with feol, beol and offgrid on | 0 violations, and more than 0 rule categories in the report |
 | Liberty regeneration | each figure within 1 %; time figures (delays, transitions, max_transition) within 1 % or 0.5 ps, whichever is larger; capacitances, powers, areas, indices within 1 % only; every group, table and index present in both files |
-| re-simulated arc | within 5 % or 2 ps, whichever is larger (cell_rise, cell_fall, rise_transition, fall_transition at the bench point and at the table's far corner) |
+| re-simulated arc | within 5 % or 2 ps, whichever is larger (cell_rise, cell_fall, rise_transition, fall_transition of every arc, worst over its side states, at the bench point and at the table's far point) |
 | Liberty input capacitance vs its own ramp-charge bench | within 5 % (rise, fall and their mean) |
-| Liberty internal_power vs its own energy bench | within 5 % at the bench point (rise_power, fall_power) |
-| Liberty leakage_power vs its own .dc bench | within 5 % (each input state and cell_leakage_power) |
-| Liberty timing_sense | equal to the direction the separate bench measures |
+| Liberty internal_power vs its own energy bench | within 5 % at the bench point and the table's far point (rise_power, fall_power of every arc) |
+| Liberty leakage_power vs its own operating-point bench | within 5 % (each input state and cell_leakage_power) |
+| Liberty timing_sense | equal to the direction the Liberty gate's bench measures, on every arc at both points |
 | LEF regeneration | exact on the 5 nm grid |
 | post-extraction output level | within 10 % of its rail at the end of each window |
 | DC current of a cell with no logic | under 1 nA at either corner |
