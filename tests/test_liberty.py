@@ -12,7 +12,6 @@ PDK=nokit) must fail with a message naming the cause.
 """
 from __future__ import annotations
 
-import copy
 import json
 import re
 
@@ -1057,3 +1056,16 @@ def test_standin_worst_table_passes_best_table_fails(standin):
     for pn in (BP, FAR):
         assert any(p.startswith(f"B1->Y.cell_rise@{pn}") for p in probs), probs
         assert any(p.startswith(f"B1->Y.rise_transition@{pn}") for p in probs), probs
+
+
+def test_bench_ngspice_error_fails(tmp_path):
+    """A deck ngspice cannot run (an include that is not there) leaves the job with an error,
+    and collect turns it into a failure naming it."""
+    cell = load("inv_2", CELLS_DIR)
+    cor = [c for c in IB.corners() if c.name == "tt"][0]
+    job = D.Job(cell, cor, tmp_path / "none.spice", tmp_path / "run", [D.Run("leak", {"A": 0})], ("rc", "tt", "A"),
+                deck=f"* test\n.include {tmp_path / 'none.spice'}\n.end\n")
+    IB.run_job(job)
+    assert "ngspice" in job.error
+    with pytest.raises(ToolError, match="ngspice"):
+        IB.collect(cell, cor, [job])

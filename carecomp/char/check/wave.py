@@ -51,12 +51,15 @@ def read_raw(path: Path) -> dict:
     cols = [[] for _ in names]
     for n in range(npts):
         row = words[n * (nvar + 1):(n + 1) * (nvar + 1)]
-        if int(row[0]) != n:
+        if row[0] != str(n):
             raise ToolError(f"{p.name}: point {row[0]} where {n} was expected")
         for c, w in enumerate(row[1:]):
-            x = float(w)
+            try:
+                x = float(w)
+            except ValueError:
+                x = math.nan
             if not math.isfinite(x):
-                raise ToolError(f"{p.name}: {names[c]} is {w} at point {n}")
+                raise ToolError(f"{p.name}: {names[c]} is {w!r} at point {n}")
             cols[c].append(x)
     return {"plot": head.get("plotname", ""), "vectors": dict(zip(names, cols))}
 
