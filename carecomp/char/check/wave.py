@@ -80,9 +80,16 @@ def crossings(t: list, v: list, level: float, rising: bool) -> list:
     return out
 
 
-def at(t: list, v: list, x: float) -> float:
-    if not t or x < t[0] or x > t[-1]:
+def _inside(t: list, x: float) -> float:
+    """x, moved onto the waveform's ends when it lies past them by rounding only (1e-9 of the span)."""
+    eps = 1e-9 * (t[-1] - t[0]) if t else 0.0
+    if not t or x < t[0] - eps or x > t[-1] + eps:
         raise ToolError(f"time {x:.4g} s lies outside the waveform")
+    return min(max(x, t[0]), t[-1])
+
+
+def at(t: list, v: list, x: float) -> float:
+    x = _inside(t, x)
     k = bisect_left(t, x)
     if t[k] == x:
         return v[k]
@@ -91,8 +98,12 @@ def at(t: list, v: list, x: float) -> float:
 
 def integral(t: list, y: list, a: float, b: float) -> float:
     """Trapezoid rule over the written points inside [a, b], with both ends interpolated."""
-    if not (t[0] <= a < b <= t[-1]):
-        raise ToolError(f"integration window {a:.4g}-{b:.4g} s lies outside the waveform")
+    try:
+        a, b = _inside(t, a), _inside(t, b)
+    except ToolError:
+        raise ToolError(f"integration window {a:.4g}-{b:.4g} s lies outside the waveform") from None
+    if not a < b:
+        raise ToolError(f"integration window {a:.4g}-{b:.4g} s is empty")
     i, j = bisect_right(t, a), bisect_left(t, b)
     xs = [a] + t[i:j] + [b]
     ys = [at(t, y, a)] + y[i:j] + [at(t, y, b)]
