@@ -4,6 +4,8 @@
     python -m carecomp.flow report
 
 Each step is a function run(ctx) -> list[Verdict] in its own module (a package per concern).
+The steps that run no external tool (gds, kitxor) run in a child process under the hang guard
+(carecomp.guard); every other step runs its tools through carecomp.tools.run, under the same guard.
 Verdicts are written to BUILD/verdicts/STEP/<subject>.json; the command exits 1 when any
 verdict fails or a step writes none.
 """
@@ -19,7 +21,7 @@ import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD_DIR, CELLS_DIR, ROOT
+from . import BUILD_DIR, CELLS_DIR, ROOT, guard
 from .cells import Cell, all_cells
 from .verdict import Verdict, fail
 
@@ -69,7 +71,10 @@ def run_step(step: str, ctx: Context) -> list:
     mod, fn = STEPS[step].split(":")
     t0 = time.time()
     try:
-        verdicts = getattr(importlib.import_module(mod), fn)(ctx)
+        if step in guard.IN_PROCESS:
+            verdicts = guard.run_guarded(step, ctx)
+        else:
+            verdicts = getattr(importlib.import_module(mod), fn)(ctx)
     except Exception as e:  # a crash is a failure of the step, never a pass
         traceback.print_exc()
         verdicts = [fail(step, "*", f"step crashed: {type(e).__name__}: {e}")]

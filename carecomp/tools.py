@@ -1,18 +1,39 @@
 """Running the sign-off tools: one run folder per run, output kept beside it.
 
-A tool that is missing, crashes or hangs raises ToolError: never a pass.
-The hang guard (timeout) only stops a stuck tool; no limit is judged by seconds.
+A tool that is missing, crashes or hangs raises ToolError (or the caller reads its exit status):
+never a pass. Every tool call goes through run() and so under the hang guard: a time-out only stops
+a stuck tool and is always a failure; no limit is judged by seconds. The guard is HANG_GUARD_S,
+or the seconds in the environment variable CARECOMP_HANG_GUARD_S (the crash tests set a few).
+Each tool runs in a session of its own; when the guard fires, the whole process group (a shell
+wrapper and everything it started) is killed.
 """
 from __future__ import annotations
 
+import math
 import os
 import shutil
+import signal
 import subprocess
 from pathlib import Path
 
 from .tech import ToolError, env as tech_env, magicrc
 
 HANG_GUARD_S = 1800
+GUARD_ENV = "CARECOMP_HANG_GUARD_S"
+
+
+def hang_guard_s() -> float:
+    """The hang guard in seconds: CARECOMP_HANG_GUARD_S when set, else HANG_GUARD_S."""
+    raw = os.environ.get(GUARD_ENV, "").strip()
+    if not raw:
+        return float(HANG_GUARD_S)
+    try:
+        v = float(raw)
+    except ValueError:
+        raise ToolError(f"{GUARD_ENV}={raw!r} is not a number of seconds") from None
+    if not (math.isfinite(v) and v > 0):
+        raise ToolError(f"{GUARD_ENV}={raw!r} is not a positive number of seconds")
+    return v
 
 
 def need(tool: str) -> str:
@@ -22,24 +43,57 @@ def need(tool: str) -> str:
     return path
 
 
+def _kill_group(p: subprocess.Popen) -> None:
+    """SIGKILL the process group of p (its own session: p.pid is the group id). Called before p
+    is reaped, so the group id cannot have been reused."""
+    try:
+        os.killpg(p.pid, signal.SIGKILL)
+    except (ProcessLookupError, PermissionError):
+        pass
+
+
+def _write_log(path: Path, out: str, err: str, note: str = "") -> None:
+    path.write_text((out or "") + ("\n--- stderr ---\n" + err if err else "") + (f"\n--- {note} ---\n" if note else ""))
+
+
 def run(cmd: list, cwd: Path, log: str, env: dict | None = None, stdin=subprocess.DEVNULL,
-        timeout: float = HANG_GUARD_S, check: bool = False) -> subprocess.CompletedProcess:
-    """Run cmd in cwd, write stdout+stderr to cwd/log, return the completed process."""
+        timeout: float | None = None, check: bool = False) -> subprocess.CompletedProcess:
+    """Run cmd in cwd, write stdout+stderr to cwd/log, return the completed process.
+
+    timeout None is the hang guard (hang_guard_s()). A tool still running at the guard is killed
+    with its process group and raises ToolError '<tool> hung past the guard of N s'. With check, a
+    non-zero exit raises ToolError '<tool> exited N'."""
     need(cmd[0])
+    guard = hang_guard_s() if timeout is None else float(timeout)
+    tool = Path(str(cmd[0])).name
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
     e = dict(os.environ)
     e.update(tech_env())
     e.update(env or {})
+    p = subprocess.Popen([str(c) for c in cmd], cwd=cwd, env=e, stdin=stdin, stdout=subprocess.PIPE,
+                         stderr=subprocess.PIPE, text=True, errors="replace", start_new_session=True)
     try:
-        p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=e, stdin=stdin, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as x:
-        raise ToolError(f"{cmd[0]} hung past the guard of {timeout} s in {cwd}") from x
-    (cwd / log).write_text(p.stdout + ("\n--- stderr ---\n" + p.stderr if p.stderr else ""))
-    if check and p.returncode != 0:
-        raise ToolError(f"{cmd[0]} exited {p.returncode} (see {cwd / log})")
-    return p
+        out, err = p.communicate(timeout=guard)
+    except subprocess.TimeoutExpired:
+        _kill_group(p)
+        try:
+            out, err = p.communicate(timeout=10)
+        except subprocess.TimeoutExpired:        # a process outside the group holds the pipes
+            p.kill()
+            p.wait()
+            out, err = "", ""
+        _write_log(cwd / log, out, err, f"killed: hung past the guard of {guard:g} s")
+        raise ToolError(f"{tool} hung past the guard of {guard:g} s and was killed (see {cwd / log})") from None
+    except BaseException:                        # interrupted: leave no tool running behind us
+        _kill_group(p)
+        p.wait()
+        raise
+    _write_log(cwd / log, out, err)
+    cp = subprocess.CompletedProcess(p.args, p.returncode, out, err)
+    if check and cp.returncode != 0:
+        raise ToolError(f"{tool} exited {cp.returncode} (see {cwd / log})")
+    return cp
 
 
 def magic(script: Path, cwd: Path, log: str = "magic.log", env: dict | None = None,

@@ -68,6 +68,8 @@ def block_lvs(rundir: Path, layout: Path, layout_top: str, cell_spices: list, ve
         script = write_script(rundir / "lvs.tcl", layout, layout_top, cell_spices, verilog, top, setup, report)
         p = tools.run(["netgen", "-batch", "source", str(script)], rundir, "netgen.log",
                       env={"MAGIC_EXT_USE_GDS": "1"})
+        if p.returncode != 0:      # netgen exits 0 on a match and on a mismatch; anything else is a crash
+            raise ToolError(f"netgen exited {p.returncode} (see {rundir / 'netgen.log'})")
         figs, reasons = judge_report(report, report.with_suffix(".json"), layout_top, top, p.stdout + p.stderr)
     except ToolError as e:
         return fail("block", subject, f"LVS: {e}", str(report))

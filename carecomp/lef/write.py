@@ -100,5 +100,9 @@ def write_lef(gds: Path, cell: Cell, out: Path) -> Path:
         "CC_PORTS": ports_arg(cell, rails),
     }
     p = tools.magic(TCL, out.parent, log=LOG, env=env, check=False)
+    if p.returncode != 0:
+        errs = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.startswith("LEFERR ")]
+        raise ToolError(f"magic exited {p.returncode} writing the LEF of {cell.name}"
+                        + (f": {errs[0][len('LEFERR '):]}" if errs else "") + f" (see {out.parent / LOG})")
     read_log(p.stdout + p.stderr, out)
     return out

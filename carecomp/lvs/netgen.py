@@ -3,7 +3,8 @@
 lvs(layout_spice, layout_top, schematic_spices, schematic_top, rundir, pin_order, setup) runs
 `netgen -batch source` on a Tcl script that reads the layout netlist as circuit 1, the schematic
 file(s) as circuit 2, and calls `lvs ... <kit setup> report.out -json`. netgen's exit status is
-0 whatever the result, so the verdict is read from the report text AND the JSON report:
+0 on a match and on a mismatch (and on an error in the script), so the verdict is read from the
+report text AND the JSON report; a non-zero exit status (a crash) fails the run outright:
   PASS needs "Final result: Circuits match uniquely." and none of "Property errors were found",
   "failed pin matching", "**Mismatch**", "Netlists do not match", "Cannot find cell"; and a JSON
   report that parses, names both top cells, has no properties/badnets/badelements entries, equal
@@ -151,6 +152,8 @@ def run_netgen(layout_files: list, layout_top: str, schematic_files: list, schem
     script = rundir / "lvs.tcl"
     script.write_text("\n".join(lines) + "\n")
     p = tools.run(["netgen", "-batch", "source", str(script)], rundir, "netgen.log")
+    if p.returncode != 0:          # netgen exits 0 on a match and on a mismatch; anything else is a crash
+        raise ToolError(f"netgen exited {p.returncode} (see {rundir / 'netgen.log'})")
     return report, jrep, p.stdout + "\n" + p.stderr
 
 

@@ -95,7 +95,7 @@ def subckt_ports(netlist: Path, name: str | None = None) -> tuple:
     return hits[0]
 
 
-def run(deck: str, rundir: Path, name: str = "deck", timeout: float = tools.HANG_GUARD_S) -> str:
+def run(deck: str, rundir: Path, name: str = "deck", timeout: float | None = None) -> str:
     """Write and run one deck in its own folder with one thread; return the output text."""
     tools.need(NGSPICE)
     rundir = Path(rundir)

@@ -15,6 +15,15 @@ Every step is `run(ctx) -> list[Verdict]` in its own package and returns the sam
 verdict; it is never a pass, a zero or a skip. Limits are read from `docs/spec.yaml`, never
 written as literals in code.
 
+Every tool runs through `carecomp.tools.run`, under the hang guard (`HANG_GUARD_S`, 1800 s, or
+the seconds in the environment variable `CARECOMP_HANG_GUARD_S`); a tool still running at the
+guard is killed with its whole process group (the wrappers of Magic, netgen, KLayout and
+OpenROAD are shell scripts) and fails its check. The guard only stops a stuck tool; no limit is
+judged by seconds. A tool's non-zero exit status fails its check. The steps that run no external
+tool (gds, kitxor: klayout.db in the Python process) run in a child process under the same guard
+(`carecomp/guard.py`). `tests/test_crash.py` puts a crashing, hanging and silent stand-in of
+each step's tool first on PATH.
+
 ## Test discipline
 - Every gate has a case just past its limit on each side and kind that must fail, and one just
   inside that must pass.
