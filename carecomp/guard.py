@@ -4,7 +4,7 @@ The gds step draws every cell with its generator cells/<folder>/layout.py and kl
 kitxor step reads the cell and kit GDS files with klayout.db, both inside the Python process.
 carecomp.flow.run_step runs these steps in a child Python process through carecomp.tools.run, so
 they are under the same hang guard as every tool:
-  - a generator or klayout.db call that hangs is killed with its process group when the guard
+  - a generator or klayout.db call that hangs is killed (with any process it started) when the guard
     fires, and the step fails ('python hung past the guard of N s');
   - one that ends its process (an exit, a segmentation fault) fails the step with the exit status;
   - an exception is the step's own failing verdict, as in carecomp.flow.run_step.

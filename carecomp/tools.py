@@ -4,8 +4,9 @@ A tool that is missing, crashes or hangs raises ToolError (or the caller reads i
 never a pass. Every tool call goes through run() and so under the hang guard: a time-out only stops
 a stuck tool and is always a failure; no limit is judged by seconds. The guard is HANG_GUARD_S,
 or the seconds in the environment variable CARECOMP_HANG_GUARD_S (the crash tests set a few).
-Each tool runs in a session of its own; when the guard fires, the whole process group (a shell
-wrapper and everything it started) is killed.
+When the guard fires, the tool and every process it started (the Magic, netgen, KLayout and
+OpenROAD commands are shell wrappers) are stopped and killed. The tool stays in the caller's
+process group, so a Ctrl-C or a signal to the caller's group still reaches it.
 """
 from __future__ import annotations
 
@@ -43,13 +44,46 @@ def need(tool: str) -> str:
     return path
 
 
-def _kill_group(p: subprocess.Popen) -> None:
-    """SIGKILL the process group of p (its own session: p.pid is the group id). Called before p
-    is reaped, so the group id cannot have been reused."""
-    try:
-        os.killpg(p.pid, signal.SIGKILL)
-    except (ProcessLookupError, PermissionError):
-        pass
+def _tree(pid: int) -> list:
+    """pid and its descendants, from the parent ids in /proc/<pid>/stat."""
+    kids: dict = {}
+    for d in os.listdir("/proc"):
+        if d.isdigit():
+            try:
+                stat = Path(f"/proc/{d}/stat").read_text()
+            except OSError:
+                continue
+            kids.setdefault(int(stat.rsplit(")", 1)[1].split()[1]), []).append(int(d))
+    out, todo = [], [pid]
+    while todo:
+        q = todo.pop()
+        out.append(q)
+        todo += kids.get(q, [])
+    return out
+
+
+def _kill_tree(p: subprocess.Popen) -> None:
+    """SIGSTOP p and its descendants (walking again until no new one appears, so none forks
+    away), then SIGKILL them all. p is not reaped yet, so its pid is still its own."""
+    if not Path("/proc/self/stat").is_file():
+        p.kill()
+        return
+    stopped: list = []
+    for _ in range(50):
+        new = [q for q in _tree(p.pid) if q not in stopped]
+        if not new:
+            break
+        for q in new:
+            try:
+                os.kill(q, signal.SIGSTOP)
+            except OSError:
+                pass
+        stopped += new
+    for q in stopped:
+        try:
+            os.kill(q, signal.SIGKILL)
+        except OSError:
+            pass
 
 
 def _write_log(path: Path, out: str, err: str, note: str = "") -> None:
@@ -61,7 +95,7 @@ def run(cmd: list, cwd: Path, log: str, env: dict | None = None, stdin=subproces
     """Run cmd in cwd, write stdout+stderr to cwd/log, return the completed process.
 
     timeout None is the hang guard (hang_guard_s()). A tool still running at the guard is killed
-    with its process group and raises ToolError '<tool> hung past the guard of N s'. With check, a
+    with every process it started and raises ToolError '<tool> hung past the guard of N s'. With check, a
     non-zero exit raises ToolError '<tool> exited N'."""
     need(cmd[0])
     guard = hang_guard_s() if timeout is None else float(timeout)
@@ -72,21 +106,21 @@ def run(cmd: list, cwd: Path, log: str, env: dict | None = None, stdin=subproces
     e.update(tech_env())
     e.update(env or {})
     p = subprocess.Popen([str(c) for c in cmd], cwd=cwd, env=e, stdin=stdin, stdout=subprocess.PIPE,
-                         stderr=subprocess.PIPE, text=True, errors="replace", start_new_session=True)
+                         stderr=subprocess.PIPE, text=True, errors="replace")
     try:
         out, err = p.communicate(timeout=guard)
     except subprocess.TimeoutExpired:
-        _kill_group(p)
+        _kill_tree(p)
         try:
             out, err = p.communicate(timeout=10)
-        except subprocess.TimeoutExpired:        # a process outside the group holds the pipes
+        except subprocess.TimeoutExpired:        # a process outside the tree holds the pipes
             p.kill()
             p.wait()
             out, err = "", ""
         _write_log(cwd / log, out, err, f"killed: hung past the guard of {guard:g} s")
         raise ToolError(f"{tool} hung past the guard of {guard:g} s and was killed (see {cwd / log})") from None
     except BaseException:                        # interrupted: leave no tool running behind us
-        _kill_group(p)
+        _kill_tree(p)
         p.wait()
         raise
     _write_log(cwd / log, out, err)

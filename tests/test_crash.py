@@ -2,7 +2,7 @@
 
 A stand-in named like the real tool is put first on PATH in a folder of the test:
   crash    writes a line to stderr and exits 3;
-  hang     starts `sleep 600` in the background under its shell and waits for it;
+  hang     starts a subshell that starts `sleep 600`, both in the background, and waits;
   silent   exits 0 and writes nothing (a check that cannot read its output must fail too).
 The steps that run no external tool (gds, kitxor) run in a child Python process under the hang
 guard (carecomp.guard); their stand-ins are a cell generator on a copy of cells/ (gds) and a
@@ -24,7 +24,7 @@ from pathlib import Path
 
 import pytest
 
-from carecomp import flow
+from carecomp import flow, tech
 from carecomp.cells import all_cells
 from conftest import ROOT
 
@@ -43,19 +43,19 @@ TOOLS = {
     "liberty": ["ngspice", "sta"],
     "block": ["openroad"],
 }
-# The Liberty step's OpenSTA read comes after the characterisation (about 90 s of ngspice for
-# inv_2); in the sta cases ngspice is a crashing stand-in too, and only the OpenSTA verdict is
+# The Liberty step's OpenSTA read comes after the characterisation (88 s of ngspice for inv_2
+# with --jobs 1 on the machine these tests were written on); in the sta cases ngspice is a crashing stand-in too, and only the OpenSTA verdict is
 # judged for sta's reason.
 ALSO = {("liberty", "sta"): {"ngspice": "crash"}}
 # the name a reason may give the tool by
-NAMES = {"sta": r"(sta|OpenSTA)", "magic": r"magic"}
+NAMES = {"sta": r"(sta|OpenSTA)"}
 
 
 def _named(step: str, tool: str, subject: str) -> bool:
     """Whether the verdict of `subject` must give the tool's reason (every other verdict of the
     step must fail too, except where noted in _may_pass)."""
     if step == "lef":
-        return subject != "carecomp_sc"          # the merged LEF fails for the missing cell LEF
+        return subject != tech.library()         # the merged LEF fails for the missing cell LEF
     if step == "liberty":
         return (subject == "liberty_opensta") == (tool == "sta")
     return True
@@ -93,7 +93,7 @@ def _ctx(base: Path, tmp_path: Path, cells_dir: Path = ROOT / "cells") -> flow.C
 def _standin(bin_dir: Path, tool: str, kind: str, pids: Path) -> None:
     body = {
         "crash": f'echo "stand-in {tool}: crashing" >&2\nexit {RC}\n',
-        "hang": f'sleep 600 &\necho $! >> "{pids}"\nwait\n',
+        "hang": f'(sleep 600 & echo $! >> "{pids}"; wait) &\necho $! >> "{pids}"\nwait\n',
         "silent": "exit 0\n",
     }[kind]
     f = bin_dir / tool

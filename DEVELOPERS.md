@@ -17,7 +17,7 @@ written as literals in code.
 
 Every tool runs through `carecomp.tools.run`, under the hang guard (`HANG_GUARD_S`, 1800 s, or
 the seconds in the environment variable `CARECOMP_HANG_GUARD_S`); a tool still running at the
-guard is killed with its whole process group (the wrappers of Magic, netgen, KLayout and
+guard is killed with every process it started (the wrappers of Magic, netgen, KLayout and
 OpenROAD are shell scripts) and fails its check. The guard only stops a stuck tool; no limit is
 judged by seconds. A tool's non-zero exit status fails its check. The steps that run no external
 tool (gds, kitxor: klayout.db in the Python process) run in a child process under the same guard
