@@ -18,7 +18,7 @@ setup: .venv/.stamp
 # exit status of the whole flow is kept for the tests (tests/test_signoff.py).
 flow: setup
 	mkdir -p $(BUILD)
-	$(PY) -m carecomp.flow all --build $(BUILD); echo $$? > $(BUILD)/flow.rc
+	$(PY) -m carecomp.flow all --build $(BUILD) --jobs $(JOBS); echo $$? > $(BUILD)/flow.rc
 	$(PY) scripts/report.py --build $(BUILD)
 	$(PY) -m carecomp.beside --build $(BUILD)
 
