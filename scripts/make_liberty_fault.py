@@ -22,11 +22,13 @@ from carecomp.char import libfile as LF          # noqa: E402
 from carecomp.char import resim as R             # noqa: E402
 
 CELL = "inv_2"
-HEADER = """# DELIBERATE TEST BUG: halves one cell_rise value of carecomp_sc__inv_2 (the entry at 0.12 ns / 0.058 pF) in the committed tt Liberty.
+HEADER = r"""# DELIBERATE TEST BUG: halves one cell_rise value of carecomp_sc__inv_2 (the entry at 0.12 ns / 0.058 pF) in the committed tt Liberty.
 # Applied by tests/test_faults.py to a copy of the cells; never part of the product.
 # Written by scripts/make_liberty_fault.py from the committed lib/carecomp_sc__tt_025C_1v80.lib.
+# Its own reason: the committed cell_rise against the Liberty gate's separate bench.
 # cells: inv_2
 # expect-fail: liberty
+# expect-reason: liberty: cell_rise\S*: Liberty \S+ vs .*bench
 """
 
 

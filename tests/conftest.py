@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -28,16 +29,29 @@ NEEDS = {
 }
 
 
-def copy_repo_views(dest: Path) -> Path:
-    """A copy of the cells and the committed Liberty folder: what a fault patch is applied to."""
+def copy_repo_views(dest: Path, keep=None) -> Path:
+    """A copy of the cells and the committed Liberty folder: what a fault patch is applied to.
+    keep: the cell folders to copy, with every cell that is not of kind logic (the tap cell is the
+    bread of the gds step's test structures; tap and fill cells have no arc to characterise);
+    None copies every cell."""
+    from carecomp.cells import all_cells
+
     dest.mkdir(parents=True, exist_ok=True)
-    shutil.copytree(ROOT / "cells", dest / "cells", ignore=shutil.ignore_patterns("__pycache__"))
+    folders = [c.folder for c in all_cells(ROOT / "cells")
+               if keep is None or c.folder in keep or c.kind != "logic"]
+    if keep is not None:
+        missing = sorted(set(keep) - set(folders))
+        assert not missing, f"no such cell folder to copy: {missing}"
+    for f in folders:
+        shutil.copytree(ROOT / "cells" / f, dest / "cells" / f, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "lib", dest / "lib")
     return dest
 
 
-def run_steps(steps, cells, cells_dir: Path, lib_dir: Path, build: Path) -> dict:
-    """Run flow steps (with what they need) on a copy; return {step: [Verdict dicts]}."""
+def run_steps(steps, cells, cells_dir: Path, lib_dir: Path, build: Path, times: dict | None = None) -> dict:
+    """Run flow steps (with what they need) on a copy; return {step: [Verdict dicts]}.
+    cells: the cell folders to run on (empty or None: every cell of cells_dir). times, when
+    given, receives each step's wall time in seconds."""
     from carecomp.flow import STEPS
     from carecomp.verdict import Verdict
 
@@ -51,12 +65,33 @@ def run_steps(steps, cells, cells_dir: Path, lib_dir: Path, build: Path) -> dict
                "--lib-dir", str(lib_dir), "--jobs", "2"]
         if cells:
             cmd += ["--cells", ",".join(cells)]
+        t0 = time.time()
         p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+        if times is not None:
+            times[s] = round(time.time() - t0, 1)
         (build / f"{s}.out").parent.mkdir(parents=True, exist_ok=True)
         (build / f"{s}.out").write_text(p.stdout + p.stderr)
         vdir = build / "verdicts" / s
         out[s] = [Verdict.read(f) for f in sorted(vdir.glob("*.json"))] if vdir.is_dir() else []
     return out
+
+
+def update_views(repo: Path, build: Path) -> list:
+    """`python -m carecomp.views update` on a copy (its cells/ and lib/, views regenerated in
+    build); returns the files it says it wrote. A non-zero exit is an AssertionError."""
+    cmd = [PY, "-m", "carecomp.views", "update", "--build", str(build), "--lib-dir", str(repo / "lib"),
+           "--cells-dir", str(repo / "cells")]
+    p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    (build / "views_update.out").parent.mkdir(parents=True, exist_ok=True)
+    (build / "views_update.out").write_text(p.stdout + p.stderr)
+    assert p.returncode == 0, f"views update on the copy failed (exit {p.returncode}): {p.stdout}{p.stderr}"
+    written = []
+    for ln in p.stdout.splitlines():
+        for lead in ("views: wrote ", "views: rewrote the specify region of ", "views: rewrote "):
+            if ln.startswith(lead):
+                written.append(Path(ln[len(lead):].strip()))
+                break
+    return written
 
 
 @pytest.fixture
