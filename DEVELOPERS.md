@@ -46,7 +46,12 @@ each step's tool first on PATH.
 - Planted faults are patches in `tests/faults/` applied by `tests/test_faults.py` to a copy of the
   cells (never a switch in the product). The first line says `# DELIBERATE TEST BUG`; the header
   names the cells and the steps that must fail (`expect-fail`) and must still pass (`expect-pass`).
-  The list is fixed and runs whole on every CI run.
+  Each expect-fail step has one or more `expect-reason: <step>: <regex>` lines: a failing verdict
+  of the step must carry a matching reason (the fault is caught for its own reason, not any).
+  `regenerate-views: yes` regenerates the damaged copy's LEF, Liberty and Verilog specify first and
+  names every cell step, so an "LVS alone" case is a consistent design on which every other gate
+  passes; `observe:` steps are run and printed, never judged. The list is fixed and runs whole on
+  every CI run.
 - One run folder per worker (pytest's `tmp_path`), one thread per ngspice run, fixed seeds, limits
   by count, not by seconds.
 - Test inputs the project writes go in `tests/cases/`; files taken from elsewhere in
