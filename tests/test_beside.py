@@ -1,58 +1,332 @@
-"""The beside-the-kit report: interpolation, our figures read at the bench index point, and a
-missing kit or a unit mismatch failing loudly."""
+"""The beside-the-kit report (carecomp.beside): the figures of its table against a plain ngspice
+run of this file's own (its own deck, stimulus, waveform measurement and integration, on the same
+extracted netlists, models and gmin), tight enough to catch a halved figure or a swapped edge; the
+kit's counterparts extracted with their own devices; the context read from the kit's Liberty; and
+a missing kit GDS, a made-up kit, a wrong pin map or a wrong extraction failing loudly."""
 from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
 
 import pytest
 
-from carecomp import ROOT, beside
+from carecomp import ROOT
+from carecomp.beside import context as CX
+from carecomp.beside import kit as K
+from carecomp.beside import report as RP
+from carecomp.cells import load
+from carecomp.char import bench as B
 from carecomp.char import libfile as LF
-from carecomp.spec import spec
-from carecomp.tech import ToolError
+from carecomp.spec import spec, tol
+from carecomp.tech import ToolError, expand
+from carecomp.tools import spiceinit
+
+from conftest import BUILD
 
 T = LF.Table([0.1, 0.3], [0.01, 0.05], [[1.0, 2.0], [3.0, 5.0]])
+OUR_LIB = ROOT / "lib" / "carecomp_sc__tt_025C_1v80.lib"
 
+
+# ------------------------------------------------------------------------------ context (Liberty)
 
 def test_bilinear_at_corners_and_inside():
-    assert beside.bilinear(T, 0.1, 0.01) == 1.0
-    assert beside.bilinear(T, 0.3, 0.05) == 5.0
-    assert beside.bilinear(T, 0.1, 0.05) == 2.0      # index_2 runs along a row
-    assert beside.bilinear(T, 0.3, 0.01) == 3.0      # index_1 runs down the rows
-    assert beside.bilinear(T, 0.2, 0.03) == pytest.approx((1 + 2 + 3 + 5) / 4)
+    assert CX.bilinear(T, 0.1, 0.01) == 1.0
+    assert CX.bilinear(T, 0.3, 0.05) == 5.0
+    assert CX.bilinear(T, 0.1, 0.05) == 2.0      # index_2 runs along a row
+    assert CX.bilinear(T, 0.3, 0.01) == 3.0      # index_1 runs down the rows
+    assert CX.bilinear(T, 0.2, 0.03) == pytest.approx((1 + 2 + 3 + 5) / 4)
 
 
 @pytest.mark.parametrize("x1,x2", [(0.05, 0.02), (0.35, 0.02), (0.2, 0.005), (0.2, 0.06)])
 def test_no_extrapolation(x1, x2):
     with pytest.raises(LF.LibertyError):
-        beside.bilinear(T, x1, x2)
+        CX.bilinear(T, x1, x2)
 
 
-def test_our_figures_are_the_liberty_table_at_the_bench_point():
-    b = spec()["bench"]
-    lib = LF.parse((ROOT / "lib" / "carecomp_sc__tt_025C_1v80.lib").read_text())
-    f = beside.figures(lib, "carecomp_sc__inv_2", "Y", "A", b["input_slew_ns"], b["load_pf"])
-    tim = LF.timing_of(LF.pin_of(LF.cells_of(lib)["carecomp_sc__inv_2"], "Y"), "A")
-    assert f["cell_rise_ns"] == LF.table(tim, "cell_rise").at(b["input_slew_ns"], b["load_pf"])
-    assert f["cell_fall_ns"] == LF.table(tim, "cell_fall").at(b["input_slew_ns"], b["load_pf"])
-    assert f["cell_rise_ns"] != f["cell_fall_ns"]
+@pytest.mark.parametrize("cell", ["carecomp_sc__inv_2", "carecomp_sc__buf_4"])
+def test_one_cell_cut_reads_as_the_whole_file(cell):
+    text = OUR_LIB.read_text()
+    whole = LF.cells_of(LF.parse(text))[cell]
+    cut = LF.cells_of(K.liberty_cell(text, cell))
+    assert list(cut) == [cell]
+    assert LF.flatten(whole) == LF.flatten(cut[cell])
 
 
-def test_missing_kit_fails(monkeypatch):
-    monkeypatch.setenv("FLOW_HOME", "/nonexistent")
+def test_cut_of_a_missing_or_truncated_cell_fails():
+    text = OUR_LIB.read_text()
+    with pytest.raises(LF.LibertyError):
+        K.liberty_cell(text, "carecomp_sc__nokit_1")
+    i = text.index('cell ("carecomp_sc__inv_2")')
+    with pytest.raises(LF.LibertyError):
+        K.liberty_cell(text[:i + 400], "carecomp_sc__inv_2")
+
+
+def test_context_unit_mismatch_fails():
+    ours = CX.units(LF.parse(OUR_LIB.read_text()))
+    assert CX.context("tt_025C_1v80", "sky130_fd_sc_hd__inv_2", "A", "Y", ours)["sky130_fd_sc_hd"]
     with pytest.raises(ToolError):
-        beside.kit_libs()
+        CX.context("tt_025C_1v80", "sky130_fd_sc_hd__inv_2", "A", "Y", {**ours, "time_unit": "1ps"})
 
 
-def test_nokit_fails(monkeypatch):
+# ------------------------------------------------------------------------------ the kit's cells
+
+def test_map_names_kit_cells_of_the_same_function():
+    for folder, name, pmap in K.COUNTERPARTS:
+        K.check_map(load(folder), K.kit_cell(name), pmap)
+
+
+def test_wrong_map_fails():
+    inv, buf = load("inv_2"), load("buf_4")
+    with pytest.raises(ToolError, match="not the same function"):
+        K.check_map(inv, K.kit_cell("sky130_fd_sc_hd__buf_4"), {"A": "A", "Y": "X"})
+    with pytest.raises(ToolError, match="not the same function"):
+        K.check_map(buf, K.kit_cell("sky130_fd_sc_hd__inv_2"), {"A": "A", "X": "Y"})
+    with pytest.raises(ToolError, match="unknown pins"):
+        K.check_map(inv, K.kit_cell("sky130_fd_sc_hd__inv_2"), {"A": "B", "Y": "Y"})
+
+
+def test_kit_cell_pins_in_the_kits_order():
+    kc = K.kit_cell("sky130_fd_sc_hd__inv_2")
+    assert kc.name == "sky130_fd_sc_hd__inv_2"
+    assert kc.pin_names == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert kc.inputs == ["A"] and kc.outputs == ["Y"]
+    assert kc.evaluate({"A": 0}) == {"Y": 1} and kc.evaluate({"A": 1}) == {"Y": 0}
+
+
+def kit_netlist(name: str, mode: str) -> Path:
+    p = K.kit_dir(BUILD, name) / mode / f"{name}.{mode}.spice"
+    assert p.is_file(), f"{p} missing: run `python -m carecomp.beside --build {BUILD}` (make flow)"
+    return p
+
+
+@pytest.mark.parametrize("name", [k for _, k, _ in K.COUNTERPARTS])
+def test_kit_extraction_keeps_the_kits_devices(name):
+    text = kit_netlist(name, "rc").read_text()
+    assert "sky130_fd_pr__pfet_01v8_hvt" in text          # the hd cells' pfets, name kept
+    for mode in ("rc", "pex"):
+        K.check_devices(kit_netlist(name, mode), K.kit_cell(name), mode)
+
+
+def test_kit_extraction_with_another_device_fails(tmp_path):
+    src = kit_netlist("sky130_fd_sc_hd__inv_2", "rc")
+    bad = tmp_path / "bad.spice"
+    bad.write_text(src.read_text().replace("w=0.65", "w=0.66", 1))
+    assert bad.read_text() != src.read_text()
+    with pytest.raises(ToolError, match="differ from the kit"):
+        K.check_devices(bad, K.kit_cell("sky130_fd_sc_hd__inv_2"), "rc")
+    hvt = tmp_path / "hvt.spice"
+    hvt.write_text(src.read_text().replace("pfet_01v8_hvt", "pfet_01v8", 1))
+    with pytest.raises(ToolError, match="differ from the kit"):
+        K.check_devices(hvt, K.kit_cell("sky130_fd_sc_hd__inv_2"), "rc")
+
+
+def test_missing_kit_gds_fails(monkeypatch, capsys):
+    monkeypatch.setattr(K, "KIT_GDS", "libs.ref/sky130_fd_sc_hd/gds/missing.gds")
+    with pytest.raises(ToolError, match="kit file missing"):
+        K.cell_gds("sky130_fd_sc_hd__inv_2", BUILD / "beside" / "unused.gds")
+    assert RP.main(["--build", str(BUILD)]) == 1
+    assert "kit file missing" in capsys.readouterr().err
+
+
+def test_cell_not_in_kit_gds_fails(tmp_path):
+    with pytest.raises(ToolError, match="no cell"):
+        K.cell_gds("sky130_fd_sc_hd__nokit_1", tmp_path / "x.gds")
+
+
+def test_nokit_fails(monkeypatch, capsys):
     monkeypatch.setenv("PDK", "nokit")
-    with pytest.raises(ToolError):
-        beside.kit_libs()
+    with pytest.raises(ToolError, match="nokit"):
+        K.kit_cell("sky130_fd_sc_hd__inv_2")
+    assert RP.main(["--build", str(BUILD)]) == 1
+    assert "nokit" in capsys.readouterr().err
 
 
-def test_unit_mismatch_fails(monkeypatch, tmp_path):
-    text = (ROOT / "lib" / "carecomp_sc__tt_025C_1v80.lib").read_text()
-    bad = tmp_path / "kit.lib"
-    bad.write_text(text.replace('time_unit : "1ns"', 'time_unit : "1ps"'))
-    assert bad.read_text() != text
-    monkeypatch.setattr(beside, "kit_libs", lambda: {"sky130_fd_sc_hd": bad})
-    with pytest.raises(ToolError):
-        beside.compare(tmp_path)
+# ------------------------------------------------------------------------------ the table
+
+def report_text() -> str:
+    p = BUILD / "beside_kit.md"
+    assert p.is_file(), f"{p} missing: the flow runs `python -m carecomp.beside --build BUILD`"
+    return p.read_text()
+
+
+def table(text: str, corner: str, ours: str, kit: str) -> dict:
+    """{row label: (ours, kit)} of the report's table for one pairing at one corner."""
+    sec = re.search(rf"^## {corner} .*?(?=^## |\Z)", text, re.M | re.S)
+    assert sec, f"no section {corner}"
+    sub = re.search(rf"^### {ours} beside {kit}:.*?(?=^### |\Z)", sec.group(0), re.M | re.S)
+    assert sub, f"no table {ours} beside {kit} at {corner}"
+    rows = [ln.split("|")[1:-1] for ln in sub.group(0).splitlines() if ln.startswith("| ")]
+    head = [c.strip() for c in rows[0]]
+    assert head[1] == f"{ours} (our bench)" and head[2] == f"{kit} (our bench)"
+    assert all(h.startswith("context: ") for h in head[4:]), head
+    return {r[0].strip(): (float(r[1]), float(r[2])) for r in rows[1:]}
+
+
+def test_table_has_every_figure_at_every_corner():
+    text = report_text()
+    for cor in B.corners():
+        for folder, kit, _ in K.COUNTERPARTS:
+            t = table(text, cor.name, f"carecomp_sc__{folder}", kit)
+            assert sorted(t) == sorted(r[0] for r in RP.ROWS)
+            assert t["cell_rise (ns)"][1] > 0 and t["cell_fall (ns)"][1] > 0
+    assert "Made by `python -m carecomp.beside" in text
+
+
+def test_table_area_is_the_lef_size():
+    t = table(report_text(), "tt", "carecomp_sc__inv_2", "sky130_fd_sc_hd__inv_2")
+    assert t["area (um2)"][0] == pytest.approx(1.44 * 3.33, abs=1e-3)      # cells/inv_2 LEF SIZE
+    assert t["area (um2)"][1] == pytest.approx(1.38 * 2.72, abs=1e-3)      # the kit LEF's SIZE
+
+
+# ------------------------------------------------------------------------------ a plain run of our own
+
+def ports_of(netlist: Path, name: str) -> list:
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", netlist.read_text(), re.M | re.I)
+    assert m, f"no .subckt {name} in {netlist}"
+    return m.group(1).split()
+
+
+def bench_gmin(cell, net: Path) -> str:
+    """The gmin our bench's decks set (the one simulator setting this run shares with them)."""
+    s, c = float(spec()["bench"]["input_slew_ns"]), float(spec()["bench"]["load_pf"])
+    deck = B.arc_deck(cell, B.corner("tt"), net, B.arc_groups(cell)[0], [s], [c], leak=True)
+    m = re.search(r"gmin\s*=\s*([-+0-9.eE]+)", deck, re.I)
+    return m.group(1) if m else "1e-12"
+
+
+def plain_run(netlist: Path, name: str, gmin: str, rundir: Path) -> dict:
+    """An inverting one-input cell on its own deck: a PWL input rising at t1 and falling at t2
+    (0-100 % in bench.input_ramp_ns), the bench load, waveforms written by wrdata and measured
+    here; then a .dc at both input levels for the leakage. ns, pJ, pF, nW."""
+    b = spec()["bench"]
+    vdd, ramp, load = float(b["vdd"]), float(b["input_ramp_ns"]), float(b["load_pf"])
+    t1, t2, tend = 0.5, 4.0, 7.5
+    node = {"A": "in", "Y": "out", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+    deck = f"""* plain deck
+.lib {expand(spec()['models'])} tt
+.include {netlist}
+.temp 25
+.options gmin={gmin}
+Vdd vdd 0 {vdd}
+Vin in 0 PWL(0 0 {t1}n 0 {t1 + ramp}n {vdd} {t2}n {vdd} {t2 + ramp}n 0)
+X1 {' '.join(node[p] for p in ports_of(netlist, name))} {name}
+Cload out 0 {load}p
+.control
+set wr_singlescale
+tran 0.5p {tend}n 0 2p
+wrdata wave.txt v(in) v(out) i(vdd) i(vin)
+dc Vin 0 {vdd} {vdd}
+wrdata leak.txt i(vdd)
+quit
+.endc
+.end
+"""
+    rundir.mkdir(parents=True, exist_ok=True)
+    spiceinit(rundir)
+    (rundir / "plain.sp").write_text(deck)
+    p = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=rundir, capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    w = [[float(x) for x in ln.split()] for ln in (rundir / "wave.txt").read_text().splitlines() if ln.strip()]
+    t, vi, vo, idd, iin = (list(c) for c in zip(*w))
+
+    def cross(v, level, rising, after):
+        for k in range(1, len(t)):
+            if t[k] < after:
+                continue
+            a, bb = v[k - 1], v[k]
+            if (a < level <= bb) if rising else (a > level >= bb):
+                return t[k - 1] + (level - a) / (bb - a) * (t[k] - t[k - 1])
+        raise AssertionError(f"no crossing of {level} after {after}")
+
+    def integ(y, lo, hi):
+        return sum((t[k] - t[k - 1]) * (y[k] + y[k - 1]) / 2 for k in range(1, len(t)) if lo <= t[k - 1] and t[k] <= hi)
+
+    T1, T2 = t1 * 1e-9, t2 * 1e-9
+    f = {}
+    # input rises: the output falls
+    f["cell_fall"] = cross(vo, vdd / 2, False, T1) - cross(vi, vdd / 2, True, T1)
+    f["fall_transition"] = cross(vo, 0.2 * vdd, False, T1) - cross(vo, 0.8 * vdd, False, T1)
+    f["cell_rise"] = cross(vo, vdd / 2, True, T2) - cross(vi, vdd / 2, False, T2)
+    f["rise_transition"] = cross(vo, 0.8 * vdd, True, T2) - cross(vo, 0.2 * vdd, True, T2)
+    f = {k: v * 1e9 for k, v in f.items()}
+    e_load = 0.5 * load * vdd ** 2                                       # pJ
+    f["fall_power"] = -vdd * integ(idd, T1, T2) * 1e12 - e_load
+    f["rise_power"] = -vdd * integ(idd, T2, tend * 1e-9) * 1e12 - e_load
+    f["cap_rise"] = -integ(iin, T1, T2) / vdd * 1e12
+    f["cap_fall"] = integ(iin, T2, tend * 1e-9) / vdd * 1e12
+    lk = [[float(x) for x in ln.split()] for ln in (rundir / "leak.txt").read_text().splitlines() if ln.strip()]
+    assert len(lk) == 2, lk
+    f["leakage"] = sum(-r[1] * vdd for r in lk) / 2 * 1e9
+    return f
+
+
+LABELS = {"cell_rise (ns)": "cell_rise", "cell_fall (ns)": "cell_fall",
+          "rise_transition (ns)": "rise_transition", "fall_transition (ns)": "fall_transition",
+          "internal energy, output rise (pJ)": "rise_power", "internal energy, output fall (pJ)": "fall_power",
+          "input capacitance (pF)": "input_cap", "leakage, mean over states (nW)": "leakage"}
+
+
+def tolerance(label: str) -> tuple:
+    """(rel, abs) from docs/spec.yaml: the separate-bench tolerances of the Liberty gate."""
+    if label.endswith("(ns)"):
+        return tol("resim_rel"), tol("resim_abs_ns")
+    if "energy" in label:
+        return tol("liberty_check_energy_rel"), 0.0
+    if "capacitance" in label:
+        return tol("liberty_check_cap_rel"), 0.0
+    return tol("liberty_check_leakage_rel"), 0.0
+
+
+def disagreements(table_figs: dict, plain: dict) -> list:
+    out = []
+    for label, key in LABELS.items():
+        rel, abs_ = tolerance(label)
+        assert 2 * rel < 1 and abs_ < abs(plain[key]) / 2, f"{label}: tolerance too loose to catch a factor of 2"
+        if abs(table_figs[label] - plain[key]) > max(rel * abs(plain[key]), abs_):
+            out.append(f"{label}: table {table_figs[label]:.5g}, plain run {plain[key]:.5g}")
+    return out
+
+
+@pytest.fixture(scope="module", params=["kit", "ours"])
+def checked(request, tmp_path_factory):
+    """(table figures, plain-run figures) of inv_2 (ours or the kit's) at tt."""
+    if request.param == "kit":
+        name = "sky130_fd_sc_hd__inv_2"
+        cell, rc, pex, col = K.kit_cell(name), kit_netlist(name, "rc"), kit_netlist(name, "pex"), 1
+    else:
+        cell = load("inv_2")
+        name = cell.name
+        ext = BUILD / "cells" / "inv_2" / "ext"
+        rc, pex, col = ext / f"{name}.rc.spice", ext / f"{name}.pex.spice", 0
+    t = table(report_text(), "tt", "carecomp_sc__inv_2", "sky130_fd_sc_hd__inv_2")
+    figs = {label: v[col] for label, v in t.items()}
+    d = tmp_path_factory.mktemp(f"plain_{request.param}")
+    g = bench_gmin(cell, rc)
+    plain = plain_run(rc, name, g, d / "rc")
+    cap = plain_run(pex, name, g, d / "pex")
+    plain["input_cap"] = (cap["cap_rise"] + cap["cap_fall"]) / 2
+    return figs, plain
+
+
+def test_table_agrees_with_a_plain_run(checked):
+    figs, plain = checked
+    assert disagreements(figs, plain) == []
+
+
+@pytest.mark.parametrize("pair", [("cell_rise (ns)", "cell_fall (ns)"),
+                                  ("rise_transition (ns)", "fall_transition (ns)"),
+                                  ("internal energy, output rise (pJ)", "internal energy, output fall (pJ)")])
+def test_swapped_edges_are_caught(checked, pair):
+    figs, plain = checked
+    a, b = pair
+    bad = {**figs, a: figs[b], b: figs[a]}
+    assert len(disagreements(bad, plain)) == 2
+
+
+@pytest.mark.parametrize("label", list(LABELS))
+def test_halved_and_doubled_figures_are_caught(checked, label):
+    figs, plain = checked
+    for k in (0.5, 2.0):
+        got = disagreements({**figs, label: figs[label] * k}, plain)
+        assert len(got) == 1 and got[0].startswith(label), got
