@@ -64,6 +64,27 @@ its own (PWL input, one ngspice run per point, `.meas` lines, deck heads written
 ngspice module); each independent check must also be
 tight enough to catch a factor of 2 at the point it checks, or it fails.
 
+## Beside the kit
+
+`python -m carecomp.beside --build BUILD` (run by `make flow`) puts each logic cell beside its
+sky130_fd_sc_hd counterpart (the table `COUNTERPARTS` of carecomp/beside/kit.py: inv_2 beside
+inv_2, buf_4 beside buf_4) on one bench. The kit cell is cut from the kit GDS (read at run time; a
+one-cell copy goes to BUILD/beside/kit/) and extracted by carecomp/tcl/magic_extract.tcl in the
+same modes as ours; its extracted devices must equal those of the kit's SPICE netlist (models,
+pfet_01v8_hvt kept, and W/L) and its ports the kit's pins. Both cells are simulated with the
+characterisation's own decks (carecomp.char.bench) at the bench point and at both corners, each
+figure from the netlist named for it (input capacitance from the C-only extraction, the rest from
+the R+C one). Area is LEF SIZE width x height. The kit's own Liberty figures (sky130_fd_sc_hd, and
+sky130_fd_sc_hs where the flow's platform holds it) are printed in columns marked context, at a
+corner only where the kit has a Liberty of that corner's conditions (none at ss, 100 C, 1.80 V).
+The figures are reported, not judged against a limit. tests/test_beside.py compares the table's
+figures for inv_2 (ours and the kit's, tt) with a plain ngspice run of its own (its own deck, PWL
+stimulus, waveforms measured and integrated in Python; it shares the extracted netlists, the models
+and the gmin with the bench) within the separate-bench tolerances of the Liberty gate, tight enough
+to catch a halved or doubled figure and a swapped rise/fall. `--causes` adds, at tt, the delay on
+the devices alone and the delay gained by shorting each net's resistors, with each net's
+capacitance and port-to-device resistance, for ours and the kit's cells alike.
+
 ## Block SDC
 
 | item | value |
