@@ -201,7 +201,7 @@ def main(argv=None) -> int:
     except (ToolError, LF.LibertyError, OSError) as e:
         print(f"beside: FAIL: {e}", file=sys.stderr)
         return 1
-    data["command"] = "python -m carecomp.beside" + (" --causes" if a.causes else "")
+    data["command"] = "python -m carecomp.beside --build BUILD" + (" --causes" if a.causes else "")
     text = render(data)
     out = Path(a.build) / "beside_kit.md"
     out.parent.mkdir(parents=True, exist_ok=True)
