@@ -14,6 +14,7 @@ import pytest
 from carecomp import ROOT
 from carecomp.beside import context as CX
 from carecomp.beside import kit as K
+from carecomp.beside import onbench as O
 from carecomp.beside import report as RP
 from carecomp.cells import load
 from carecomp.char import bench as B
@@ -142,6 +143,17 @@ def test_nokit_fails(monkeypatch, capsys):
     assert "nokit" in capsys.readouterr().err
 
 
+# ------------------------------------------------------------------------------ worst of side states
+
+def test_worst_of_side_states_in_both_orders():
+    a = {"cell_rise": 0.3, "cell_fall": 0.1, "fall_power": -0.09}
+    b = {"cell_rise": 0.2, "cell_fall": 0.2, "fall_power": -0.05}
+    want = {"cell_rise": 0.3, "cell_fall": 0.2, "fall_power": -0.05}
+    assert O.worst(a, b) == want and O.worst(b, a) == want
+    with pytest.raises(ToolError):
+        O.worst(a, {"cell_rise": 0.2})
+
+
 # ------------------------------------------------------------------------------ the table
 
 def report_text() -> str:
@@ -187,12 +199,15 @@ def ports_of(netlist: Path, name: str) -> list:
     return m.group(1).split()
 
 
-def bench_gmin(cell, net: Path) -> str:
+def bench_gmin(cell, net: Path, d: Path) -> str:
     """The gmin our bench's decks set (the one simulator setting this run shares with them)."""
     s, c = float(spec()["bench"]["input_slew_ns"]), float(spec()["bench"]["load_pf"])
     deck = B.arc_deck(cell, B.corner("tt"), net, B.arc_groups(cell)[0], [s], [c], leak=True)
-    m = re.search(r"gmin\s*=\s*([-+0-9.eE]+)", deck, re.I)
+    d.mkdir(parents=True, exist_ok=True)
+    init = spiceinit(d).read_text()
+    m = re.search(r"gmin\s*=?\s*([-+0-9.eE]+)", deck + "\n" + init, re.I)
     return m.group(1) if m else "1e-12"
+
 
 
 def plain_run(netlist: Path, name: str, gmin: str, rundir: Path) -> dict:
@@ -302,7 +317,7 @@ def checked(request, tmp_path_factory):
     t = table(report_text(), "tt", "carecomp_sc__inv_2", "sky130_fd_sc_hd__inv_2")
     figs = {label: v[col] for label, v in t.items()}
     d = tmp_path_factory.mktemp(f"plain_{request.param}")
-    g = bench_gmin(cell, rc)
+    g = bench_gmin(cell, rc, d / "init")
     plain = plain_run(rc, name, g, d / "rc")
     cap = plain_run(pex, name, g, d / "pex")
     plain["input_cap"] = (cap["cap_rise"] + cap["cap_fall"]) / 2

@@ -85,13 +85,20 @@ def collect(cell, cors: list, done: list) -> dict:
                     leak = B.leak_values(j.result, cell, cor)
                     arcs["_leakage_nw"] = statistics.fmean(leak.values())
             arc = (g.related, g.pin)
-            arcs[arc] = {f: max(arcs[arc][f], v) for f, v in vals.items()} if arc in arcs else vals
+            arcs[arc] = worst(arcs[arc], vals) if arc in arcs else vals
         for arc, v in arcs.items():
             if arc != "_leakage_nw":
                 v["input_cap"] = (v["cap_rise"] + v["cap_fall"]) / 2
                 v["energy_cycle"] = v["rise_power"] + v["fall_power"]
         res[cor.name] = arcs
     return res
+
+
+def worst(a: dict, b: dict) -> dict:
+    """Figure by figure, the greater of two side states' figures (as the Liberty tables take)."""
+    if sorted(a) != sorted(b):
+        raise ToolError(f"side states with different figures {sorted(a)} and {sorted(b)}")
+    return {k: a[k] if a[k] >= b[k] else b[k] for k in a}
 
 
 def run_cells(items: list, cors: list, rundir: Path, workers: int) -> dict:

@@ -116,8 +116,12 @@ def gmin_of(items: list, cors: list) -> str:
     g = B.arc_groups(cell)[0]
     s, c = O.bench_point()
     deck = B.arc_deck(cell, cors[0], Path(nets[O.netlist_kinds()["timing"]]), g, [s], [c], leak=True)
-    m = re.search(r"gmin\s*=\s*([-+0-9.eE]+)", deck, re.I)
-    return f"{m.group(1)} S" if m else "1e-12 S (ngspice's default; the deck sets none)"
+    import tempfile
+    from ..tools import spiceinit
+    with tempfile.TemporaryDirectory() as d:
+        init = spiceinit(Path(d)).read_text()
+    m = re.search(r"gmin\s*=?\s*([-+0-9.eE]+)", deck + "\n" + init, re.I)
+    return f"{m.group(1)} S" if m else "1e-12 S (ngspice's default; neither the deck nor .spiceinit sets it)"
 
 
 def fmt(v) -> str:
