@@ -392,7 +392,7 @@ def test_one_corner_rc_rules_missing_fails_that_corner_only(built, tmp_path, mon
 
 
 # ---------------------------------------------------------------------------------------------
-# the block's DRC and LVS sub-verdicts on removed inputs and a missing tool (added by the test audit)
+# the block's DRC and LVS sub-verdicts on removed inputs and a missing tool
 
 @pytest.mark.parametrize("kind", ["magic", "klayout"])
 def test_block_drc_on_a_missing_merged_gds_fails(tmp_path, kind):
@@ -463,7 +463,7 @@ def test_one_corner_with_one_slew_or_cap_violation_fails_in_both_orders(kind):
 
 
 # ---------------------------------------------------------------------------------------------
-# a DRC violation planted in the merged block GDS (added by the test audit)
+# a DRC violation planted in the merged block GDS
 
 PLANT_GAP = 135          # nm: 5 nm under the kit's met1 spacing rule m1.2 (0.14 um)
 PLANT_SIDE = 300         # nm: the planted met1 square (0.09 um2, over the 0.083 um2 minimum area)
