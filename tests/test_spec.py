@@ -317,3 +317,14 @@ def test_netgen_tolerance_is_the_kit_setups():
         for pair in tols:
             got = dict(x.strip("{}").split() for x in pair)
             assert float(got["w"]) == want and float(got["l"]) == want, (model, got)
+
+
+def test_leakage_gmin_matches_the_specification():
+    """The gmin of the leakage .op printed under Liberty conventions is docs/spec.yaml
+    liberty.leakage_gmin_s, and it is under ngspice's default 1e-12 S."""
+    m = re.search(r"^##\s+Liberty conventions\s*$(.*?)(?=^##\s|\Z)", SPEC_MD.read_text(), re.M | re.S)
+    assert m, "specification.md has no section 'Liberty conventions'"
+    g = re.findall(r"ngspice gmin ([0-9.]+e-[0-9]+) S", m.group(1).replace("\n", " "))
+    assert len(g) == 1, g
+    want = float(spec.spec()["liberty"]["leakage_gmin_s"])
+    assert float(g[0]) == want and want < 1e-12

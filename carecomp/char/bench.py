@@ -2,9 +2,19 @@
 
 One ngspice process per (cell, corner, arc group) loads the kit models once and then runs every
 table point of docs/spec.yaml liberty (index_1 input slew x index_2 load) in its .control block:
-alter the input ramp and the load, tran, meas, echo, destroy. The first arc group's process then
-holds the inputs at each static state and runs an .op (leakage). Each process runs with one thread (.spiceinit from
-carecomp.tools.spiceinit); up to ctx.jobs processes run in parallel.
+alter the input ramp and the load, tran, meas, echo, destroy. An arc group is one input -> output
+arc under one side-input state that sensitises it: every such state gets its own group, and the
+Liberty writer keeps the worst (greatest) value over the groups of an arc. The first arc group's
+process then sets gmin to docs/spec.yaml liberty.leakage_gmin_s, holds the inputs at each static
+state and runs an .op (leakage). One more process per (cell, corner) measures the input
+capacitance: a ramp of the bench transition into the bench load on every output, per input pin and
+sensitising side state, the charge into the pin divided by vdd. Each process runs with one thread
+(.spiceinit from carecomp.tools.spiceinit); up to ctx.jobs processes run in parallel.
+
+Netlists (carecomp.lvs.extract.figure_netlist, FIGURE_NETLIST): the capacitance runs read the
+C-only extraction (pex), the arc and leakage runs the R+C one (rc). Magic's extresist moves the
+coupling capacitors of a net it splits to the substrate while the net keeps them, so the R+C
+netlist counts a pin's coupling capacitance twice; its resistors are what the delays need.
 
 Conventions (docs/spec.yaml liberty): delay from the input's 50 % crossing to the output's 50 %
 crossing; transition 20-80 %; an input slew S of the table is a linear ramp whose 0-100 % time is
@@ -69,6 +79,7 @@ def lib_conventions() -> dict:
         "delay_pct": float(L["delay_threshold_pct"]),
         "slew_lo_pct": float(L["slew_lower_pct"]),
         "slew_hi_pct": float(L["slew_upper_pct"]),
+        "gmin": float(L["leakage_gmin_s"]),
     }
 
 
@@ -98,11 +109,12 @@ def model_line(cor: Corner) -> str:
 
 # ----------------------------------------------------------------------------------- netlist
 
-def cell_netlist(build: Path, cell: Cell) -> Path:
-    """The extracted netlist characterised: the R+C extraction when the extract step wrote one,
-    else the C one (carecomp.lvs.extract.sim_netlist, the same choice as the sim step)."""
-    from ..lvs.extract import sim_netlist
-    return sim_netlist(build, cell)[0]
+def cell_netlist(build: Path, cell: Cell, figure: str = "delay") -> Path:
+    """The extracted netlist a Liberty figure is read from (carecomp.lvs.extract.figure_netlist:
+    capacitance from the C-only extraction, delay, transition, power and leakage from the R+C
+    one). The netlist must exist: there is no fallback to the other extraction."""
+    from ..lvs.extract import figure_netlist
+    return figure_netlist(build, cell, figure)[0]
 
 
 def subckt_pins(netlist: Path, name: str) -> list:
@@ -199,18 +211,27 @@ def side_vectors(cell: Cell, related: str):
 
 
 def arc_groups(cell: Cell) -> list:
-    """Per (input, output): the first sensitising side vector (binary counting order) of each
-    direction the function has (one group for a unate arc, two for a non-unate one)."""
+    """Per (input, output): one group for every side-input vector that sensitises the arc (binary
+    counting order), with the direction the function gives under it. The Liberty table of the arc
+    is the worst over all of them (carecomp.char.liberty.arc_tables)."""
     out = []
     for pin in cell.outputs:
         for rel in cell.inputs:
-            seen = set()
             for side in side_vectors(cell, rel):
                 lo = cell.evaluate({**side, rel: 0})[pin]
                 hi = cell.evaluate({**side, rel: 1})[pin]
-                if lo != hi and (hi == 1) not in seen:
-                    seen.add(hi == 1)
+                if lo != hi:
                     out.append(ArcGroup(cell.name, rel, pin, dict(side), hi == 1))
+    return out
+
+
+def cap_groups(cell: Cell) -> list:
+    """[(input, side vector)]: every input pin under every side vector that sensitises an arc from
+    it to some output (each pair once, in arc_groups' order)."""
+    out = []
+    for g in arc_groups(cell):
+        if (g.related, g.side) not in out:
+            out.append((g.related, g.side))
     return out
 
 
@@ -221,7 +242,8 @@ def when_of(state: dict) -> str:
 
 # ----------------------------------------------------------------------------------- arc deck
 
-MEAS_ARC = ("v0", "v1", "v2", "d1", "d2", "t1", "t2", "q1", "q2", "c1", "c2")
+MEAS_ARC = ("v0", "v1", "v2", "d1", "d2", "t1", "t2", "q1", "q2")
+MEAS_CAP = ("c1", "c2")
 
 
 def point_window(slew_ns: float, load_pf: float) -> dict:
@@ -282,8 +304,6 @@ def arc_deck(cell: Cell, cor: Corner, netlist: Path, g: ArcGroup, slews: list, l
             L.append(f"tran 1p {fmt(w['tend'])}n 0 {fmt(w['tmax'])}n")
             L += edge_meas("1", vin, vout, True, o1, 0.0, cor.vdd, conv, w["td"], w["tmid"])
             L += edge_meas("2", vin, vout, False, not o1, w["tmid"], cor.vdd, conv, w["tmid"], w["tstop"])
-            L.append(f"meas tran c1 INTEG i(Vin) FROM={fmt(w['td'])}n TO={fmt(w['tmid'])}n")
-            L.append(f"meas tran c2 INTEG i(Vin) FROM={fmt(w['tmid'])}n TO={fmt(w['tstop'])}n")
             L.append(f"meas tran v0 FIND v({vout}) AT={fmt(w['td'])}n")
             L.append(f"meas tran v1 FIND v({vout}) AT={fmt(w['tmid'])}n")
             L.append(f"meas tran v2 FIND v({vout}) AT={fmt(w['tstop'])}n")
@@ -295,10 +315,11 @@ def arc_deck(cell: Cell, cor: Corner, netlist: Path, g: ArcGroup, slews: list, l
 
 
 def leak_control(cell: Cell, cor: Corner, sources: dict) -> list:
-    """.control lines: for each input state set every input's source, .op, print the VPWR current.
-    sources maps an input to its source: a PULSE source (name starting '@', both levels set) or a
-    DC source."""
-    L = []
+    """.control lines: gmin set to liberty.leakage_gmin_s (ngspice's default 1e-12 S across each
+    junction adds picowatts to a cell's figure), then for each input state set every input's
+    source, .op, print the VPWR current. sources maps an input to its source: a PULSE source (name
+    starting '@', both levels set) or a DC source."""
+    L = [f"option gmin={fmt(lib_conventions()['gmin'])}"]
     for k, st in enumerate(states(cell)):
         for i, v in st.items():
             lvl = fmt(cor.vdd * v)
@@ -314,7 +335,7 @@ def leak_control(cell: Cell, cor: Corner, sources: dict) -> list:
     return L
 
 
-MARKERS = ("POINT", "STATE")
+MARKERS = ("POINT", "STATE", "CAP")
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w#]*)\s*=\s*([-+0-9.eE]+|nan|inf)", re.I)
 
 
@@ -381,14 +402,61 @@ def point_values(vals: dict, g: ArcGroup, cor: Corner, load_pf: float, where: st
     e2 = -vdd * vals["q2"] * 1e12 - e_load
     d1, d2 = vals["d1"] * 1e9, vals["d2"] * 1e9
     t1, t2 = vals["t1"] * 1e9, vals["t2"] * 1e9
-    cap_r = -vals["c1"] / vdd * 1e12
-    cap_f = vals["c2"] / vdd * 1e12
     if g.positive:
-        r = dict(cell_rise=d1, rise_transition=t1, rise_power=e1, cell_fall=d2, fall_transition=t2, fall_power=e2)
-    else:
-        r = dict(cell_fall=d1, fall_transition=t1, fall_power=e1, cell_rise=d2, rise_transition=t2, rise_power=e2)
-    r.update(cap_rise=cap_r, cap_fall=cap_f)
-    return r
+        return dict(cell_rise=d1, rise_transition=t1, rise_power=e1, cell_fall=d2, fall_transition=t2, fall_power=e2)
+    return dict(cell_fall=d1, fall_transition=t1, fall_power=e1, cell_rise=d2, rise_transition=t2, rise_power=e2)
+
+
+# ----------------------------------------------------------------------------------- capacitance deck
+
+def bench_point() -> tuple:
+    """(slew ns, load pF) of docs/spec.yaml bench, at which the input capacitance is measured."""
+    b = specmod.spec()["bench"]
+    return float(b["input_slew_ns"]), float(b["load_pf"])
+
+
+def cap_deck(cell: Cell, cor: Corner, netlist: Path, groups: list) -> str:
+    """Input capacitance of every (input, side vector) of cap_groups, one after the other in one
+    process: the input ramps up and down at the bench transition, the side inputs sit at their
+    levels, every output drives the bench load; c1 / c2 integrate the current into the pin over
+    the rising and the falling half."""
+    slew, load = bench_point()
+    w = point_window(slew, load)
+    r = w["ramp"]
+    L = deck_head(f"{cell.name} input capacitance per pin and side state, corner {cor.name}", cor, netlist, cell)
+    for i in cell.inputs:
+        L.append(f"Vin_{i.lower()} {signal_node(i)} 0 PULSE(0 0 0.1n 0.1n 0.1n 1n 10n)")
+    for o in cell.outputs:
+        L.append(f"Cl_{o.lower()} {signal_node(o)} 0 {fmt(load)}p")
+    L.append(".control")
+    for k, (rel, side) in enumerate(groups):
+        for i in cell.inputs:
+            if i == rel:
+                L.append(f"alter @vin_{i.lower()}[pulse] = [ 0 {fmt(cor.vdd)} {fmt(w['td'])}n {fmt(r)}n {fmt(r)}n "
+                         f"{fmt(w['tmid'] - w['td'] - r)}n {fmt(2 * w['tstop'])}n ]")
+            else:
+                lvl = fmt(cor.vdd * side[i])
+                L.append(f"alter @vin_{i.lower()}[pulse] = [ {lvl} {lvl} 0.1n 0.1n 0.1n 1n 10n ]")
+        L.append(f"echo \"CAP {k}\"")
+        L.append(f"tran 1p {fmt(w['tend'])}n 0 {fmt(w['tmax'])}n")
+        L.append(f"meas tran c1 INTEG i(Vin_{rel.lower()}) FROM={fmt(w['td'])}n TO={fmt(w['tmid'])}n")
+        L.append(f"meas tran c2 INTEG i(Vin_{rel.lower()}) FROM={fmt(w['tmid'])}n TO={fmt(w['tstop'])}n")
+        L.append("destroy all")
+    L += ["echo \"END\"", "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def cap_values(text: str, cell: Cell, cor: Corner, groups: list) -> list:
+    """[{"related", "side", "rise", "fall"}] (pF) from a cap_deck run: charge into the pin / vdd."""
+    pts = parse_points(text, MEAS_CAP, marker="CAP")
+    out = []
+    for k, (rel, side) in enumerate(groups):
+        if (str(k),) not in pts:
+            raise ToolError(f"{cell.name}: no input capacitance result for {rel} at side state {side}")
+        v = pts[(str(k),)]
+        out.append({"related": rel, "side": dict(side), "rise": -v["c1"] / cor.vdd * 1e12,
+                    "fall": v["c2"] / cor.vdd * 1e12})
+    return out
 
 
 # ----------------------------------------------------------------------------------- leakage deck
@@ -455,16 +523,25 @@ def run_all(jobs: list, workers: int) -> list:
 # ----------------------------------------------------------------------------------- characterise
 
 def char_jobs(build: Path, cells: list, cors: list, rundir_of) -> list:
-    """One job per (cell, corner, arc group); the first group's process also runs the leakage
-    states (a cell with no arc gets a leakage-only job)."""
+    """One job per (cell, corner, arc group) on the R+C netlist; the first group's process also
+    runs the leakage states (a cell with no arc gets a leakage-only job); one input-capacitance job
+    per (cell, corner) on the C-only netlist."""
     conv = lib_conventions()
     jobs = []
     for cell in cells:
         if cell.kind != "logic":
             continue
-        net = cell_netlist(build, cell)
+        net = cell_netlist(build, cell, "delay")
+        if cell_netlist(build, cell, "leakage") != net:
+            raise ToolError(f"{cell.name}: leakage and delay are read from different netlists; the "
+                            f"characteriser runs them in one process")
+        cnet = cell_netlist(build, cell, "capacitance")
         for cor in cors:
             groups = arc_groups(cell)
+            cgroups = cap_groups(cell)
+            if cgroups:
+                jobs.append(Job(rundir_of(cell) / f"char_{cor.name}_cap", cap_deck(cell, cor, cnet, cgroups),
+                                tag=("cap", cell.folder, cor.name)))
             for n, g in enumerate(groups):
                 jobs.append(Job(rundir_of(cell) / f"char_{cor.name}_{g.key}",
                                 arc_deck(cell, cor, net, g, conv["slews"], conv["loads"], leak=(n == 0)),
@@ -476,7 +553,8 @@ def char_jobs(build: Path, cells: list, cors: list, rundir_of) -> list:
 
 
 def collect(cells: list, cors: list, jobs: list) -> dict:
-    """{corner: {cell name: {"arcs": [...], "leakage": {when: nW}}}} from finished jobs."""
+    """{corner: {cell name: {"arcs": [...], "caps": [...], "leakage": {when: nW}}}} from finished
+    jobs."""
     conv = lib_conventions()
     by_tag = {j.tag: j for j in jobs}
     res = {cor.name: {} for cor in cors}
@@ -484,7 +562,7 @@ def collect(cells: list, cors: list, jobs: list) -> dict:
         if cell.kind != "logic":
             continue
         for cor in cors:
-            entry = {"arcs": [], "leakage": {}}
+            entry = {"arcs": [], "caps": [], "leakage": {}}
             for g in arc_groups(cell):
                 j = by_tag.get(("arc", cell.folder, cor.name, g.key)) or \
                     by_tag[("arc", cell.folder, cor.name, g.key, "leak")]
@@ -504,5 +582,13 @@ def collect(cells: list, cors: list, jobs: list) -> dict:
             if j.error:
                 raise ToolError(f"{cell.name} {cor.name} leakage: {j.error}")
             entry["leakage"] = leak_values(j.result, cell, cor)
+            cgroups = cap_groups(cell)
+            if cgroups:
+                j = by_tag.get(("cap", cell.folder, cor.name))
+                if j is None:
+                    raise ToolError(f"{cell.name} {cor.name}: no input-capacitance run")
+                if j.error:
+                    raise ToolError(f"{cell.name} {cor.name} input capacitance: {j.error}")
+                entry["caps"] = cap_values(j.result, cell, cor, cgroups)
             res[cor.name][cell.name] = entry
     return res

@@ -103,7 +103,8 @@ def greatest(values) -> float:
 
 
 def arc_tables(entry: dict, related: str, pin: str) -> dict:
-    """{table kind: values} for one arc, merged over its side-vector groups (worst case)."""
+    """{table kind: values} for one arc, merged over its groups (every side-input vector that
+    sensitises the arc, carecomp.char.bench.arc_groups): the greatest value at each point."""
     out = None
     for a in entry["arcs"]:
         if a["related"] != related or a["pin"] != pin:
@@ -115,51 +116,51 @@ def arc_tables(entry: dict, related: str, pin: str) -> dict:
     return out
 
 
-def pin_caps(entry: dict, pin: str, point_ij: tuple) -> tuple:
-    """(rise, fall) capacitance of an input pin: the greatest over the groups that drive it,
-    taken at the bench point."""
-    i, j = point_ij
-    r = [a["points"][i][j]["cap_rise"] for a in entry["arcs"] if a["related"] == pin]
-    f = [a["points"][i][j]["cap_fall"] for a in entry["arcs"] if a["related"] == pin]
-    if not r:
-        raise ToolError(f"no arc from input {pin}: its capacitance was not measured")
-    return greatest(r), greatest(f)
-
-
-def bench_ij() -> tuple:
-    conv = B.lib_conventions()
-    s, c = R.bench_points()[0]
-    return LF.find_index(conv["slews"], s), LF.find_index(conv["loads"], c)
+def pin_caps(entry: dict, pin: str) -> tuple:
+    """(rise, fall) capacitance of an input pin: the greatest over the side states under which it
+    was measured (carecomp.char.bench.cap_deck, on the C-only netlist at the bench point), rise
+    and fall each on its own."""
+    caps = [c for c in entry.get("caps", []) if c["related"] == pin]
+    if not caps:
+        raise ToolError(f"no capacitance run for input {pin}: its capacitance was not measured")
+    return greatest(c["rise"] for c in caps), greatest(c["fall"] for c in caps)
 
 
 # ------------------------------------------------------------------------------------ writer
 
 HEADER = """/*
- * {lib}: the carecomp_sc standard cells characterised by carecomp (carecomp/char) from each
- * cell's Magic extraction with parasitic capacitance, with ngspice and the kit's models
- * (sky130.lib.spice section {models}), {temp:g} C, VPWR = VPB = {vdd:g} V, VGND = VNB = 0 V.
+ * {lib}: the carecomp_sc standard cells characterised by carecomp (carecomp/char)
+ * with ngspice and the kit's models (sky130.lib.spice section {models}), {temp:g} C,
+ * VPWR = VPB = {vdd:g} V, VGND = VNB = 0 V, from each cell's Magic extraction:
+ *   input capacitance from the C-only extraction (pex); delay, transition, internal_power and
+ *   leakage from the R+C one (extresist, rc). Magic's extresist moves the coupling capacitors of a
+ *   net it splits to the substrate while the net keeps them, so the R+C netlist counts a pin's
+ *   coupling capacitance twice; its resistors are what the delays need.
  * Generated file: regenerate with `make liberty` and `make update-views`; do not edit it: the Liberty gate compares it with the regenerated one.
  * Delay: input 50 % to output 50 %. Transition: 20 % to 80 %. An input transition S of index_1
  *   is a linear ramp whose 0-100 % time is S / 0.6. index_2: load capacitance in pF.
+ * Each timing and internal_power table holds, point by point, the greatest value over every
+ *   side-input state that sensitises the arc (each state simulated on its own).
  * internal_power tables: energy per output transition in pJ (capacitive_load_unit x
  *   voltage_unit^2), in the kit's convention: the energy drawn from VPWR over the transition
  *   minus C_load * vdd^2 / 2 (the load's switching energy, which STA adds itself); a falling
  *   output's value is therefore about -C_load * vdd^2 / 2, and rise + fall is the cell's own
  *   energy per cycle.
- * leakage_power: nW, vdd x the VPWR current per static input state (.op); cell_leakage_power is
- *   the mean over the states.
+ * leakage_power: nW, vdd x the VPWR current per static input state (.op at gmin {gmin:g} S);
+ *   cell_leakage_power is the mean over the states.
  * Input capacitance: charge into the pin over a ramp of the bench transition ({bslew:g} ns)
- *   into the bench load ({bload:g} pF), divided by vdd; rise and fall; capacitance is their mean.
+ *   into the bench load ({bload:g} pF) on every output, divided by vdd, the greatest over the
+ *   side-input states that sensitise an arc from the pin; rise and fall; capacitance is their mean.
  */
 """
 
 
 def lib_text(cor: B.Corner, cells: list, char: dict, widths: dict) -> str:
     conv = B.lib_conventions()
-    bs, bl = R.bench_points()[0]
+    bs, bl = B.bench_point()
     w = LF.Writer()
     w.lines.append(HEADER.format(lib=cor.libname, models=cor.models, temp=cor.temp_c, vdd=cor.vdd,
-                                 bslew=bs, bload=bl).rstrip("\n"))
+                                 gmin=conv["gmin"], bslew=bs, bload=bl).rstrip("\n"))
     cond = cor.libname.split("__", 1)[1]
     w.open(f"library ({LF.q(cor.libname)})")
     w.raw('technology ("cmos");')
@@ -243,9 +244,8 @@ def write_cell(w: LF.Writer, cell: Cell, entry: dict | None, width: float, dtmpl
     if cell.kind != "logic":
         w.close()
         return
-    ij = bench_ij()
     for pin in sorted(cell.inputs):
-        r, f = pin_caps(entry, pin, ij)
+        r, f = pin_caps(entry, pin)
         w.open(f"pin ({LF.q(pin)})")
         w.attr("direction", "input")
         w.attr("capacitance", LF.f6((r + f) / 2))

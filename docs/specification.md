@@ -46,18 +46,31 @@ As the kit's: delay at 50 %, slew 20-80 %, units ns, pF, nW, V. Table indices:
 
 | index | values |
 |---|---|
-| index_1 (input transition, ns) | 0.03, 0.12, 0.40, 1.20 |
-| index_2 (output load, pF) | 0.002, 0.010, 0.058, 0.150 |
+| index_1 (input transition, ns) | 0.01, 0.03, 0.06, 0.12, 0.30, 0.70, 1.50 |
+| index_2 (output load, pF) | 0.0005, 0.0016, 0.0054, 0.018, 0.058, 0.15, 0.33 |
 
-Both include the bench point 0.12 ns / 0.058 pF.
+Tables are 7 x 7, as the kit's. Both indices include the bench point 0.12 ns / 0.058 pF. index_1
+ends at the block's max transition (1.5 ns) and index_2 spans the kit's sky130_fd_sc_hd__inv_2
+load range (0.0005-0.33 pF); max_transition (1.5 ns) and max_capacitance (the last index_2
+point) lie inside the tables, so STA does not extrapolate past them.
 
-Characterisation, like the post-extraction simulation, runs on the cell's R+C extraction (Magic
-`extresist`), or on the C-only extraction where no R+C netlist was written. An input transition
-S of index_1 is a linear ramp whose 0-100 % time is S / 0.6. internal_power
-is the energy per output transition in pJ, in the kit's convention: the energy drawn from VPWR over
-the transition minus C_load x vdd^2 / 2. leakage_power is vdd x the VPWR current per static input
-state, in nW; cell_leakage_power is the mean over the states. Input capacitance is the charge into
-the pin over a ramp of the bench transition into the bench load, divided by vdd (rise, fall; the
+Characterisation reads each Liberty figure from the extraction named for it
+(carecomp.lvs.extract.FIGURE_NETLIST): input capacitance from the C-only extraction (pex); delay,
+transition, internal_power and leakage from the R+C one (Magic `extresist`, rc); a missing netlist
+fails, with no fallback to the other. Magic's extresist moves each coupling capacitor of a net it
+splits to the substrate on both sides while the net keeps it, so the R+C netlist counts a pin's
+coupling capacitance a second time to ground (inv_2's input capacitance reads 6 % high on it); its
+resistors are what the delays need. Every side-input state that sensitises an arc is simulated on
+its own, and each timing and internal_power table holds, point by point, the greatest value over
+those states. An input transition S of index_1 is a linear ramp whose 0-100 % time is S / 0.6.
+internal_power is the energy per output transition in pJ, in the kit's convention: the energy drawn
+from VPWR over the transition minus C_load x vdd^2 / 2. leakage_power is vdd x the VPWR current per
+static input state from an .op at ngspice gmin 1e-16 S (docs/spec.yaml
+liberty.leakage_gmin_s; ngspice's default 1e-12 S adds about 6.5 pW to inv_2), in nW;
+cell_leakage_power is the mean over the states. Input capacitance is the charge into the pin over a
+ramp of the bench transition into the bench load on every output, divided by vdd, in runs of its
+own on the C-only netlist, the greatest over the side-input states that sensitise an arc from the
+pin (rise, fall; the
 capacitance attribute is their mean). The separate bench of the Liberty gate re-simulates each
 cell's first arc at the bench point and at the table's far corner (1.2 ns / 0.15 pF) with decks of
 its own (PWL input, one ngspice run per point, `.meas` lines, deck heads written by the sim step's
