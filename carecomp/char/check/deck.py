@@ -8,13 +8,14 @@ into its load capacitor cl_<out>. Runs:
   edge  (related input, output, side state, point): the input rises at t1 and falls at t2 (times
         of plan.times), the output carries the point's load, other outputs the least load index;
   cap   (input, side state): the same ramp at the bench point, every output at the bench load;
-  leak  (input state): an operating point with every input held, gmin set to GMIN_LEAK_S.
+  leak  (input state): an operating point with every input held, gmin set to docs/spec.yaml liberty.leakage_gmin_s.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ... import spec as specmod
 from ...cells import Cell
 from ...sim import ngspice as NG
 from ...tech import ToolError
@@ -22,7 +23,12 @@ from . import plan as P
 
 RAIL = "rail_vdd"
 BIND = {"VPWR": RAIL, "VPB": RAIL, "VGND": "0", "VNB": "0"}   # the one rule shared with the characteriser
-GMIN_LEAK_S = 1e-15      # small enough not to move a leakage figure of a few pW (issue 5 item 11)
+
+
+def gmin_leak_s() -> float:
+    """ngspice gmin of the leakage operating points: docs/spec.yaml liberty.leakage_gmin_s, small
+    enough not to move a leakage figure of a few pW (ngspice's default 1e-12 S adds ~6.5 pW)."""
+    return float(specmod.spec()["liberty"]["leakage_gmin_s"])
 
 
 def node(pin: str) -> str:
@@ -93,7 +99,7 @@ def run_lines(cell: Cell, cor: P.Corner, r: Run, k: int, least_load: float) -> l
             lv = (vdd * r.state[p],) * 2
         L.append(f"alter @vd_{p.lower()}[pwl] = [ {pwl(lv, tm)} ]")
     if r.kind == "leak":
-        L += [f"option gmin={GMIN_LEAK_S!r}", "op", f"write w{k}.raw i(vsup)", "destroy all"]
+        L += [f"option gmin={gmin_leak_s()!r}", "op", f"write w{k}.raw i(vsup)", "destroy all"]
         return L
     for o in cell.outputs:
         c = load if (r.kind == "cap" or o == r.out) else least_load
