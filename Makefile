@@ -20,7 +20,7 @@ flow: setup
 	mkdir -p $(BUILD)
 	$(PY) -m carecomp.flow all --build $(BUILD) --jobs $(JOBS); echo $$? > $(BUILD)/flow.rc
 	$(PY) scripts/report.py --build $(BUILD)
-	$(PY) -m carecomp.beside --build $(BUILD)
+	$(PY) -m carecomp.beside --build $(BUILD) --jobs $(JOBS)
 
 report: setup
 	$(PY) -m carecomp.flow report --build $(BUILD)

@@ -1,7 +1,7 @@
 """Our bench at the bench point, for any cell-like object and its extracted netlists.
 
-The decks are carecomp.char.bench's own (arc_deck: the same deck writer, ngspice settings,
-measurement and leakage states), run at the one table point of docs/spec.yaml bench (input
+The decks are carecomp.char.bench's own (arc_deck and cap_deck: the same deck writer, ngspice
+settings, measurement and leakage states), run at the one table point of docs/spec.yaml bench (input
 transition, load) instead of the whole table. Each figure is read from the netlist that
 carecomp.lvs.extract.FIGURE_NETLIST names for it: input capacitance from the pex (C-only)
 extraction, every other figure from the rc one. An arc with several sensitising side states
@@ -34,62 +34,67 @@ def netlist_kinds() -> dict:
 
 
 def jobs(cell, nets: dict, cors: list, rundir: Path) -> list:
-    """One ngspice job per (corner, arc group, netlist kind): the timing netlist's first group
-    also runs the leakage states."""
+    """Per corner: one ngspice job per arc group on the timing netlist (the first group also runs
+    the leakage states) and one input-capacitance job (bench.cap_deck) on the capacitance
+    netlist."""
     slew, load = bench_point()
     kinds = netlist_kinds()
+    for use in ("timing", "capacitance"):
+        if kinds[use] not in nets:
+            raise ToolError(f"{cell.name}: no {kinds[use]} netlist for {use}")
     out = []
     for cor in cors:
         for n, g in enumerate(B.arc_groups(cell)):
-            for use in ("timing", "capacitance"):
-                if use == "capacitance" and kinds["capacitance"] == kinds["timing"]:
-                    continue
-                k = kinds[use]
-                if k not in nets:
-                    raise ToolError(f"{cell.name}: no {k} netlist for {use}")
-                leak = use == "timing" and n == 0
-                out.append(B.Job(rundir / f"{cor.name}_{g.key}_{k}",
-                                 B.arc_deck(cell, cor, Path(nets[k]), g, [slew], [load], leak=leak),
-                                 tag=(cell.name, cor.name, g.key, use)))
+            out.append(B.Job(rundir / f"{cor.name}_{g.key}_{kinds['timing']}",
+                             B.arc_deck(cell, cor, Path(nets[kinds["timing"]]), g, [slew], [load], leak=(n == 0)),
+                             tag=(cell.name, cor.name, g.key, "timing")))
+        out.append(B.Job(rundir / f"{cor.name}_cap_{kinds['capacitance']}",
+                         B.cap_deck(cell, cor, Path(nets[kinds["capacitance"]]), B.cap_groups(cell)),
+                         tag=(cell.name, cor.name, "", "capacitance")))
     return out
 
 
 def collect(cell, cors: list, done: list) -> dict:
-    """{corner: {(related, pin): {figure: value}}, with '_leakage_nw' per corner}."""
+    """{corner: {(related, pin): {figure: value}}, with '_leakage_nw' per corner}. The input
+    capacitance of an arc is its input pin's, the greatest over the side states it was measured
+    under."""
     slew, load = bench_point()
     by = {j.tag: j for j in done}
-    kinds = netlist_kinds()
     res = {}
     for cor in cors:
         arcs = {}
         for n, g in enumerate(B.arc_groups(cell)):
-            vals = {}
-            for use in ("timing", "capacitance"):
-                key = (cell.name, cor.name, g.key, use)
-                if use == "capacitance" and kinds["capacitance"] == kinds["timing"]:
-                    key = (cell.name, cor.name, g.key, "timing")
-                j = by.get(key)
-                if j is None:
-                    raise ToolError(f"{cell.name} {cor.name} {g.key}: no {use} run")
-                if j.error:
-                    raise ToolError(f"{cell.name} {cor.name} {g.key} ({use}): {j.error}")
-                pts = B.parse_points(j.result, ())
-                if ("0", "0") not in pts:
-                    raise ToolError(f"{cell.name} {cor.name} {g.key} ({use}): no result at the bench point")
-                pv = B.point_values(pts[("0", "0")], g, cor, load, f"{cor.name} slew {slew} load {load}")
-                if use == "timing":
-                    vals.update({f: pv[f] for f in FIGURES})
-                if use == "capacitance":
-                    vals.update(cap_rise=pv["cap_rise"], cap_fall=pv["cap_fall"])
-                if use == "timing" and n == 0:
-                    leak = B.leak_values(j.result, cell, cor)
-                    arcs["_leakage_nw"] = statistics.fmean(leak.values())
+            j = by.get((cell.name, cor.name, g.key, "timing"))
+            if j is None:
+                raise ToolError(f"{cell.name} {cor.name} {g.key}: no timing run")
+            if j.error:
+                raise ToolError(f"{cell.name} {cor.name} {g.key} (timing): {j.error}")
+            pts = B.parse_points(j.result, ())
+            if ("0", "0") not in pts:
+                raise ToolError(f"{cell.name} {cor.name} {g.key}: no result at the bench point")
+            pv = B.point_values(pts[("0", "0")], g, cor, load, f"{cor.name} slew {slew} load {load}")
+            vals = {f: pv[f] for f in FIGURES}
+            if n == 0:
+                leak = B.leak_values(j.result, cell, cor)
+                arcs["_leakage_nw"] = statistics.fmean(leak.values())
             arc = (g.related, g.pin)
             arcs[arc] = worst(arcs[arc], vals) if arc in arcs else vals
+        j = by.get((cell.name, cor.name, "", "capacitance"))
+        if j is None:
+            raise ToolError(f"{cell.name} {cor.name}: no input-capacitance run")
+        if j.error:
+            raise ToolError(f"{cell.name} {cor.name} (capacitance): {j.error}")
+        caps = B.cap_values(j.result, cell, cor, B.cap_groups(cell))
         for arc, v in arcs.items():
-            if arc != "_leakage_nw":
-                v["input_cap"] = (v["cap_rise"] + v["cap_fall"]) / 2
-                v["energy_cycle"] = v["rise_power"] + v["fall_power"]
+            if arc == "_leakage_nw":
+                continue
+            mine = [c for c in caps if c["related"] == arc[0]]
+            if not mine:
+                raise ToolError(f"{cell.name} {cor.name}: no input capacitance of {arc[0]}")
+            rise = max(c["rise"] for c in mine)
+            fall = max(c["fall"] for c in mine)
+            v.update(cap_rise=rise, cap_fall=fall, input_cap=(rise + fall) / 2,
+                     energy_cycle=v["rise_power"] + v["fall_power"])
         res[cor.name] = arcs
     return res
 
