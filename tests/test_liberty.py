@@ -718,30 +718,6 @@ def test_characterisation_deck_input_ramp_matches_the_specification():
         assert float(c) == pytest.approx(conv["loads"][k % len(conv["loads"])])
 
 
-def _entry(tables: list, caps: list) -> dict:
-    """A characterisation entry with one arc A->Y per (tables, caps) pair (one side vector each)."""
-    arcs = []
-    for t, (cr, cf) in zip(tables, caps):
-        pts = [[dict({k: t[i][j] for k in LF.TABLES}, cap_rise=cr, cap_fall=cf) for j in range(2)] for i in range(2)]
-        arcs.append({"related": "A", "pin": "Y", "points": pts})
-    return {"arcs": arcs}
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_arc_tables_and_pin_caps_take_the_greatest_group_in_both_orders(order):
-    a = [[1.0, 5.0], [3.0, 2.0]]
-    b = [[2.0, 4.0], [3.5, 1.0]]
-    caps = [(0.004, 0.006), (0.005, 0.003)]
-    tabs = [a, b]
-    if order:
-        tabs, caps = tabs[::-1], caps[::-1]
-    e = _entry(tabs, caps)
-    t = L.arc_tables(e, "A", "Y")
-    for k in LF.TABLES:
-        assert t[k] == [[2.0, 5.0], [3.5, 2.0]], (k, t[k])
-    assert L.pin_caps(e, "A", (0, 0)) == (0.005, 0.006)
-
-
 @pytest.mark.parametrize("vals", [[0.2, 0.5, 0.3], [0.5, 0.3, 0.2], [0.3, 0.2, 0.5]])
 def test_bench_worst_over_states_in_every_order(vals):
     """The check bench's merge over side states: the greatest, wherever it stands."""

@@ -177,7 +177,7 @@ def test_sdc_reader_rejects_garbled_and_truncated_files(tmp_path):
 
 
 # ---------------------------------------------------------------------------------------------
-# the limits, bench conditions and Liberty indices (added by the test audit): each value printed in
+# the limits, bench conditions and Liberty indices: each value printed in
 # docs/specification.md against docs/spec.yaml, which every check reads
 
 def md_rows(text: str, section: str) -> dict:
