@@ -23,7 +23,7 @@ klayout, ngspice, openroad, sta) and the kit under `$PDK_ROOT` (`sky130A`); a mi
 | `docs/specification.md`, `docs/spec.yaml` | corners, bench conditions, Liberty conventions, SDC, every limit and tolerance |
 | `cells/<cell>/` | one folder per cell: `cell.yaml`, schematic `.spice`, Verilog `.v`, layout generator `layout.py`, `.lef` |
 | `lib/` | the Liberty views, one per corner |
-| `carecomp/` | a package per concern: `layout`, `drc`, `lvs`, `sim`, `lef`, `char`, `block`; `flow.py` runs a step over every cell |
+| `carecomp/` | a package per concern: `layout`, `drc`, `lvs`, `sim`, `lef`, `char` (the characteriser; `char/check` the Liberty gate's own bench), `block`, `beside`; `flow.py` runs a step over every cell |
 | `blocks/spine/` | the small routed block that uses every cell |
 | `tests/` | the tests; `tests/faults/` the planted faults (patches applied to copies) |
 | `reports/` | the last sign-off report and the beside-the-kit table, each naming its run |
@@ -36,8 +36,9 @@ cell, `make update-views` copies the regenerated LEF and Liberty over the commit
 
 ## Figures
 
-`reports/signoff.md` (every verdict with its figures) and `reports/beside_kit.md` (area, delay,
-energy, input capacitance and leakage of inv_2 and buf_4 beside sky130_fd_sc_hd and
-sky130_fd_sc_hs at the bench point) are copies of `build/signoff.md` and `build/beside_kit.md`
-from a `.ci/run` on a fresh clone; each names the command and the commit that made it. Figures
-not yet met are on `UNMET.md`.
+`reports/signoff.md` (every verdict with its figures) and `reports/beside_kit.md` (each logic cell
+beside its sky130_fd_sc_hd counterpart, both extracted from their GDS and simulated on our bench at
+the bench point, tt and ss: area, delay and transition per edge, energy, input capacitance and
+leakage, with the kit's own Liberty figures in columns marked context) are copies of
+`build/signoff.md` and `build/beside_kit.md` from a `.ci/run` on a fresh clone; each names the
+command and the commit that made it. Figures not yet met are on `UNMET.md`.

@@ -7,23 +7,34 @@ with its reason. CI prints this file. No release is cut while it holds a row.
 
 | item | state | reason |
 |---|---|---|
-| DC test of tap_1 and fill_1 | met only trivially: the current reads 0 A at both corners | Magic extracts no n-well/substrate junction and the kit's combined models hold no n-well-to-substrate diode (only deep n-well ones), so no leakage path is simulated; a short or a leaking device would show (tests plant both), the junction's own leakage does not |
+| DC test of tap_1 and fill_1 | met only trivially: the current reads 0 A at both corners | Magic extracts no n-well/substrate junction and the kit's combined models hold no n-well-to-substrate diode (only deep n-well ones), so the junction's own leakage is not simulated; a leak is caught when planted (tests/test_sim.py plants a 1 GOhm resistor, an on pfet from VPWR to VGND, and a 200 um off nfet whose leakage crosses the 1 nA limit at ss and not at tt) |
 | a licon1 on poly with no li1 over it | reported by neither DRC | found while planting buf4_inner_cut: Magic reads licon1 as a contact that carries its li1, and the kit's KLayout deck has no rule that flags it; LVS catches the open it makes; no project rule was added |
+| front-end rules missing from the kit's KLayout deck (sky130A_mr.drc): poly.8 (poly endcap 0.13 um), difftap.8 (n-well enclosure of p-diffusion 0.18 um), licon.5a (diffusion enclosure of licon 0.04 um), licon.5c (0.06 um in one of two directions), licon.11 (diffusion licon to gate) | checked by Magic's drc(full) only | a gap of the kit's deck: it has no output of these names (its `licon.5` is "Licons may not overlap both poly and (diff or tap)"), and one-shape variants of inv_2 in its tap sandwich (endcap 0.12, n-well enclosure 0.165, licon enclosure 0.035, a one-licon island at 0.05 on every side, licon 0.045 from the gate) each gave 0 violations in the deck and the named rule in Magic; the planted fault drc_poly_endcap is caught by Magic (poly.8) and passes the deck |
 | W differences under netgen's 1 % after parallel merging | not caught by LVS | the kit setup's tolerance (1 %) is applied after netgen merges parallel fingers (equal fingers into one device of m > 1, compared by their W): one 5 nm step on one of inv_2's two 0.74 um nfet fingers is 0.34 % of their summed 1.48 um; the planted lvs_width fault widens both of buf_4's stage-1 nfet fingers from 0.74 to 0.75 um (two grid steps, netgen's delta 1.34 %), the smallest change past the limit (0.745 um, 0.67 %, passes); no exact W/L compare of the project's own is built |
 | kit XOR of a copy padded unequally on two opposite sides | not caught | the near-copy ratio aligns the bounding boxes at each of the four corners and at their centres; a copy grown on one side, or equally on two opposite sides, is caught (both tested); one grown unequally on two opposite sides aligns at none of these |
 | LEF pin-on-metal check of VNB | weaker than for metal pins | there is no drawn pwell: the VNB pin is checked against the cell box less the n-well |
-| Liberty non-unate arcs and cells with several outputs | coded, not exercised | no such cell is built yet (xnx2, mux2tg_1, fa_1 will be the first) |
-| internal_power away from the bench point | checked by regeneration only | the separate energy bench runs at the bench point only |
-| delay beside the kit's sky130_fd_sc_hs (reports/beside_kit.md) | not met for inv_2: at 0.12 ns / 0.058 pF, tt, inv_2 cell_rise 0.220 ns against hs inv_2's 0.183 ns (cell_fall 0.144 against 0.121 ns); buf_4 cell_rise 0.171 ns against hs's 0.178 ns (met), cell_fall 0.164 ns against 0.161 ns (2 % over) | the devices are the hs cells' sizes (inv_2: nfet 2 x 0.74 um, pfet 2 x 1.12 um; buf_4 stage 2: 4 x 0.74 / 4 x 1.12 um, stage 1: 2 x 0.74 / 2 x 1.12 um), at the hs areas (3 and 7 sites); the inv_2 schematic alone (no diffusion areas, no wiring) on a plain ngspice bench at the bench point gives 0.197 / 0.132 ns, already over the kit's figures: ours come from our own R+C extraction and bench while the kit's come from its own characterisation |
-| leakage beside the kit | higher: inv_2 cell_leakage_power 0.53 nW against hs inv_2's 0.15 nW and hd's 0.004 nW (tt) | our pfets are sky130_fd_pr__pfet_01v8 (the template allows no hvt device); the kit's figures come from its own characterisation |
+| Liberty non-unate arcs and cells with several outputs | coded, not exercised by a built cell | no such cell is built yet (xnx2_1, mux2tg_1, fa_1 of issue 6 will be the first); the worst over several sensitising side states is exercised on a stand-in two-input AOI21 (tests/cases/) by the characteriser and the check bench, in both orders |
+| Liberty table entries away from the bench point and the far point | checked by regeneration only | the Liberty gate's check bench (carecomp.char.check) re-simulates every arc and entry type at the bench point (0.12 ns / 0.058 pF) and the far point (1.5 ns / 0.33 pF); the other 47 points of each 7 x 7 table are compared only with the regenerated file, which comes from the same characteriser |
+| delay of our bench against the kit's own characterisation | not located: the kit's hd inv_2, extracted and run on our bench, reads 0.302 ns cell_rise at the bench point (tt) against the hd Liberty's 0.247 ns (+22 %); on its devices alone (no parasitics) it already reads 0.281 ns (+14 %), the R+C extraction adds 21 ps (+7.5 %) | same 20/50/80 % thresholds; the +14 % on the devices alone is not explained by the figures we have (the kit's input waveform and characterisation set-up are not known here). On our one bench our inv_2 and buf_4 are faster than hd's on every delay and transition at tt and ss (reports/beside_kit.md) |
+| inv_2: nfet source column beside A's pad cut to one licon | VGND from port to device 260 Ohm against hd inv_2's 170 Ohm: +1.4 ps cell_fall at tt (1.0 %), measured by shorting that resistance (`python -m carecomp.beside --causes`) | moving A's pad up to give the column its second licon costs A's access on the 1.295 um met1 track; left as drawn |
+| inv_2: output path from the pfet drains to the Y pin | 350 Ohm against hd inv_2's 236 Ohm: +1.4 ps cell_rise at tt (0.6 %) | widening Y's li1 from 0.17 to 0.27 um (tried on a scratch copy) only brings it to 302 Ohm; left as drawn |
+| leakage beside the kit on one bench | higher: inv_2 0.524 nW against hd inv_2's 0.0029 nW (180x), buf_4 1.57 nW against 0.0073 nW (216x), tt, gmin 1e-16 S | our pfets are sky130_fd_pr__pfet_01v8 (the template allows no hvt device); hd's are pfet_01v8_hvt |
+| input capacitance of buf_4 beside hd buf_4 | 2.13x hd's (5.44 fF against 2.55 fF, tt) | our buf_4's first stage has inv_2's devices (the hs buf_4 sizes); hd's first stage is smaller |
+| kit Liberty context at ss | none printed | the kit has no Liberty at ss, 100 C, 1.80 V; the ss rows of reports/beside_kit.md hold our bench's figures only |
 | the sim step's level margins against an independent simulation | not compared | the margins are read from one simulation only (the block's worst-path STA delay is compared with ngspice on the block's R+C extraction: verdict spine.sta_spice) |
+| block STA against SPICE | met, with a known bias: STA reads 5.6-7.0 % below ngspice (limit 10 %) | the SPICE reference is the block's R+C extraction, whose extresist counts a pin net's coupling capacitance a second time to ground, while the Liberty input capacitances come from the C-only extraction |
 | OpenRCX SPEFs of the two corners | not compared with each other | each corner's SPEF is judged present and annotating every signal net; nom against max is not checked |
+| block step on the LVS-alone fault copies (lvs_width, lvs_port_swap) | not run | the copy holds only the damaged cell and the tap and fill cells, so the spine (inv_2 and buf_4) cannot be built on it; running it would mean characterising every logic cell on the copy twice and routing the block for each case. Its spine.lvs reads the same cell schematics and would fail with the cell LVS; its P&R, DRC, RC and STA verdicts are not checked on these designs |
+| crash and hang cases of the block step's later tools (Magic merge, extraction and DRC, KLayout DRC, netgen, OpenRCX, OpenSTA, ngspice in sta_spice) | not planted inside the block step | tests/test_crash.py replaces openroad only inside the block step (the others need a real route first, about 50 s); each of these tools runs under the same guard with its exit status checked, and the cell steps' crash cases cover the same Magic, KLayout, netgen and ngspice calls, but not OpenRCX or the block's OpenSTA |
+| hang guard and detached processes | not killed | the guard finds a tool's processes by parent id; a process that a tool detached to init before the guard fired is left running |
+| block LVS against its source: tap and fill subcells | the flatten path is tested only on a netlist edited in the test | Magic's ext2spice writes no subcircuit for a cell with no device, so the built block's extraction never carries them |
+| block source reader (carecomp/block/source.py) | reads only the structural Verilog subset spine.v uses | buses, constants, assigns, escaped names and positional connections fail the verdict by design (each tested) |
 
-## Product not yet built (issue 2 built the spine only)
+## Product not yet built (the spine and its hardening only, issues 2 and 5)
 
 | item | kind | reason |
 |---|---|---|
-| xnx2 (dual-output XOR/XNOR, 6-transistor complementary) | static cell | not drawn yet: issue 2 is the spine (inv_2, buf_4, tap, fill) |
+| xnx2 (dual-output XOR/XNOR, 6-transistor complementary) | static cell | not drawn yet: the spine (inv_2, buf_4, tap, fill) first; issue 6 |
 | mux2tg_1 (transmission-gate MUX with no select inverter) | static cell | not drawn yet (spine first) |
 | fa_1 | static cell | not drawn yet (spine first) |
 | cmp42_1 (the reference paper's one-full-adder + XOR-XNOR + MUX compressor with output buffers) | static cell | not drawn yet (needs xnx2, mux2tg_1, fa_1) |
