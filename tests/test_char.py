@@ -23,6 +23,7 @@ import pytest
 from carecomp import spec as specmod
 from carecomp.cells import load
 from carecomp.char import bench as B
+from carecomp.char import sweep as S
 from carecomp.char import libfile as LF
 from carecomp.char import liberty as L
 from carecomp.tech import ToolError
@@ -66,8 +67,8 @@ def small_tables(monkeypatch):
 def _characterise(build, rundir, cors=None, keep=lambda j: True):
     cell = _aoi()
     cors = cors or [B.corner("tt")]
-    jobs = [j for j in B.char_jobs(build, [cell], cors, lambda c: rundir) if keep(j)]
-    done = B.run_all(jobs, 2)
+    jobs = [j for j in S.char_jobs(build, [cell], cors, lambda c: rundir) if keep(j)]
+    done = S.run_all(jobs, 2)
     return done
 
 
@@ -152,7 +153,7 @@ def test_table_holds_the_worst_side_state(tmp_path, small_tables, variant):
     cor = B.corner("tt")
     done = _characterise(build, tmp_path / "run")
     assert [j.error for j in done if j.error] == []
-    entry = B.collect([cell], [cor], done)["tt"][cell.name]
+    entry = S.collect([cell], [cor], done)["tt"][cell.name]
     groups = [a for a in entry["arcs"] if (a["related"], a["pin"]) == ("B1", "Y")]
     assert len(groups) == 3
     t = L.arc_tables(entry, "B1", "Y")
@@ -209,7 +210,7 @@ def test_pin_without_capacitance_run_fails():
 def test_cap_deck_reads_pex_and_arc_decks_rc(tmp_path):
     build, ext = _build(tmp_path, "a1_weak")
     cell = _aoi()
-    jobs = B.char_jobs(build, [cell], B.corners(), lambda c: tmp_path / "run")
+    jobs = S.char_jobs(build, [cell], B.corners(), lambda c: tmp_path / "run")
     rc, pex = ext / f"{cell.name}.rc.spice", ext / f"{cell.name}.pex.spice"
     caps = [j for j in jobs if j.tag[0] == "cap"]
     arcs = [j for j in jobs if j.tag[0] == "arc"]
@@ -233,7 +234,7 @@ def test_missing_figure_netlist_fails(tmp_path, missing):
     build, _ = _build(tmp_path, "a1_weak", rc=missing != "rc", pex=missing != "pex")
     want = "capacitance" if missing == "pex" else "delay"
     with pytest.raises(ToolError, match=f"extracted netlist missing for {want}"):
-        B.char_jobs(build, [_aoi()], [B.corner("tt")], lambda c: tmp_path / "run")
+        S.char_jobs(build, [_aoi()], [B.corner("tt")], lambda c: tmp_path / "run")
 
 
 def test_capacitance_is_measured_on_the_pex_netlist(tmp_path, small_tables):
@@ -289,9 +290,9 @@ def test_leakage_does_not_move_with_a_smaller_gmin(tmp_path):
     base = B.leak_deck(cell, cor, net)
     line = f"option gmin={B.fmt(gmin)}"
     assert line in base
-    jobs = [B.Job(tmp_path / f"g{k}", base.replace(line, f"option gmin={B.fmt(g)}"), tag=(g,))
+    jobs = [S.Job(tmp_path / f"g{k}", base.replace(line, f"option gmin={B.fmt(g)}"), tag=(g,))
             for k, g in enumerate((gmin, gmin / 10, 1e-12))]
-    done = B.run_all(jobs, 2)
+    done = S.run_all(jobs, 2)
     assert [j.error for j in done if j.error] == []
     vals = [B.leak_values(j.result, cell, cor) for j in done]
     rel = specmod.tol("liberty_regen_rel") / 2

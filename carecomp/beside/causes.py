@@ -11,6 +11,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..char import bench as B
+from ..char import sweep as S
 from ..lvs import extract as X
 from ..tech import ToolError
 from . import onbench as O
@@ -123,9 +124,9 @@ def run(items: list, rundir: Path, jobs: int) -> dict:
         for net in nets_with_r(nets["rc"]):
             variants[f"R+C, {net} R shorted"] = shorted(nets["rc"], net, d / f"short_{net}.spice")
         for k, (label, path) in enumerate(variants.items()):
-            alljobs.append(B.Job(d / f"v{k}", B.arc_deck(cell, cor, Path(path), g, [s], [c]),
+            alljobs.append(S.Job(d / f"v{k}", B.arc_deck(cell, cor, Path(path), g, [s], [c]),
                                  tag=(cell.name, label, g.key)))
-    done = B.run_all(alljobs, jobs)
+    done = S.run_all(alljobs, jobs)
     out = {}
     for cell, nets in items:
         g = B.arc_groups(cell)[0]

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from .. import spec as specmod
 from ..char import bench as B
+from ..char import sweep as S
 from ..lvs.extract import FIGURE_NETLIST
 from ..tech import ToolError
 
@@ -45,10 +46,10 @@ def jobs(cell, nets: dict, cors: list, rundir: Path) -> list:
     out = []
     for cor in cors:
         for n, g in enumerate(B.arc_groups(cell)):
-            out.append(B.Job(rundir / f"{cor.name}_{g.key}_{kinds['timing']}",
+            out.append(S.Job(rundir / f"{cor.name}_{g.key}_{kinds['timing']}",
                              B.arc_deck(cell, cor, Path(nets[kinds["timing"]]), g, [slew], [load], leak=(n == 0)),
                              tag=(cell.name, cor.name, g.key, "timing")))
-        out.append(B.Job(rundir / f"{cor.name}_cap_{kinds['capacitance']}",
+        out.append(S.Job(rundir / f"{cor.name}_cap_{kinds['capacitance']}",
                          B.cap_deck(cell, cor, Path(nets[kinds["capacitance"]]), B.cap_groups(cell)),
                          tag=(cell.name, cor.name, "", "capacitance")))
     return out
@@ -111,5 +112,5 @@ def run_cells(items: list, cors: list, rundir: Path, workers: int) -> dict:
     alljobs = []
     for cell, nets in items:
         alljobs += jobs(cell, nets, cors, Path(rundir) / cell.name)
-    done = B.run_all(alljobs, workers)
+    done = S.run_all(alljobs, workers)
     return {cell.name: collect(cell, cors, [j for j in done if j.tag[0] == cell.name]) for cell, _ in items}

@@ -9,7 +9,8 @@ process then sets gmin to docs/spec.yaml liberty.leakage_gmin_s, holds the input
 state and runs an .op (leakage). One more process per (cell, corner) measures the input
 capacitance: a ramp of the bench transition into the bench load on every output, per input pin and
 sensitising side state, the charge into the pin divided by vdd. Each process runs with one thread
-(.spiceinit from carecomp.tools.spiceinit); up to ctx.jobs processes run in parallel.
+(.spiceinit from carecomp.tools.spiceinit); carecomp.char.sweep runs up to ctx.jobs processes
+in parallel and collects the tables.
 
 Netlists (carecomp.lvs.extract.figure_netlist, FIGURE_NETLIST): the capacitance runs read the
 C-only extraction (pex), the arc and leakage runs the R+C one (rc). Magic's extresist moves the
@@ -28,14 +29,12 @@ from __future__ import annotations
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec as specmod
 from ..cells import Cell
 from ..tech import ToolError, expand, pdk_dir
-from ..tools import need, run, spiceinit
 
 SUPPLY_NODE = "vpwr"          # VPWR and VPB (VPB = VPWR)
 GROUND_NODE = "0"             # VGND and VNB (VNB = VGND)
@@ -485,110 +484,3 @@ def leak_values(text: str, cell: Cell, cor: Corner) -> dict:
         i = pts[(str(k),)][f"v{SUPPLY_NODE}#branch"]
         out[when_of(st)] = -i * cor.vdd * 1e9                # nW
     return out
-
-
-# ----------------------------------------------------------------------------------- running
-
-@dataclass
-class Job:
-    rundir: Path
-    deck: str
-    log: str = "ngspice.log"
-    result: str = ""
-    error: str = ""
-    tag: tuple = field(default_factory=tuple)
-
-
-def run_ngspice(job: Job) -> Job:
-    d = Path(job.rundir)
-    d.mkdir(parents=True, exist_ok=True)
-    spiceinit(d)
-    (d / "deck.sp").write_text(job.deck)
-    try:
-        p = run(["ngspice", "-b", "deck.sp"], d, job.log)
-        job.result = p.stdout + p.stderr
-        if p.returncode != 0:
-            job.error = f"ngspice exited {p.returncode} (see {d / job.log})"
-    except ToolError as e:
-        job.error = str(e)
-    return job
-
-
-def run_all(jobs: list, workers: int) -> list:
-    need("ngspice")
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
-        return list(ex.map(run_ngspice, jobs))
-
-
-# ----------------------------------------------------------------------------------- characterise
-
-def char_jobs(build: Path, cells: list, cors: list, rundir_of) -> list:
-    """One job per (cell, corner, arc group) on the R+C netlist; the first group's process also
-    runs the leakage states (a cell with no arc gets a leakage-only job); one input-capacitance job
-    per (cell, corner) on the C-only netlist."""
-    conv = lib_conventions()
-    jobs = []
-    for cell in cells:
-        if cell.kind != "logic":
-            continue
-        net = cell_netlist(build, cell, "delay")
-        if cell_netlist(build, cell, "leakage") != net:
-            raise ToolError(f"{cell.name}: leakage and delay are read from different netlists; the "
-                            f"characteriser runs them in one process")
-        cnet = cell_netlist(build, cell, "capacitance")
-        for cor in cors:
-            groups = arc_groups(cell)
-            cgroups = cap_groups(cell)
-            if cgroups:
-                jobs.append(Job(rundir_of(cell) / f"char_{cor.name}_cap", cap_deck(cell, cor, cnet, cgroups),
-                                tag=("cap", cell.folder, cor.name)))
-            for n, g in enumerate(groups):
-                jobs.append(Job(rundir_of(cell) / f"char_{cor.name}_{g.key}",
-                                arc_deck(cell, cor, net, g, conv["slews"], conv["loads"], leak=(n == 0)),
-                                tag=("arc", cell.folder, cor.name, g.key) + (("leak",) if n == 0 else ())))
-            if not groups:
-                jobs.append(Job(rundir_of(cell) / f"char_{cor.name}_leak", leak_deck(cell, cor, net),
-                                tag=("arc", cell.folder, cor.name, "", "leak")))
-    return jobs
-
-
-def collect(cells: list, cors: list, jobs: list) -> dict:
-    """{corner: {cell name: {"arcs": [...], "caps": [...], "leakage": {when: nW}}}} from finished
-    jobs."""
-    conv = lib_conventions()
-    by_tag = {j.tag: j for j in jobs}
-    res = {cor.name: {} for cor in cors}
-    for cell in cells:
-        if cell.kind != "logic":
-            continue
-        for cor in cors:
-            entry = {"arcs": [], "caps": [], "leakage": {}}
-            for g in arc_groups(cell):
-                j = by_tag.get(("arc", cell.folder, cor.name, g.key)) or \
-                    by_tag[("arc", cell.folder, cor.name, g.key, "leak")]
-                if j.error:
-                    raise ToolError(f"{cell.name} {cor.name} {g.key}: {j.error}")
-                pts = parse_points(j.result, ())
-                table = [[None] * len(conv["loads"]) for _ in conv["slews"]]
-                for i, s in enumerate(conv["slews"]):
-                    for k, c in enumerate(conv["loads"]):
-                        if (str(i), str(k)) not in pts:
-                            raise ToolError(f"{cell.name} {cor.name} {g.key}: no result at point {i} {k}")
-                        table[i][k] = point_values(pts[(str(i), str(k))], g, cor, c,
-                                                   f"{cor.name} slew {s} load {c}")
-                entry["arcs"].append({"related": g.related, "pin": g.pin, "side": g.side,
-                                      "positive": g.positive, "points": table})
-            j = next(j for t, j in by_tag.items() if t[:3] == ("arc", cell.folder, cor.name) and t[-1] == "leak")
-            if j.error:
-                raise ToolError(f"{cell.name} {cor.name} leakage: {j.error}")
-            entry["leakage"] = leak_values(j.result, cell, cor)
-            cgroups = cap_groups(cell)
-            if cgroups:
-                j = by_tag.get(("cap", cell.folder, cor.name))
-                if j is None:
-                    raise ToolError(f"{cell.name} {cor.name}: no input-capacitance run")
-                if j.error:
-                    raise ToolError(f"{cell.name} {cor.name} input capacitance: {j.error}")
-                entry["caps"] = cap_values(j.result, cell, cor, cgroups)
-            res[cor.name][cell.name] = entry
-    return res
