@@ -36,12 +36,16 @@ def write_setup(path: Path, ignored: list, kit_setup: Path | None = None) -> Pat
 
 
 def write_script(path: Path, layout: Path, layout_top: str, cell_spices: list, verilog: Path, top: str,
-                 setup: Path, report: Path) -> Path:
+                 setup: Path, report: Path, source_format: str = "verilog") -> Path:
+    """netgen script: the layout netlist as circuit 1; the cells' schematics and the design netlist
+    (`verilog`, read as `source_format`: verilog or spice) as circuit 2."""
+    if source_format not in ("verilog", "spice"):
+        raise ValueError(f"unknown netlist format {source_format!r}")
     w = lambda p: "{%s}" % Path(p).resolve()
     lines = [f"set c1 [readnet spice {w(layout)}]",
              f"set c2 [readnet spice {w(cell_spices[0])}]"]
     lines += [f"readnet spice {w(s)} $c2" for s in cell_spices[1:]]
-    lines += [f"readnet verilog {w(verilog)} $c2",
+    lines += [f"readnet {source_format} {w(verilog)} $c2",
               f"lvs [list $c1 {layout_top}] [list $c2 {top}] {w(setup)} {w(report)} -json"]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)

@@ -31,6 +31,7 @@ from ..lvs.extract import devices, find_subckt, read_spice
 from ..tech import ToolError
 from ..verdict import Verdict, fail
 from . import source
+from .lvs import write_script
 
 STEP = "block"
 RUNDIR = "lvs_source"
@@ -47,18 +48,6 @@ def write_setup(path: Path, flattened: list, kit_setup: Path | None = None) -> P
         "  if {[lsearch -exact $cc_flat $cell] >= 0} { flatten class \"-circuit1 $cell\" }",
         "}",
     ]
-    Path(path).write_text("\n".join(lines) + "\n")
-    return Path(path)
-
-
-def write_script(path: Path, layout: Path, top: str, cell_spices: list, source_spice: Path, setup: Path,
-                 report: Path) -> Path:
-    w = lambda p: "{%s}" % Path(p).resolve()
-    lines = [f"set c1 [readnet spice {w(layout)}]",
-             f"set c2 [readnet spice {w(cell_spices[0])}]"]
-    lines += [f"readnet spice {w(s)} $c2" for s in cell_spices[1:]]
-    lines += [f"readnet spice {w(source_spice)} $c2",
-              f"lvs [list $c1 {top}] [list $c2 {top}] {w(setup)} {w(report)} -json"]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 
@@ -143,7 +132,8 @@ def run_check(rundir: Path, layout: Path | None, top: str, cells: list, verilog:
         lfigs, reasons = layout_figures(layout, top, cells)
         figs.update(lfigs)
         setup = write_setup(rundir / "setup.tcl", flat)
-        script = write_script(rundir / "lvs.tcl", layout, top, spices, src_spice, setup, report)
+        script = write_script(rundir / "lvs.tcl", layout, top, spices, src_spice, top, setup, report,
+                              source_format="spice")
         p = tools.run(["netgen", "-batch", "source", str(script)], rundir, "netgen.log",
                       env={"MAGIC_EXT_USE_GDS": "1"}, check=False)
         if p.returncode != 0:
