@@ -1,8 +1,8 @@
 # carecomp beside the kit, on one bench
 
-Made by `python -m carecomp.beside --build BUILD --causes` at commit aea29c6, 2026-12-17 14:33 UTC.
+Made by `python -m carecomp.beside --build BUILD` at commit 124d51b, 2026-12-17 14:51 UTC.
 
-Each of our cells beside its sky130_fd_sc_hd counterpart. Both are extracted from their GDS by carecomp/tcl/magic_extract.tcl (carecomp.lvs.extract.extract): input capacitance from the pex netlist, every other figure from the rc netlist (carecomp.lvs.extract.FIGURE_NETLIST); the kit's cell from a one-cell copy of the kit GDS written to beside/kit/ in the build folder. Both are simulated on our bench (carecomp.char.bench: the same deck writer, ngspice settings and measurements) at the bench point, 0.12 ns input transition (20-80 %) and 0.058 pF load; leakage at gmin 1e-12 S (ngspice's default; neither the deck nor .spiceinit sets it). Internal energy follows the kit's convention (energy from VPWR over the edge minus C_load vdd^2 / 2); per cycle is rise + fall. Area: LEF SIZE width x height (ours: the committed LEF; the kit's: its LEF).
+Each of our cells beside its sky130_fd_sc_hd counterpart. Both are extracted from their GDS by carecomp/tcl/magic_extract.tcl (carecomp.lvs.extract.extract): input capacitance from the pex netlist, every other figure from the rc netlist (carecomp.lvs.extract.FIGURE_NETLIST); the kit's cell from a one-cell copy of the kit GDS written to beside/kit/ in the build folder. Both are simulated on our bench (carecomp.char.bench: the same deck writer, ngspice settings and measurements) at the bench point, 0.12 ns input transition (20-80 %) and 0.058 pF load; leakage at gmin 1e-16 S. Internal energy follows the kit's convention (energy from VPWR over the edge minus C_load vdd^2 / 2); per cycle is rise + fall. Area: LEF SIZE width x height (ours: the committed LEF; the kit's: its LEF).
 
 The columns marked *context* are the kit's own Liberty (its own characterisation, interpolated at the bench point): not simulated here, not the comparison.
 
@@ -21,7 +21,7 @@ The columns marked *context* are the kit's own Liberty (its own characterisation
 | internal energy, output fall (pJ) | -0.05286 | -0.06308 | 0.838 | -0.06362 | -0.05512 |
 | internal energy per cycle (pJ) | 0.06501 | 0.054 | 1.204 | - | - |
 | input capacitance (pF) | 0.005441 | 0.002549 | 2.134 | 0.0024 | 0.00374 |
-| leakage, mean over states (nW) | 1.591 | 0.02348 | 67.763 | 0.004805 | 0.1282 |
+| leakage, mean over states (nW) | 1.572 | 0.00728 | 215.868 | 0.004805 | 0.1282 |
 
 ### carecomp_sc__inv_2 beside sky130_fd_sc_hd__inv_2: A -> Y (inv_2: A -> Y)
 
@@ -36,7 +36,7 @@ The columns marked *context* are the kit's own Liberty (its own characterisation
 | internal energy, output fall (pJ) | -0.09724 | -0.09604 | 1.012 | -0.09736 | -0.08952 |
 | internal energy per cycle (pJ) | 0.01211 | 0.01169 | 1.036 | - | - |
 | input capacitance (pF) | 0.005418 | 0.00466 | 1.163 | 0.004459 | 0.00541 |
-| leakage, mean over states (nW) | 0.5303 | 0.009391 | 56.469 | 0.004248 | 0.1479 |
+| leakage, mean over states (nW) | 0.5238 | 0.002912 | 179.871 | 0.004248 | 0.1479 |
 
 ## ss (ss models, 100 C, 1.8 V)
 
@@ -53,7 +53,7 @@ The columns marked *context* are the kit's own Liberty (its own characterisation
 | internal energy, output fall (pJ) | -0.05171 | -0.06249 | 0.827 |
 | internal energy per cycle (pJ) | 0.06699 | 0.05612 | 1.194 |
 | input capacitance (pF) | 0.005486 | 0.002566 | 2.138 |
-| leakage, mean over states (nW) | 12.75 | 0.04371 | 291.628 |
+| leakage, mean over states (nW) | 12.73 | 0.02751 | 462.610 |
 
 Context: no sky130_fd_sc_hd Liberty at ss_100C_1v80; no sky130_fd_sc_hs Liberty at ss_100C_1v80.
 
@@ -70,85 +70,7 @@ Context: no sky130_fd_sc_hd Liberty at ss_100C_1v80; no sky130_fd_sc_hs Liberty 
 | internal energy, output fall (pJ) | -0.09702 | -0.09594 | 1.011 |
 | internal energy per cycle (pJ) | 0.01291 | 0.01229 | 1.051 |
 | input capacitance (pF) | 0.005431 | 0.004675 | 1.162 |
-| leakage, mean over states (nW) | 4.249 | 0.01669 | 254.664 |
+| leakage, mean over states (nW) | 4.243 | 0.01021 | 415.717 |
 
 Context: no sky130_fd_sc_hd Liberty at ss_100C_1v80; no sky130_fd_sc_hs Liberty at ss_100C_1v80.
-
-## Where the delay goes (tt, our bench, the bench point)
-
-Delay on the devices alone (the lvs extraction), on the R+C extraction, and on the R+C extraction with one net's resistors shorted; the gain of a short is that net's resistance share of the delay. Then, per signal and supply net: its capacitance in the C-only extraction (every capacitor touching it, fF) and the greatest resistance from its port node to one of its device terminals in the R+C extraction (Ohm).
-
-### carecomp_sc__buf_4 (A -> X)
-
-| netlist | cell_rise (ns) | cell_fall (ns) | rise gain (ps) | fall gain (ps) |
-|---|---|---|---|---|
-| devices alone (lvs) | 0.1463 | 0.1434 | +24.8 | +20.7 |
-| R+C | 0.1711 | 0.1641 | +0.0 | +0.0 |
-| R+C, A R shorted | 0.1696 | 0.1628 | +1.5 | +1.4 |
-| R+C, VGND R shorted | 0.1672 | 0.1593 | +3.9 | +4.9 |
-| R+C, VPWR R shorted | 0.1620 | 0.1601 | +9.0 | +4.1 |
-| R+C, X R shorted | 0.1690 | 0.1635 | +2.1 | +0.7 |
-| R+C, a_112_91 R shorted | 0.1680 | 0.1597 | +3.1 | +4.5 |
-
-| net | C (fF, C-only) | port to device terminal, greatest (Ohm) |
-|---|---|---|
-| A | 0.546 | 534 |
-| VGND | 1.094 | 260 |
-| VPWR | 1.303 | 318 |
-| X | 0.835 | 275 |
-
-### sky130_fd_sc_hd__buf_4 (A -> X)
-
-| netlist | cell_rise (ns) | cell_fall (ns) | rise gain (ps) | fall gain (ps) |
-|---|---|---|---|---|
-| devices alone (lvs) | 0.2134 | 0.2198 | +33.2 | +31.4 |
-| R+C | 0.2466 | 0.2512 | +0.0 | +0.0 |
-| R+C, A R shorted | 0.2461 | 0.2505 | +0.5 | +0.7 |
-| R+C, VGND R shorted | 0.2415 | 0.2439 | +5.1 | +7.3 |
-| R+C, VPWR R shorted | 0.2336 | 0.2435 | +13.0 | +7.7 |
-| R+C, X R shorted | 0.2444 | 0.2499 | +2.2 | +1.2 |
-| R+C, a_27_47 R shorted | 0.2428 | 0.2486 | +3.8 | +2.6 |
-
-| net | C (fF, C-only) | port to device terminal, greatest (Ohm) |
-|---|---|---|
-| A | 0.354 | 396 |
-| VGND | 0.876 | 247 |
-| VPWR | 1.046 | 360 |
-| X | 0.844 | 373 |
-
-### carecomp_sc__inv_2 (A -> Y)
-
-| netlist | cell_rise (ns) | cell_fall (ns) | rise gain (ps) | fall gain (ps) |
-|---|---|---|---|---|
-| devices alone (lvs) | 0.1985 | 0.1320 | +21.1 | +11.9 |
-| R+C | 0.2196 | 0.1439 | +0.0 | +0.0 |
-| R+C, A R shorted | 0.2182 | 0.1427 | +1.3 | +1.2 |
-| R+C, VGND R shorted | 0.2194 | 0.1355 | +0.2 | +8.5 |
-| R+C, VPWR R shorted | 0.2072 | 0.1438 | +12.3 | +0.1 |
-| R+C, Y R shorted | 0.2146 | 0.1431 | +5.0 | +0.8 |
-
-| net | C (fF, C-only) | port to device terminal, greatest (Ohm) |
-|---|---|---|
-| A | 0.528 | 534 |
-| VGND | 0.495 | 260 |
-| VPWR | 0.601 | 276 |
-| Y | 0.405 | 350 |
-
-### sky130_fd_sc_hd__inv_2 (A -> Y)
-
-| netlist | cell_rise (ns) | cell_fall (ns) | rise gain (ps) | fall gain (ps) |
-|---|---|---|---|---|
-| devices alone (lvs) | 0.2814 | 0.1451 | +21.0 | +10.1 |
-| R+C | 0.3024 | 0.1552 | +0.0 | +0.0 |
-| R+C, A R shorted | 0.3012 | 0.1542 | +1.1 | +0.9 |
-| R+C, VGND R shorted | 0.3022 | 0.1486 | +0.2 | +6.6 |
-| R+C, VPWR R shorted | 0.2894 | 0.1551 | +13.0 | +0.1 |
-| R+C, Y R shorted | 0.2997 | 0.1544 | +2.7 | +0.8 |
-
-| net | C (fF, C-only) | port to device terminal, greatest (Ohm) |
-|---|---|---|
-| A | 0.499 | 462 |
-| VGND | 0.536 | 170 |
-| VPWR | 0.620 | 263 |
-| Y | 0.493 | 236 |
 
