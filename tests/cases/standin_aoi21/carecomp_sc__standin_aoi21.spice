@@ -1,4 +1,4 @@
-* carecomp_sc__standin_aoi21: a stand-in AOI21, Y = !((A1&A2)|B1), written by hand for the Liberty
+* carecomp_sc__standin_aoi21: a stand-in AOI21, Y = !((A1&A2)|B1), written from the circuit for the Liberty
 * gate's tests (not a library cell, never drawn). Pull-down: A1 in series with A2, in parallel with
 * B1. Pull-up: A1 (W=2.0) in parallel with A2 (W=0.84), in series with B1 (W=2.0). With B1 switching,
 * the side state A1 A2 = 10 leaves only the narrow A2 pfet on: the slowest rise of Y.

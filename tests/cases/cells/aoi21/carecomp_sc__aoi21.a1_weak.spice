@@ -1,4 +1,4 @@
-* carecomp_sc__aoi21, test stand-in for tests/test_char.py, written by hand (no layout, no extraction).
+* carecomp_sc__aoi21, test stand-in for tests/test_char.py, written from the circuit (no layout, no extraction).
 * Y = !((A1 & A2) | B1). Pull-up: the A1 and A2 pfets in parallel from VPWR to node pu, then the B1
 * pfet from pu to Y. Pull-down: the B1 nfet from Y to VGND, and the A1 and A2 nfets in series.
 * This variant: the A1 pull-up pfet is the narrow one (W=0.42 um against 1.68 um), so with B1
