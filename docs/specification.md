@@ -15,6 +15,7 @@ below print the same values, and `tests/test_spec.py` fails if the two disagree.
 | met1 track pitch | 0.37 um (offset 0.185 um) |
 | power rails | VGND and VPWR on met1, width recorded in the rule table (`rails.width`), centred on the lower and upper cell edges |
 | signal pins | li1 |
+| pin order | the kit's: inputs, then VGND VNB VPB VPWR (those the cell has), then outputs, in cell.yaml, the `.subckt` line and the Verilog port list |
 | wells and implants | fixed nwell and nsdm/psdm edges (rule table), the same in every cell so any two cells abut |
 | taps | only in the separate tap cell |
 | cell area id | `areaid.standardc` (81/4) over every cell |
