@@ -17,6 +17,7 @@ from __future__ import annotations
 
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -300,3 +301,15 @@ def test_leakage_does_not_move_with_a_smaller_gmin(tmp_path):
         assert vals[1][when] == pytest.approx(vals[0][when], rel=rel), when
     least = min(vals[0], key=vals[0].get)
     assert abs(vals[2][least] - vals[0][least]) > rel * vals[0][least], (least, vals)
+
+
+def test_decks_include_the_netlist_by_its_absolute_path(tmp_path, monkeypatch):
+    """A build folder given relative to the working folder (as `make flow` gives BUILD=build) still
+    names a netlist ngspice finds from its own run folder: the .include path is absolute."""
+    build, ext = _build(tmp_path, "a1_weak")
+    monkeypatch.chdir(tmp_path)
+    rel = Path("build") / ext.relative_to(build)
+    cell = _aoi()
+    head = B.deck_head("t", B.corner("tt"), rel / f"{cell.name}.rc.spice", cell)
+    inc = [ln for ln in head if ln.startswith(".include")]
+    assert inc == [f".include {(ext / f'{cell.name}.rc.spice').resolve()}"], inc

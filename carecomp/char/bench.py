@@ -161,7 +161,7 @@ def deck_head(title: str, cor: Corner, netlist: Path, cell: Cell) -> list:
     return [
         f"* {title}",
         model_line(cor),
-        f".include {netlist}",
+        f".include {Path(netlist).resolve()}",
         f".temp {fmt(cor.temp_c)}",
         f"V{SUPPLY_NODE} {SUPPLY_NODE} 0 {fmt(cor.vdd)}",
         instance_line(cell, ports),
