@@ -1,6 +1,6 @@
 # carecomp beside the kit, on one bench
 
-Made by `python -m carecomp.beside --build BUILD` at commit 124d51b, 2026-12-17 14:51 UTC.
+Made by `python -m carecomp.beside --build BUILD` at commit a5ffc93, 2026-12-17 14:57 UTC.
 
 Each of our cells beside its sky130_fd_sc_hd counterpart. Both are extracted from their GDS by carecomp/tcl/magic_extract.tcl (carecomp.lvs.extract.extract): input capacitance from the pex netlist, every other figure from the rc netlist (carecomp.lvs.extract.FIGURE_NETLIST); the kit's cell from a one-cell copy of the kit GDS written to beside/kit/ in the build folder. Both are simulated on our bench (carecomp.char.bench: the same deck writer, ngspice settings and measurements) at the bench point, 0.12 ns input transition (20-80 %) and 0.058 pF load; leakage at gmin 1e-16 S. Internal energy follows the kit's convention (energy from VPWR over the edge minus C_load vdd^2 / 2); per cycle is rise + fall. Area: LEF SIZE width x height (ours: the committed LEF; the kit's: its LEF).
 

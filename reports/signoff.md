@@ -1,6 +1,6 @@
 # carecomp sign-off report
 
-Made by `make flow` at commit 124d51b, 2026-12-17 14:50 UTC. Flow exit status 0. Files are named by their path inside the build folder.
+Made by `make flow` at commit a5ffc93, 2026-12-17 14:57 UTC. Flow exit status 0. Files are named by their path inside the build folder.
 
 | step | subject | verdict | figures | reasons |
 |---|---|---|---|---|
@@ -33,10 +33,10 @@ Made by `make flow` at commit 124d51b, 2026-12-17 14:50 UTC. Flow exit status 0.
 | lvs | carecomp_sc__fill_1 | pass | compare=ports and pin wrapper (no devices on either side), devices_layout=0, devices_schematic=0, pin_check=pass, property_errors=0 |  |
 | lvs | carecomp_sc__inv_2 | pass | compare=netgen, devices_layout=4, devices_schematic=4, json_property_errors=0, merged_devices_layout=2, merged_devices_schematic=2, nets_layout=6, nets_schematic=6, pin_check=pass, property_errors=0 |  |
 | lvs | carecomp_sc__tap_1 | pass | compare=ports and pin wrapper (no devices on either side), devices_layout=0, devices_schematic=0, pin_check=pass, property_errors=0 |  |
-| sim | carecomp_sc__buf_4 | pass | margin_frac=0.1, netlist=rc, netlist_file=cells/buf_4/ext/carecomp_sc__buf_4.rc.spice, ss_seconds=6.2, ss_worst_level_v=5e-06, ss_worst_margin_v=0.179995, ss_worst_output=X, ss_worst_vector=A=0, ss_worst_window=2, tt_seconds=4.8, tt_worst_level_v=0.0, tt_worst_margin_v=0.18, tt_worst_output=X, tt_worst_vector=A=0, tt_worst_window=0, vectors=2, verilog=match, windows=3, worst_corner=ss, worst_margin_v=0.179995 |  |
-| sim | carecomp_sc__fill_1 | pass | devices=0, limit_a=1e-09, netlist=rc, netlist_file=cells/fill_1/ext/carecomp_sc__fill_1.rc.spice, ss_current_a=0.0, ss_seconds=5.2, tt_current_a=0.0, tt_seconds=4.9, worst_corner=tt, worst_current_a=0.0 |  |
-| sim | carecomp_sc__inv_2 | pass | margin_frac=0.1, netlist=rc, netlist_file=cells/inv_2/ext/carecomp_sc__inv_2.rc.spice, ss_seconds=5.1, ss_worst_level_v=1.799992, ss_worst_margin_v=0.179992, ss_worst_output=Y, ss_worst_vector=A=0, ss_worst_window=2, tt_seconds=5.7, tt_worst_level_v=1.799998, tt_worst_margin_v=0.179998, tt_worst_output=Y, tt_worst_vector=A=0, tt_worst_window=2, vectors=2, verilog=match, windows=3, worst_corner=ss, worst_margin_v=0.179992 |  |
-| sim | carecomp_sc__tap_1 | pass | devices=0, limit_a=1e-09, netlist=rc, netlist_file=cells/tap_1/ext/carecomp_sc__tap_1.rc.spice, ss_current_a=0.0, ss_seconds=4.9, tt_current_a=0.0, tt_seconds=4.9, worst_corner=tt, worst_current_a=0.0 |  |
+| sim | carecomp_sc__buf_4 | pass | margin_frac=0.1, netlist=rc, netlist_file=cells/buf_4/ext/carecomp_sc__buf_4.rc.spice, ss_seconds=4.9, ss_worst_level_v=5e-06, ss_worst_margin_v=0.179995, ss_worst_output=X, ss_worst_vector=A=0, ss_worst_window=2, tt_seconds=5.9, tt_worst_level_v=0.0, tt_worst_margin_v=0.18, tt_worst_output=X, tt_worst_vector=A=0, tt_worst_window=0, vectors=2, verilog=match, windows=3, worst_corner=ss, worst_margin_v=0.179995 |  |
+| sim | carecomp_sc__fill_1 | pass | devices=0, limit_a=1e-09, netlist=rc, netlist_file=cells/fill_1/ext/carecomp_sc__fill_1.rc.spice, ss_current_a=0.0, ss_seconds=4.8, tt_current_a=0.0, tt_seconds=4.7, worst_corner=tt, worst_current_a=0.0 |  |
+| sim | carecomp_sc__inv_2 | pass | margin_frac=0.1, netlist=rc, netlist_file=cells/inv_2/ext/carecomp_sc__inv_2.rc.spice, ss_seconds=4.4, ss_worst_level_v=1.799992, ss_worst_margin_v=0.179992, ss_worst_output=Y, ss_worst_vector=A=0, ss_worst_window=2, tt_seconds=5.5, tt_worst_level_v=1.799998, tt_worst_margin_v=0.179998, tt_worst_output=Y, tt_worst_vector=A=0, tt_worst_window=2, vectors=2, verilog=match, windows=3, worst_corner=ss, worst_margin_v=0.179992 |  |
+| sim | carecomp_sc__tap_1 | pass | devices=0, limit_a=1e-09, netlist=rc, netlist_file=cells/tap_1/ext/carecomp_sc__tap_1.rc.spice, ss_current_a=0.0, ss_seconds=4.5, tt_current_a=0.0, tt_seconds=5.1, worst_corner=tt, worst_current_a=0.0 |  |
 | lef | carecomp_sc | pass | macros=4 |  |
 | lef | carecomp_sc__buf_4 | pass | pin_off_metal_max_um2=0.0, pin_off_metal_um2=0.0, pin_off_metal_worst=-, pins=6, xor_area_max_um2=0.0, xor_area_um2=0.0, xor_worst=- |  |
 | lef | carecomp_sc__fill_1 | pass | pin_off_metal_max_um2=0.0, pin_off_metal_um2=0.0, pin_off_metal_worst=-, pins=4, xor_area_max_um2=0.0, xor_area_um2=0.0, xor_worst=- |  |
@@ -51,13 +51,13 @@ Made by `make flow` at commit 124d51b, 2026-12-17 14:50 UTC. Flow exit status 0.
 | liberty | carecomp_sc__tap_1/ss | pass | regen_diffs=0 |  |
 | liberty | carecomp_sc__tap_1/tt | pass | regen_diffs=0 |  |
 | liberty | liberty_opensta | pass | files=4 |  |
-| block | spine.drc_klayout | pass | categories=236, merged_layers=31, report=block/drc_klayout/spine.lyrdb, seconds=5.11, violations=0 |  |
-| block | spine.drc_magic | pass | merged_layers=31, offgrid_snapped=0, report=block/drc_magic/spine.magic_drc.rpt, seconds=1.21, violations=0 |  |
-| block | spine.lvs | pass | json_property_errors=0, merged_devices_layout=40, merged_devices_schematic=40, merged_layers=31, nets_layout=48, nets_schematic=48, property_errors=0, seconds=0.72 |  |
+| block | spine.drc_klayout | pass | categories=236, merged_layers=31, report=block/drc_klayout/spine.lyrdb, seconds=4.42, violations=0 |  |
+| block | spine.drc_magic | pass | merged_layers=31, offgrid_snapped=0, report=block/drc_magic/spine.magic_drc.rpt, seconds=1.49, violations=0 |  |
+| block | spine.lvs | pass | json_property_errors=0, merged_devices_layout=40, merged_devices_schematic=40, merged_layers=31, nets_layout=48, nets_schematic=48, property_errors=0, seconds=0.51 |  |
 | block | spine.lvs_source | pass | json_property_errors=0, layout_instances=40, layout_n_buf_4=15, layout_n_inv_2=25, layout_taps_fills=0, layout_transistors=280, merged_devices_layout=40, merged_devices_schematic=40, merged_layers=31, nets_layout=48, nets_schematic=48, property_errors=0, seconds=0.06, source_instances=40, source_n_buf_4=15, source_n_inv_2=25, source_transistors=280, tap_fill_elements=0 |  |
-| block | spine.pnr | pass | drvs=0, instances=260, n_buf_4=15, n_fill_1=215, n_inv_2=25, n_tap_1=5, rows=8, seconds=1.37, warnings=11 |  |
-| block | spine.rcx | pass | seconds=0.29, ss_nets=46, ss_rules=rules.openrcx.sky130A.max.calibre, tt_nets=46, tt_rules=rules.openrcx.sky130A.nom.calibre |  |
-| block | spine.sta | pass | max_cap_violations=0, max_slew_violations=0, seconds=0.14, worst_hold_corner=tt, worst_hold_slack_ns=0.6783, worst_setup_corner=ss, worst_setup_slack_ns=1.0645 |  |
-| block | spine.sta_spice | pass | seconds=18.28, ss_path=a4 -> y9, ss_rel_fall=-0.0697, ss_rel_rise=-0.0582, ss_slower_edge_spice=rise, ss_slower_edge_sta=rise, ss_spice_fall_ns=0.497, ss_spice_rise_ns=0.5415, ss_sta_fall_ns=0.4624, ss_sta_rise_ns=0.51, tolerance_rel=0.1, tt_path=a4 -> y9, tt_rel_fall=-0.065, tt_rel_rise=-0.0558, tt_slower_edge_spice=rise, tt_slower_edge_sta=rise, tt_spice_fall_ns=0.4272, tt_spice_rise_ns=0.4826, tt_sta_fall_ns=0.3994, tt_sta_rise_ns=0.4557 |  |
-| block | spine.sta_ss | pass | endpoints=11, hold_slack_ns=0.7229, liberty=lib/carecomp_sc__ss_100C_1v80.lib, max_cap_violations=0, max_slew_violations=0, seconds=0.07, setup_slack_ns=1.0645 |  |
+| block | spine.pnr | pass | drvs=0, instances=260, n_buf_4=15, n_fill_1=215, n_inv_2=25, n_tap_1=5, rows=8, seconds=1.33, warnings=11 |  |
+| block | spine.rcx | pass | seconds=0.27, ss_nets=46, ss_rules=rules.openrcx.sky130A.max.calibre, tt_nets=46, tt_rules=rules.openrcx.sky130A.nom.calibre |  |
+| block | spine.sta | pass | max_cap_violations=0, max_slew_violations=0, seconds=0.12, worst_hold_corner=tt, worst_hold_slack_ns=0.6783, worst_setup_corner=ss, worst_setup_slack_ns=1.0645 |  |
+| block | spine.sta_spice | pass | seconds=20.66, ss_path=a4 -> y9, ss_rel_fall=-0.0697, ss_rel_rise=-0.0582, ss_slower_edge_spice=rise, ss_slower_edge_sta=rise, ss_spice_fall_ns=0.497, ss_spice_rise_ns=0.5415, ss_sta_fall_ns=0.4624, ss_sta_rise_ns=0.51, tolerance_rel=0.1, tt_path=a4 -> y9, tt_rel_fall=-0.065, tt_rel_rise=-0.0558, tt_slower_edge_spice=rise, tt_slower_edge_sta=rise, tt_spice_fall_ns=0.4272, tt_spice_rise_ns=0.4826, tt_sta_fall_ns=0.3994, tt_sta_rise_ns=0.4557 |  |
+| block | spine.sta_ss | pass | endpoints=11, hold_slack_ns=0.7229, liberty=lib/carecomp_sc__ss_100C_1v80.lib, max_cap_violations=0, max_slew_violations=0, seconds=0.05, setup_slack_ns=1.0645 |  |
 | block | spine.sta_tt | pass | endpoints=11, hold_slack_ns=0.6783, liberty=lib/carecomp_sc__tt_025C_1v80.lib, max_cap_violations=0, max_slew_violations=0, seconds=0.07, setup_slack_ns=1.1216 |  |
