@@ -21,12 +21,12 @@ BODY = ("VPB", "VNB")
 
 
 def nets_with_r(rc: Path) -> list:
-    """Nets (the node name before '.') that have resistors in the R+C netlist, bodies left out."""
+    """Nets (carecomp.lvs.extract.base_net of the node names) that have resistors in the R+C netlist, bodies left out."""
     out = set()
     for ln in Path(rc).read_text().splitlines():
         tok = ln.split()
         if tok and tok[0][:1].upper() == "R" and len(tok) >= 4:
-            a, b = tok[1].split(".")[0], tok[2].split(".")[0]
+            a, b = X.base_net(tok[1]), X.base_net(tok[2])
             if a == b and a not in BODY:
                 out.add(a)
     return sorted(out)
@@ -38,7 +38,7 @@ def shorted(rc: Path, net: str, dst: Path) -> Path:
     for ln in Path(rc).read_text().splitlines():
         tok = ln.split()
         if tok and tok[0][:1].upper() == "R" and len(tok) >= 4 and \
-                tok[1].split(".")[0] == net and tok[2].split(".")[0] == net:
+                X.base_net(tok[1]) == net and X.base_net(tok[2]) == net:
             tok[3] = SHORT_OHM
             ln, n = " ".join(tok), n + 1
         lines.append(ln)
@@ -100,14 +100,14 @@ def port_to_device_r(rc: Path, name: str) -> dict:
         raise ToolError(f"no .subckt {name} in {rc}")
     edges: dict = {}
     for e in sub.of_kind("R"):
-        net = e.nodes[0].split(".")[0]
+        net = X.base_net(e.nodes[0])
         edges.setdefault(net, []).append((e.nodes[0], e.nodes[1], X.spice_number(e.params["value"])))
     terms = {n for d in X.devices(sub, subs) for n in d.nodes[:3]}
     out = {}
     for net, es in edges.items():
         if net in BODY or net not in sub.ports:
             continue
-        ts = sorted(t for t in terms if t.split(".")[0] == net and t != net)
+        ts = sorted(t for t in terms if X.base_net(t) == net and t != net)
         out[net] = max((effective_r(es, t, net) for t in ts), default=0.0)
     return out
 
