@@ -21,6 +21,10 @@ from . import CELLS_DIR
 from .tech import cell_name
 
 
+KINDS = ("logic", "tie", "tap", "fill")
+DEVICE_KINDS = ("logic", "tie")
+
+
 @dataclass
 class Pin:
     name: str
@@ -35,7 +39,7 @@ class Pin:
 @dataclass
 class Cell:
     folder: str
-    kind: str            # logic | tap | fill
+    kind: str            # logic | tie | tap | fill
     pins: list
     function: dict = field(default_factory=dict)   # output pin -> Liberty expression
     description: str = ""
@@ -44,6 +48,12 @@ class Cell:
     @property
     def name(self) -> str:
         return cell_name(self.folder)
+
+    @property
+    def has_devices(self) -> bool:
+        """Logic and tie cells hold transistors (drawn, extracted, compared by LVS, characterised);
+        tap and fill cells hold none."""
+        return self.kind in DEVICE_KINDS
 
     @property
     def inputs(self) -> list:
@@ -71,14 +81,17 @@ class Cell:
             yield dict(zip(self.inputs, bits))
 
 
-_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|^()*+'])")
+_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()*+'])")
 
 
 def eval_expr(expr: str, values: dict) -> int:
-    """Evaluate a Liberty function ('!A', 'A&B', 'A^B', '(A B)|C') over 0/1 values."""
+    """Evaluate a Liberty function ('!A', 'A&B', 'A^B', '(A B)|C', the constants '1' and '0' of a
+    tie cell) over 0/1 values."""
     py = []
     for tok in _TOKEN.findall(expr):
-        if tok in values:
+        if tok in ("0", "1"):
+            py.append(f"({tok})")
+        elif tok in values:
             py.append(f"({int(values[tok])})")
         elif tok in ("!",):
             py.append(" 1^")

@@ -203,8 +203,8 @@ def cell_rule_reasons(lay: kdb.Layout, top: kdb.Cell, cell: Cell, devices: int) 
     why = []
     if cell.kind in ("tap", "fill") and devices:
         why.append(f"{cell.kind} cell has {devices} gates drawn; it must have none")
-    if cell.kind == "logic" and devices == 0:
-        why.append("logic cell with no gate drawn")
+    if cell.has_devices and devices == 0:
+        why.append(f"{cell.kind} cell with no gate drawn")
     if cell.kind != "tap" and not region(lay, top, "tap").is_empty():
         why.append(f"{cell.kind} cell has tap (65/44) shapes; taps live only in the tap cell")
     got, want = labels(lay, top), set(cell.pin_names)

@@ -17,7 +17,7 @@ from .onmetal import read_gds
 TCL = Path(__file__).resolve().parent.parent / "tcl" / "magic_lef.tcl"
 LOG = "magic_lef.log"
 # LEF CLASS by the cell's kind (cell.yaml), and the macro symmetry (the row flips in x and y)
-LEF_CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+LEF_CLASS = {"logic": "CORE", "tie": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 SYMMETRY = "X Y"
 
 

@@ -414,12 +414,12 @@ def tap_tie_check(sandwich: Path, sandwich_top: str, lone: Path, cell_name: str,
 
 
 def tap_tie(ctx) -> Verdict:
-    """The tap sandwiches tit_<folder> of the logic cells of ctx.cells (of ctx.cells_dir when
+    """The tap sandwiches tit_<folder> of the cells with devices (logic and tie) of ctx.cells (of ctx.cells_dir when
     ctx.cells holds none), drawn by carecomp.layout.build.arrays into BUILD/tap_tie/arrays/ (a
     private copy: the gds step's BUILD/arrays/ is not rewritten here)."""
     from ..cells import all_cells
-    logic = [c for c in ctx.cells if c.kind == "logic"] or \
-        [c for c in all_cells(ctx.cells_dir) if c.kind == "logic"]
+    logic = [c for c in ctx.cells if c.has_devices] or \
+        [c for c in all_cells(ctx.cells_dir) if c.has_devices]
     taps = [c for c in ctx.cells if c.kind == "tap"] or [c for c in all_cells(ctx.cells_dir) if c.kind == "tap"]
     if not logic:
         return fail(STEP, TAP_STEP_SUBJECT, "no logic cell to check the tap tie with")

@@ -13,6 +13,8 @@ measure, and a singular matrix (a node with no DC path: a cut net) fail the cell
 ngspice process per corner per cell, one thread each, ctx.jobs of them at a time. The Verilog model (cells/<folder>/<name>.v) is run
 once with iverilog over the same vectors and must give cell.evaluate's outputs.
 
+Tie cells (kind tie): the DC test under load of carecomp.sim.tie.
+
 Cells with no logic (kind tap or fill): VPWR at vdd, VGND at 0 (VPB tied to VPWR and VNB to
 VGND when the netlist has them), `.op` at each corner; the current drawn from VPWR must be under
 tolerances.dc_current_max_a at both corners.
@@ -344,6 +346,12 @@ def _prepare(ctx, cell: Cell) -> _Job:
                                 f"(outputs {cell.outputs}, functions for {sorted(cell.function)})")
             job.seq = sequence(cell)
             job.verilog = verilog_check(cell, job.seq, ctx.cell_dir(cell) / "sim" / "verilog")
+        elif cell.kind == "tie":                  # the DC test under load (carecomp.sim.tie)
+            from . import tie
+            tie.expected(cell)
+            tie.load_current_a()
+            job.seq = [{}]
+            job.verilog = verilog_check(cell, job.seq, ctx.cell_dir(cell) / "sim" / "verilog")
         elif cell.kind not in ("tap", "fill"):
             raise ToolError(f"{cell.name}: unknown kind {cell.kind!r}")
     except ToolError as e:
@@ -427,6 +435,10 @@ def run(ctx) -> list:
                 if job.cell.kind == "logic":
                     job.futures[c] = pool.submit(_guard, simulate_levels, job.cell, job.netlist, job.subckt,
                                                  job.nodes, c, job.seq, rundir)
+                elif job.cell.kind == "tie":
+                    from . import tie
+                    job.futures[c] = pool.submit(_guard, tie.simulate, job.cell, job.netlist, job.subckt,
+                                                 job.nodes, c, rundir)
                 else:
                     job.futures[c] = pool.submit(_guard, simulate_dc, job.cell, job.netlist, job.subckt,
                                                  job.nodes, c, rundir)
@@ -437,6 +449,9 @@ def run(ctx) -> list:
                 verdicts.append(fail(STEP, job.cell.name, job.error, str(rundir)))
             elif job.cell.kind == "logic":
                 verdicts.append(_logic_verdict(job, corner_names, rundir))
+            elif job.cell.kind == "tie":
+                from . import tie
+                verdicts.append(tie.verdict(job, corner_names, rundir))
             else:
                 verdicts.append(_dc_verdict(job, corner_names, rundir))
     return verdicts

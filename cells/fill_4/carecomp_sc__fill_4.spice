@@ -1,0 +1,4 @@
+* carecomp_sc__fill_4: 4-site filler. Written from the circuit, not extracted from the layout.
+* No devices: rails, n-well (VPB) and substrate (VNB) only, each its own port.
+.subckt carecomp_sc__fill_4 VGND VNB VPB VPWR
+.ends
