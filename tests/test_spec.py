@@ -219,6 +219,8 @@ def md_limits(text: str) -> dict:
         "lef_grid_um": _num(row("LEF regeneration"), rf"{N} nm grid", "LEF grid") / 1000,
         "output_margin_frac": _pct(row("post-extraction output level"), "output level")[0] / 100,
         "dc_current_max_a": _num(row("DC current"), rf"under {N} nA", "DC current") * 1e-9,
+        "tie.margin_frac": _pct(row("tie cell DC test"), "tie cell DC test"),
+        "tie_load_current_a": _num(row("tie cell DC test"), rf"sinks {N} uA", "tie load current") * 1e-6,
         "netgen_wl_rel": _pct(row("netgen W/L tolerance"), "netgen W/L")[0] / 100,
         "kitxor.near_copy_ratio": _pct(kit, "not a kit cell")[0] / 100,
         "kitxor.layers": re.search(r"\bon ([\w, ]+?), in any", kit).group(1).replace(" ", "").split(","),
@@ -237,14 +239,18 @@ def limits_diffs(md: dict, y: dict) -> list:
         "kitxor.near_copy_ratio": y["kitxor"]["near_copy_ratio"], "kitxor.layers": list(y["kitxor"]["layers"]),
         "kitxor.orientations": 8, "ci.max_minutes": y["ci"]["max_minutes"],
     }
+    want["tie.margin_frac"] = [100 * t["output_margin_frac"]] * 2         # HI and LO, in %
     want.update({k: t[k] for k in ("liberty_regen_rel", "liberty_regen_abs_ns", "resim_rel", "resim_abs_ns",
                                     "liberty_check_cap_rel", "liberty_check_energy_rel",
                                     "liberty_check_leakage_rel", "lef_grid_um", "output_margin_frac",
-                                    "dc_current_max_a", "netgen_wl_rel", "sta_spice_rel")})
+                                    "dc_current_max_a", "netgen_wl_rel", "sta_spice_rel", "tie_load_current_a")})
     out = []
     for k, w in want.items():
         g = md[k]
-        same = g == w if isinstance(w, (str, list)) else math.isclose(float(g), float(w), rel_tol=1e-9)
+        if isinstance(w, list) and w and isinstance(w[0], float):
+            same = len(g) == len(w) and all(math.isclose(a, b, rel_tol=1e-9) for a, b in zip(g, w))
+        else:
+            same = g == w if isinstance(w, (str, list)) else math.isclose(float(g), float(w), rel_tol=1e-9)
         if not same:
             out.append(f"{k}: specification.md {g!r} vs docs/spec.yaml {w!r}")
     for k in ("min_setup_slack_ns", "min_hold_slack_ns"):
@@ -264,6 +270,9 @@ def test_limits_and_tolerances_match_the_specification():
     ("within 10 % of its rail", "within 20 % of its rail", "output_margin_frac"),
     ("XOR area under 5 % of", "XOR area under 4 % of", "kitxor.near_copy_ratio"),
     ("| netgen W/L tolerance | 1 %", "| netgen W/L tolerance | 2 %", "netgen_wl_rel"),
+    ("sources and LO sinks 10 uA", "sources and LO sinks 20 uA", "tie_load_current_a"),
+    ("HI within 10 % of VPWR", "HI within 15 % of VPWR", "tie.margin_frac"),
+    ("LO within 10 % of VGND at both", "LO within 5 % of VGND at both", "tie.margin_frac"),
 ])
 def test_a_changed_limit_in_the_specification_text_fails(old, new, key):
     md = SPEC_MD.read_text()
@@ -279,6 +288,14 @@ def test_a_changed_limit_in_spec_yaml_fails():
     y["sta"]["min_hold_slack_ns"] = 0.01
     d = limits_diffs(md_limits(SPEC_MD.read_text()), y)
     assert len(d) == 2 and d[0].startswith("liberty_regen_rel") and "min_hold_slack_ns" in d[1], d
+
+
+def test_a_changed_tie_current_in_spec_yaml_fails():
+    import copy
+    y = copy.deepcopy(spec.spec())
+    y["tolerances"]["tie_load_current_a"] = 2.0e-5
+    d = limits_diffs(md_limits(SPEC_MD.read_text()), y)
+    assert len(d) == 1 and d[0].startswith("tie_load_current_a"), d
 
 
 def test_bench_conditions_and_liberty_indices_match_the_specification():

@@ -1,10 +1,11 @@
 // spine: the small block routed by carecomp.block.flow; it uses every logic cell of the library
-// (inv_2, buf_4) in buffer/inverter chains and fan-outs, every input and output on a port.
+// (inv_2, buf_4) in buffer/inverter chains and fan-outs, and the tie cell (tie_1) driving two
+// constant outputs, every input and output on a port.
 // Tap and fill cells are added by OpenROAD (tapcell, filler_placement); power is connected
 // by the PDN (VPWR/VPB to VPWR, VGND/VNB to VGND).
-module spine (a0, a1, a2, a3, a4, a5, y0, y1, y2, y3, y4, y5, y6, y7, y8, y9, y10);
+module spine (a0, a1, a2, a3, a4, a5, y0, y1, y2, y3, y4, y5, y6, y7, y8, y9, y10, hi, lo);
   input  a0, a1, a2, a3, a4, a5;
-  output y0, y1, y2, y3, y4, y5, y6, y7, y8, y9, y10;
+  output y0, y1, y2, y3, y4, y5, y6, y7, y8, y9, y10, hi, lo;
   wire   c0_n0, c0_n1, c0_n2, c0_n3, c1_n0, c1_n1, c1_n2, c1_n3, c1_n4, c4_n0, c4_n1, c4_n2, c4_n3, c4_n4, c4_n5, c4_n6, c5_n0, c5_n1, c5_n2, c5_n3, f2_m0, f2_m1, f2_m2, f2_m3, f2_n, f3_m0, f3_m1, f3_m2, f3_n;
   carecomp_sc__inv_2 c0_u0 (.A(a0), .Y(c0_n0));
   carecomp_sc__inv_2 c0_u1 (.A(c0_n0), .Y(c0_n1));
@@ -46,4 +47,5 @@ module spine (a0, a1, a2, a3, a4, a5, y0, y1, y2, y3, y4, y5, y6, y7, y8, y9, y1
   carecomp_sc__inv_2 c5_u2 (.A(c5_n1), .Y(c5_n2));
   carecomp_sc__inv_2 c5_u3 (.A(c5_n2), .Y(c5_n3));
   carecomp_sc__buf_4 c5_u4 (.A(c5_n3), .X(y10));
+  carecomp_sc__tie_1 t0 (.HI(hi), .LO(lo));
 endmodule

@@ -63,7 +63,7 @@ def layout_figures(layout: Path, top: str, cells: list) -> tuple:
     count: dict = {}
     for e in sub.of_kind("X"):
         count[e.model] = count.get(e.model, 0) + 1
-    logic = {m: n for m, n in count.items() if kinds.get(m.lower()) == "logic"}
+    logic = {m: n for m, n in count.items() if kinds.get(m.lower()) in ("logic", "tie")}   # cells with devices
     empty = sum(n for m, n in count.items() if kinds.get(m.lower()) in ("tap", "fill"))
     figs = {"layout_instances": sum(logic.values()), "layout_taps_fills": empty,
             "layout_transistors": _flat_transistors(top, subs)}

@@ -164,6 +164,16 @@ def tech_alias(rundir: Path, tlef: Path) -> Path:
     return link
 
 
+def widest_first(fills: list, lef: Path) -> list:
+    """The fill masters ordered by their LEF width, widest first (as the kit's flows list them for
+    filler_placement), equal widths by name; a fill missing from the LEF is a ToolError."""
+    sizes = lef_sizes(lef)
+    missing = [f for f in fills if f not in sizes]
+    if missing:
+        raise ToolError(f"fill cells not in {lef}: {missing}")
+    return sorted(fills, key=lambda f: (-sizes[f][0], f))
+
+
 def run(rundir: Path, tlef: Path, lef: Path, lib: Path, verilog: Path, sdc: Path, top: str, tap: str,
         fill: str) -> dict:
     """Run pnr.tcl in rundir; return the parsed results plus the floorplan and output paths."""
@@ -176,6 +186,7 @@ def run(rundir: Path, tlef: Path, lef: Path, lib: Path, verilog: Path, sdc: Path
             raise ToolError(f"block input missing: {p}")
     fp = plan(verilog, lef)
     tlef = tech_alias(rundir, tlef)
+    fill = " ".join(widest_first(fill.split(), lef))
     env = environment(fp, tlef, lef, lib, verilog, sdc, top, tap, fill)
     p = tools.run(["openroad", "-no_init", "-exit", str(TCL)], rundir, "pnr.log", env=env)
     text = (rundir / "pnr.log").read_text()

@@ -12,7 +12,7 @@ are bound as the PDN connects them: pins of use power (VPWR, VPB) to VPWR, pins 
 
 What the reader takes, and nothing more: `module <top> (<ports>);`, `input`/`output`/`inout`/`wire`
 lists of scalar names, instances `<cell> <name> (.<PIN>(<net>), ...);` of the library's logic
-cells, `endmodule`, and // or /* */ comments. Anything else raises SourceError naming the
+and tie cells, `endmodule`, and // or /* */ comments. Anything else raises SourceError naming the
 statement: another module, a vector, a constant, an assign, an escaped name, a positional
 connection, an unknown cell or pin, a signal pin left unconnected (missing or `.A()`), a pin
 connected twice, a supply pin connected in the source (the PDN connects them), a tap or fill cell
@@ -131,7 +131,7 @@ def _instance(s: str, cells: dict) -> tuple:
     cell = cells.get(cname)
     if cell is None:
         raise SourceError(f"instance {inst}: unknown cell {cname!r} (the library has {sorted(cells)})")
-    if cell.kind != "logic":
+    if not cell.has_devices:                       # logic and tie cells only
         raise SourceError(f"instance {inst}: {cname} is a {cell.kind} cell (OpenROAD places taps and fills)")
     conn: dict = {}
     for part in [p.strip() for p in body.split(",")]:

@@ -203,7 +203,7 @@ def characterise(ctx, cors: list) -> tuple:
     Returns (char {corner: {cell: entry}}, bench {corner: {cell: result}}, errors {(cell, corner): reason})."""
     errors = {}
     jobs_char, jobs_bench = [], []
-    logic = [c for c in ctx.cells if c.kind == "logic"]
+    logic = [c for c in ctx.cells if c.has_devices]          # logic and tie cells
     for cell in logic:
         rundir = ctx.cell_dir(cell) / "liberty"
         try:
@@ -239,7 +239,7 @@ def regenerate(ctx, cors: list) -> tuple:
             for cor in cors:
                 errors.setdefault((cell.name, cor.name), str(e))
     for cor in cors:
-        ok = [c for c in ctx.cells if c.name in widths and (c.kind != "logic" or c.name in char[cor.name])]
+        ok = [c for c in ctx.cells if c.name in widths and (not c.has_devices or c.name in char[cor.name])]
         lib_path(out, cor).write_text(lib_text(cor, ok, char[cor.name], widths))
         (out / f"char_{cor.name}.json").write_text(json.dumps(char[cor.name], indent=1, sort_keys=True))
         (out / f"bench_{cor.name}.json").write_text(json.dumps(bres[cor.name], indent=1, sort_keys=True))
@@ -276,16 +276,16 @@ def gate_cell(cell: Cell, cor: B.Corner, committed: LF.Group | None, regenerated
     figs["regen_diffs"] = len(d)
     probs += [f"(a) {x}" for x in d[:20]] + ([f"(a) ... {len(d) - 20} more"] if len(d) > 20 else [])
     probs += [f"(e) {x}" for x in area_diffs(committed, cell, cells_dir)]
-    if cell.kind == "logic":
+    if cell.has_devices:
         if bres is None:
             raise ToolError("no check-bench result")
         probs += [f"(b/c) {x}" for x in bench_checks(cell, committed, bres, figs)]
         tables = LF.cells_of(regenerated)[cell.name] if cell.name in LF.cells_of(regenerated) else None
-        if tables is not None:
+        if tables is not None and cell.inputs:                # a tie cell has no timing arc
             figs["worst_delay_ns"] = round(greatest(
                 x for p in tables.sub("pin") for t in p.sub("timing") for k in ("cell_rise", "cell_fall")
                 for row in LF.table(t, k).values for x in row), 6)
-        if cor.name == "tt":
+        if cor.name == "tt" and cell.kind == "logic":        # a tie cell's model has no specify block
             vfile = Path(cells_dir) / cell.folder / f"{cell.name}.v"
             probs += [f"(d) {x}" for x in specify_diffs(vfile, specify_text(committed, cell))]
     return Verdict(STEP, subject, not probs, figs, report, probs)

@@ -58,7 +58,7 @@ def char_jobs(build: Path, cells: list, cors: list, rundir_of) -> list:
     conv = B.lib_conventions()
     jobs = []
     for cell in cells:
-        if cell.kind != "logic":
+        if not cell.has_devices:                  # logic and tie cells; taps and fills have no figures
             continue
         net = B.cell_netlist(build, cell, "delay")
         if B.cell_netlist(build, cell, "leakage") != net:
@@ -88,7 +88,7 @@ def collect(cells: list, cors: list, jobs: list) -> dict:
     by_tag = {j.tag: j for j in jobs}
     res = {cor.name: {} for cor in cors}
     for cell in cells:
-        if cell.kind != "logic":
+        if not cell.has_devices:                  # logic and tie cells; taps and fills have no figures
             continue
         for cor in cors:
             entry = {"arcs": [], "caps": [], "leakage": {}}

@@ -147,9 +147,10 @@ def lib_text(cor: B.Corner, cells: list, char: dict, widths: dict) -> str:
         w.raw(f"index_2 ({LF.q(', '.join(LF.f6(x) for x in conv['loads']))});")
         w.close()
     for cell in sorted(cells, key=lambda c: c.name):
-        if cell.kind == "logic" and cell.name not in char:
+        if cell.has_devices and cell.name not in char:
             continue                                      # failed to characterise: left out
-        write_cell(w, cell, char.get(cell.name), widths[cell.name], f"delay_{n1}x{n2}", f"energy_{n1}x{n2}")
+        write_cell(w, cell, char.get(cell.name), widths[cell.name], f"delay_{n1}x{n2}", f"energy_{n1}x{n2}",
+                   cor.vdd)
     w.close()
     return w.text()
 
@@ -158,18 +159,31 @@ PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "
 PG_BIAS = {"VPWR": "VPB", "VGND": "VNB"}
 
 
-def write_cell(w: LF.Writer, cell: Cell, entry: dict | None, width: float, dtmpl: str, etmpl: str) -> None:
+def tie_leak_floor_nw(gmin_s: float, vdd: float) -> float:
+    """The least leakage the leakage .op resolves: one gmin conductance across the supply,
+    gmin x vdd^2, in nW. A tie cell has no channel path from VPWR to VGND (each output's device ends
+    on the output, each gate-holding device is diode-connected), so its .op reads a residue of the
+    gmin conductances, under this floor and of either sign; it is written as 0."""
+    return gmin_s * vdd * vdd * 1e9
+
+
+def write_cell(w: LF.Writer, cell: Cell, entry: dict | None, width: float, dtmpl: str, etmpl: str,
+               vdd: float = 0.0) -> None:
     conv = B.lib_conventions()
     w.open(f"cell ({LF.q(cell.name)})")
     w.attr("area", LF.f6(area_um2(width)))
     pg = [p.name for p in cell.pins if not p.is_signal]
-    if cell.kind != "logic":
+    if not cell.has_devices:
         w.attr("dont_touch", "true")
         w.attr("dont_use", "true")
     else:
         leak = entry["leakage"]
-        w.attr("cell_leakage_power", LF.f6(statistics.fmean(leak.values())))
-        for when in sorted(leak):
+        mean = statistics.fmean(leak.values())
+        if not cell.inputs and abs(mean) < tie_leak_floor_nw(conv["gmin"], vdd):
+            mean = 0.0                                    # a tie cell's leakage under the .op's resolution
+        w.attr("cell_leakage_power", LF.f6(mean))
+        # a tie cell (no inputs) has one state: cell_leakage_power alone, as the kit's conb_1
+        for when in (sorted(leak) if cell.inputs else []):
             w.open("leakage_power ()")
             w.attr("when", LF.q(when))
             w.attr("value", LF.f6(leak[when]))
@@ -183,7 +197,7 @@ def write_cell(w: LF.Writer, cell: Cell, entry: dict | None, width: float, dtmpl
         if p in ("VPB", "VNB"):
             w.attr("physical_connection", LF.q("device_layer"))
         w.close()
-    if cell.kind != "logic":
+    if not cell.has_devices:
         w.close()
         return
     for pin in sorted(cell.inputs):

@@ -161,6 +161,9 @@ def plan_jobs(build: Path, cell: Cell, cors: list, rundir: Path, nets: tuple | N
                 runs += [Run("leak", s) for s in P.input_states(cell)]
             if runs:
                 jobs.append(Job(cell, cor, rc, rundir / f"check_{cor.name}_rc_{pin}", runs, ("rc", cor.name, pin)))
+        if not cell.inputs:                # a tie cell: its one static state's leakage, nothing to ramp
+            jobs.append(Job(cell, cor, rc, rundir / f"check_{cor.name}_rc", [Run("leak", {})], ("rc", cor.name)))
+            continue
         runs = [Run("cap", s, pin, point=pts[0]) for pin in cell.inputs for s in P.pin_states(cell, pin)]
         jobs.append(Job(cell, cor, pex, rundir / f"check_{cor.name}_pex", runs, ("pex", cor.name)))
     for j in jobs:

@@ -76,6 +76,39 @@ def _arc_checks(lc, rel: str, out: str, pts: dict, probs: list, figs: dict) -> N
             probs.append(f"{name}: Liberty {t.attr('timing_sense')} vs measured {bv['sense']}")
 
 
+def leak_floor_nw() -> float:
+    """The least leakage an .op at liberty.leakage_gmin_s resolves: one gmin across the greatest
+    supply of the corners, gmin x vdd^2, in nW."""
+    gmin = float(specmod.spec()["liberty"]["leakage_gmin_s"])
+    vdd = P.worst([c.vdd for c in P.corners()])
+    return gmin * vdd * vdd * 1e9
+
+
+def tie_leakage_checks(lc, bres: dict, figs: dict) -> list:
+    """A cell with no inputs (a tie): cell_leakage_power alone, no leakage_power group. A bench
+    reading under leak_floor_nw() (a residue of the gmin conductances: the tie has no channel path
+    from VPWR to VGND) needs the Liberty's 0; a reading at or over it, the usual relative check."""
+    probs = []
+    if lc.sub("leakage_power"):
+        probs.append("leakage_power groups in a cell with no inputs (cell_leakage_power holds its one state)")
+    leak = bres.get("leakage", {})
+    v = lc.attr("cell_leakage_power")
+    if len(leak) != 1 or "cell_leakage" not in bres:
+        return probs + [f"check bench: leakage of {len(leak)} states, not the one state of a cell with no inputs"]
+    if v is None:
+        return probs + ["cell_leakage_power: missing from the Liberty"]
+    floor, bench = leak_floor_nw(), float(bres["cell_leakage"])
+    figs["leak_floor_nW"] = float(f"{floor:.4g}")
+    if abs(bench) < floor:
+        figs["cell_leakage_power"], figs["cell_leakage_power_bench"] = float(v), float(f"{bench:.4g}")
+        if float(v) != 0.0:
+            probs.append(f"cell_leakage_power: Liberty {float(v):.6g} nW, but the check bench reads {bench:.4g} nW, "
+                         f"under the .op's floor {floor:.4g} nW: it must be written as 0")
+    else:
+        check_value("cell_leakage_power", float(v), bench, tol("liberty_check_leakage_rel"), 0.0, probs, figs)
+    return probs
+
+
 def bench_checks(cell: Cell, lib: LF.Group, bres: dict, figs: dict) -> list:
     """Every problem of one cell's committed Liberty against the bench at one corner."""
     probs = []
@@ -111,6 +144,8 @@ def bench_checks(cell: Cell, lib: LF.Group, bres: dict, figs: dict) -> list:
                 continue
             check_value(f"{ipin}.{attr}", float(v), bval, crel, 0.0, probs, figs)
     lrel = tol("liberty_check_leakage_rel")
+    if not cell.inputs:        # a tie cell: one state, written as cell_leakage_power alone (as the kit's conb_1)
+        return probs + tie_leakage_checks(lc, bres, figs) + output_limit_checks(cell, lc)
     bench_leak = {tuple(sorted(parse_when(w, cell.inputs).items())): (w, v) for w, v in bres.get("leakage", {}).items()}
     want_states = {tuple(sorted(s.items())) for s in P.input_states(cell)}
     if set(bench_leak) != want_states:
@@ -139,7 +174,12 @@ def bench_checks(cell: Cell, lib: LF.Group, bres: dict, figs: dict) -> list:
         probs.append("cell_leakage_power: missing from the Liberty or the bench")
     else:
         check_value("cell_leakage_power", float(v), bres["cell_leakage"], lrel, 0.0, probs, figs)
-    # greatest values written: max_transition from the SDC, max_capacitance the largest load index
+    return probs + output_limit_checks(cell, lc)
+
+
+def output_limit_checks(cell: Cell, lc) -> list:
+    """Greatest values written: max_transition from the SDC, max_capacitance the largest load index."""
+    probs = []
     for out in cell.outputs:
         p = LF.pin_of(lc, out)
         mt, sdc = p.attr("max_transition"), float(specmod.spec()["sdc"]["max_transition_ns"])

@@ -88,6 +88,25 @@ timing_sense (from the measured output direction), the input capacitances, each 
 state and cell_leakage_power. Each check must also be tight enough to catch a factor of 2 at
 the point it checks, or it fails.
 
+## Tie cell
+
+tie_1 (pins VGND VNB VPB VPWR HI LO, as the kit's conb_1) has no inputs and no logic. Each output is
+driven by one device whose gate is held by a diode-connected device of the other type: a pfet from
+VPWR to HI gated by a node that a diode-connected nfet holds at VGND, and an nfet from LO to VGND
+gated by a node that a diode-connected pfet holds at VPWR (4 devices). Neither gate depends on an
+output, so a load on HI or LO cannot flip the cell, which a cross-coupled pair (HI gating the LO
+nfet, LO gating the HI pfet) can do under a load to the opposite rail. The sim step runs a DC test
+instead of the functional one: at each corner, with HI sourcing and LO sinking
+tolerances.tie_load_current_a (10 uA) at once, HI must lie within tolerances.output_margin_frac
+(10 %) of VPWR and LO within it of VGND (the level rule of every logic output). A tie drives gate
+inputs (picoamperes of gate leakage each) and diffusion inputs (junction leakage, nanoamperes at
+100 C); 10 uA is over a thousand times the DC current of any fan-out it is given. Its Liberty has
+pins HI (function "1") and LO (function "0"), no timing arcs and cell_leakage_power alone, as the
+kit's conb_1. Having no channel path from VPWR to VGND, its leakage .op reads a residue of the gmin
+conductances under gmin x vdd^2 (3.24e-7 nW at 1.80 V), of either sign; such a reading is written
+as 0, and the Liberty gate requires 0 while its own bench also reads under that floor (the usual
+5 % otherwise).
+
 ## Beside the kit
 
 `python -m carecomp.beside --build BUILD` (run by `make flow`) puts each logic cell beside its
@@ -136,6 +155,7 @@ capacitance and port-to-device resistance, for ours and the kit's cells alike.
 | LEF regeneration | exact on the 5 nm grid |
 | post-extraction output level | within 10 % of its rail at the end of each window |
 | DC current of a cell with no logic | under 1 nA at either corner |
+| tie cell DC test | HI within 10 % of VPWR and LO within 10 % of VGND at both corners, while HI sources and LO sinks 10 uA at once |
 | netgen W/L tolerance | 1 % (the kit setup's) |
 | not a kit cell | no kit cell equal, or with XOR area under 5 % of the union area on diff, poly, li1, met1, in any of 8 orientations (kit cells whose per-layer areas alone put the ratio at 5 % or more are not XORed) |
 | characterisation settling | every output ends each half of a characterisation run within 2 % of vdd of its rail |
