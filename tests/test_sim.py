@@ -69,9 +69,9 @@ def test_built_cells_pass():
         v = Verdict.read(f)
         assert v.passed, v.line()
         for c in CORNERS:
-            key = f"{c}_worst_margin_v" if cell.kind == "logic" else f"{c}_current_a"
+            key = {"logic": f"{c}_worst_margin_v", "tie": f"{c}_HI_v"}.get(cell.kind, f"{c}_current_a")
             assert key in v.figures, (cell.name, key, v.figures)
-        if cell.kind == "logic":
+        if cell.kind in ("logic", "tie"):           # the tie's DC test: tests/test_tie_fill.py
             assert v.figures["verilog"] == "match"
             assert v.figures["worst_margin_v"] >= 0
         else:

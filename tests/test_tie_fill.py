@@ -22,7 +22,7 @@ from carecomp.cells import all_cells, eval_expr, load
 from carecomp.char import libfile as LF
 from carecomp.char.check import judge as J
 from carecomp.flow import Context, verdict_path
-from carecomp.sim import ngspice, postext, tie
+from carecomp.sim import postext, tie
 from carecomp.tech import ToolError
 from carecomp.verdict import Verdict
 from conftest import BUILD as BUILD_DIR
@@ -316,6 +316,5 @@ def test_built_block_places_every_fill_and_the_tie():
     for f in ("fill_8", "fill_4", "fill_2", "fill_1"):
         assert v.figures.get(f"n_{f}", 0) > 0, (f, v.figures)
     assert v.figures.get("n_tie_1") == 1, v.figures
-    log = (BUILD_DIR / "block" / "pnr" / "pnr.log").read_text()
-    assert "carecomp_sc__fill_8 carecomp_sc__fill_4 carecomp_sc__fill_2 carecomp_sc__fill_1" in log \
-        or all(f"carecomp_sc__{f}" in log for f in ("fill_8", "fill_4", "fill_2", "fill_1"))
+    src = Verdict.read(verdict_path(BUILD_DIR, "block", "spine.lvs_source"))
+    assert src.passed and src.figures["layout_n_tie_1"] == src.figures["source_n_tie_1"] == 1, src.line()
