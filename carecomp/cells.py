@@ -40,6 +40,8 @@ class Cell:
     function: dict = field(default_factory=dict)   # output pin -> Liberty expression
     description: str = ""
     path: Path = None
+    complement: dict = field(default_factory=dict)      # pin -> its partner: the cell assumes pin = !partner
+    diffusion_inputs: list = field(default_factory=list)  # input pins that drive diffusion, not only gates
 
     @property
     def name(self) -> str:
@@ -66,9 +68,12 @@ class Cell:
         return {o: eval_expr(e, values) for o, e in self.function.items()}
 
     def vectors(self):
-        """Every input vector, in binary counting order."""
+        """Every input vector, in binary counting order; with `complement`, only the vectors in
+        which each such pin is the inverse of its partner."""
         for bits in itertools.product((0, 1), repeat=len(self.inputs)):
-            yield dict(zip(self.inputs, bits))
+            vec = dict(zip(self.inputs, bits))
+            if all(vec[p] != vec[q] for p, q in self.complement.items()):
+                yield vec
 
 
 _TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|^()*+'])")
@@ -81,7 +86,7 @@ def eval_expr(expr: str, values: dict) -> int:
         if tok in values:
             py.append(f"({int(values[tok])})")
         elif tok in ("!",):
-            py.append(" 1^")
+            py.append("~")        # unary: binds tighter than & | ^ (the low bit is the inverse)
         elif tok in ("&", "*"):
             py.append("&")
         elif tok in ("|", "+"):
@@ -101,7 +106,9 @@ def load(folder: str, cells_dir: Path = CELLS_DIR) -> Cell:
     data = yaml.safe_load(y.read_text())
     pins = [Pin(**p) for p in data["pins"]]
     return Cell(folder=folder, kind=data["kind"], pins=pins, function=data.get("function") or {},
-                description=data.get("description", ""), path=d)
+                description=data.get("description", ""), path=d,
+                complement=dict(data.get("complement") or {}),
+                diffusion_inputs=list(data.get("diffusion_inputs") or []))
 
 
 @lru_cache(maxsize=None)
