@@ -13,10 +13,10 @@
 *   n/p 0.64/0.96: 322 / 370    0.64/1.26: 295 / 336    0.84/1.26: 274 / 313
 * Energy drawn by the inv_2 drivers over the sweep's five output transitions: 0.602 pJ at 0.42/0.63,
 * 0.625 pJ at 0.64/0.96, 0.641 pJ at 0.84/1.26 (mostly the 58 fF load).
-* Chosen 0.64/0.96: 25 % less worst delay than the start point (322 against 427 ps at tt) for 4 % more
-* energy; these are the widest devices whose single-strip rows keep one contact per column clear of the
-* A1 wire that runs under the nfet row (nfet) and keep the pfet row below 2.81 um (pfet), and the next
-* size up (0.84/1.26) gains only 15 % more.
+* Chosen 0.64/0.96: 25 % less worst delay than the start point (322 against 427 ps at tt, 370 against
+* 518 ps at ss) for 4 % more energy, pfet/nfet held at 1.5; it is the largest swept size whose nfet row
+* (0.555 to 1.195 um) stays above A1's li1 bar under it (top at 0.47 um) in the four-site layout, and
+* the next size swept (0.84/1.26) would take 15 % more off at tt with a pfet row reaching 3.105 um.
 * Bodies: pfets on VPB, nfets on VNB.
 .subckt carecomp_sc__mux2tg_1 A0 A1 S SN VGND VNB VPB VPWR X
 * TG1 (A1 when S=1)
