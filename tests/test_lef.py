@@ -502,3 +502,116 @@ def test_pin_on_metal_limit_each_side(edge):
             assert any(f"PIN {pin}/{lay}" in r for r in why), why
         else:
             assert areas[f"{pin}/{lay}"] == 0 and not why, why
+
+
+# ------------------------------------------------------------------ (d) signal pins on the pin layer alone
+
+from carecomp.lef import pinlayer  # noqa: E402
+
+MET1_CASE = ROOT / "tests" / "cases" / "lef" / "mux2tg_1_a0_on_met1.lef"
+
+
+def committed_text(folder: str) -> str:
+    return check.committed_lef(ROOT / "cells", load(folder, ROOT / "cells")).read_text()
+
+
+def layer_reasons(text: str, folder: str = CELL) -> list:
+    c = load(folder, ROOT / "cells")
+    return pinlayer.reasons(diff.parse_lef(text)[c.name], c)
+
+
+def test_pin_layer_is_the_rule_table_s():
+    from carecomp.tech import template
+    assert pinlayer.pin_layer() == template()["pin_layer"] == "li1"
+
+
+@pytest.mark.parametrize("folder", [c.folder for c in all_cells(ROOT / "cells")])
+def test_committed_lefs_have_signal_pins_on_li1_only(folder):
+    """Every committed cell LEF (inv_2 and buf_4 among them) passes (d); power pins on met1 and
+    the body pins on the wells are not signal pins."""
+    assert layer_reasons(committed_text(folder), folder) == []
+
+
+@pytest.mark.parametrize("pin", ["A", "Y"])
+def test_signal_pin_moved_to_met1_fails(pin):
+    text = edit_pin(committed_text(CELL), pin, lambda b: b.replace("LAYER li1 ;", "LAYER met1 ;"))
+    r = layer_reasons(text)
+    assert any(f"PIN {pin} has PORT shapes on met1" in x for x in r), r
+    assert any(f"PIN {pin} has no PORT shape on li1" in x for x in r), r
+    assert all(f"PIN {pin} " in x for x in r), r          # the other pin is not blamed
+
+
+def test_signal_pin_with_an_extra_met1_port_fails():
+    """li1 kept, one met1 PORT added: the met1 shape alone fails the pin."""
+    def f(block):
+        return block.replace("    END\n", "    END\n    PORT\n      LAYER met1 ;\n"
+                             "        RECT 0.100 1.200 0.400 1.500 ;\n    END\n", 1)
+    r = layer_reasons(edit_pin(committed_text(CELL), "A", f))
+    assert r == ["PIN A has PORT shapes on met1: signal pins are on li1 only (rule table pin_layer)"], r
+
+
+def test_signal_pin_with_li1_only_passes():
+    """The same pin with its li1 PORT doubled (two PORTs, both li1) passes."""
+    def f(block):
+        m = re.search(r"    PORT\n.*?    END\n", block, re.S)
+        return block[:m.end()] + m.group(0) + block[m.end():]
+    text = edit_pin(committed_text(CELL), "A", f)
+    assert text.count("PORT") == committed_text(CELL).count("PORT") + 1
+    assert layer_reasons(text) == []
+
+
+def test_power_pin_on_li1_is_not_checked_here():
+    """VGND is a ground pin: its layer is the rail's, not the pin layer's (no reason from (d))."""
+    text = edit_pin(committed_text(CELL), "VGND", lambda b: b.replace("LAYER met1 ;", "LAYER li1 ;"))
+    assert layer_reasons(text) == []
+
+
+def test_pin_without_geometry_fails():
+    """A signal pin whose only LAYER has no shape: nothing on li1."""
+    text = edit_pin(committed_text(CELL), "Y", lambda b: re.sub(r"\n\s*RECT [^;]*;", "", b))
+    r = layer_reasons(text)
+    assert r == ["PIN Y has no PORT shape on li1 (rule table pin_layer)"], r
+
+
+def test_mux2tg_1_a0_on_met1_fails():
+    """mux2tg_1's first LEF (A0 joined on met1, its PORT on met1) fails; its other pins do not."""
+    r = pinlayer.check_file(MET1_CASE, load("mux2tg_1", ROOT / "cells"))
+    assert len(r) == 2 and all(x.startswith("PIN A0 ") for x in r), r
+
+
+@pytest.mark.parametrize("cut", ["END LIBRARY", "  END A"])
+def test_pin_layer_on_garbled_lef_raises(tmp_path, cut):
+    text = committed_text(CELL)
+    p = tmp_path / "x.lef"
+    p.write_text(text[:text.index(cut)])
+    with pytest.raises(diff.LefError, match="truncated LEF"):
+        pinlayer.check_file(p, cell())
+    with pytest.raises(diff.LefError, match="LEF file missing"):
+        pinlayer.check_file(tmp_path / "none.lef", cell())
+
+
+def test_rule_table_without_pin_layer_raises(monkeypatch):
+    from carecomp.tech import ToolError
+    monkeypatch.setattr(pinlayer, "template", lambda: {"grid": 0.005})
+    with pytest.raises(ToolError, match="no pin_layer"):
+        pinlayer.pin_layer()
+
+
+def test_gate_fails_a_committed_lef_with_a_met1_signal_pin(tmp_path):
+    """Through check_cell on the built inv_2: the committed LEF with Y on met1 fails with (d)."""
+    text = edit_pin(built_lef().read_text(), "Y", lambda b: b.replace("LAYER li1 ;", "LAYER met1 ;"))
+    v = gate(text, tmp_path)
+    assert not v.passed
+    assert any(r.startswith("pin layer: PIN Y has PORT shapes on met1") for r in v.reasons), v.reasons
+    assert not any(r.startswith("pin layer (regenerated LEF)") for r in v.reasons), v.reasons
+
+
+def test_gate_on_mux2tg_1_first_lef_fails(tmp_path):
+    """The step on the built mux2tg_1 GDS with its first LEF committed fails on A0's pin layer."""
+    c = load("mux2tg_1", ROOT / "cells")
+    gds = BUILD / "cells" / c.folder / f"{c.name}.gds"
+    if not gds.is_file():
+        pytest.fail(f"no built GDS {gds}: run `make flow` first")
+    v = check.check_cell(c, MET1_CASE, gds, tmp_path / "regen" / "x.lef")
+    assert not v.passed
+    assert any(r.startswith("pin layer: PIN A0 has PORT shapes on met1") for r in v.reasons), v.reasons

@@ -9,7 +9,9 @@ For each cell:
      net (carecomp.lef.onmetal);
  (c) the committed macro: SIZE and ORIGIN equal the GDS prBoundary, SITE the rule table's site,
      CLASS the kind's class, SYMMETRY and FOREIGN as written, every cell.yaml pin present with
-     its direction and use, and no other pin.
+     its direction and use, and no other pin;
+ (d) pin layer: every signal pin of the committed and of the regenerated LEF has PORT geometry
+     on the rule table's pin_layer and on no other layer (carecomp.lef.pinlayer).
 Any part that cannot run (missing file, Magic missing or failing, unparsed LEF) fails the cell.
 Then the regenerated LEFs of ctx.cells are merged into BUILD/lef/carecomp_sc.lef (for OpenROAD).
 """
@@ -23,7 +25,7 @@ from .. import spec
 from ..cells import Cell, all_cells
 from ..tech import ToolError, library
 from ..verdict import Verdict, fail
-from . import diff, merge, onmetal, write
+from . import diff, merge, onmetal, pinlayer, write
 
 STEP = "lef"
 
@@ -112,6 +114,14 @@ def check_cell(cell: Cell, committed: Path, gds: Path, regen: Path) -> Verdict:
         reasons += attribute_reasons(mine, cell, onmetal.pr_boundary(gds, cell.name), grid)
     except ToolError as e:
         reasons.append(f"attributes: {e}")
+    # (d) signal pins on the pin layer alone, in the committed LEF and in Magic's regenerated one
+    try:
+        layer = pinlayer.pin_layer()
+        reasons += [f"pin layer: {r}" for r in pinlayer.reasons(mine, cell, layer)]
+        if regen_macro is not None:
+            reasons += [f"pin layer (regenerated LEF): {r}" for r in pinlayer.reasons(regen_macro, cell, layer)]
+    except ToolError as e:
+        reasons.append(f"pin layer: {e}")
     return Verdict(STEP, cell.name, not reasons, figures, str(committed), reasons)
 
 
