@@ -16,7 +16,7 @@ import pytest
 from conftest import BUILD, ROOT
 from carecomp import spec
 from carecomp.cells import all_cells, load
-from carecomp.lef import check, diff, merge, write
+from carecomp.lef import check, diff, merge, onmetal, write
 from carecomp.verdict import Verdict
 
 CELL = "inv_2"
@@ -615,3 +615,42 @@ def test_gate_on_mux2tg_1_first_lef_fails(tmp_path):
     v = check.check_cell(c, MET1_CASE, gds, tmp_path / "regen" / "x.lef")
     assert not v.passed
     assert any(r.startswith("pin layer: PIN A0 has PORT shapes on met1") for r in v.reasons), v.reasons
+
+
+def mux_gds() -> tuple:
+    c = load("mux2tg_1", ROOT / "cells")
+    gds = BUILD / "cells" / c.folder / f"{c.name}.gds"
+    if not gds.is_file():
+        pytest.fail(f"no built GDS {gds}: run `make flow` first")
+    return c, gds
+
+
+def test_pin_joined_through_a_poly_jumper_is_on_its_net():
+    """mux2tg_1's A1 is labelled on the li1 above its poly jumper; the li1 below it is A1 through
+    licon1 - poly - licon1, so its PORT shapes there lie on the net (no off-metal area)."""
+    c, gds = mux_gds()
+    mine = diff.read_macro(check.committed_lef(ROOT / "cells", c), c.name)
+    areas, why = onmetal.off_metal(mine, onmetal.gds_nets(gds, c.name))
+    assert why == [] and areas["A1/li1"] == 0, why
+
+
+def test_pin_piece_cut_from_its_jumper_is_off_the_net(tmp_path):
+    """The same GDS with the jumper's licon1 squares erased (x beyond the diffusion): the li1
+    below the jumper is no longer A1, and the committed PORT shapes there are off its metal."""
+    import klayout.db as kdb
+    from carecomp.tech import layer
+    c, gds = mux_gds()
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(c.name)
+    li = ly.find_layer(*layer("licon1"))
+    cut = [s for s in top.shapes(li).each() if s.bbox().center().x * ly.dbu > 1.4]
+    assert len(cut) == 2, "the jumper has two licon1 squares right of the diffusion"
+    for s in cut:
+        top.shapes(li).erase(s)
+    out = tmp_path / "cut.gds"
+    ly.write(str(out))
+    mine = diff.read_macro(check.committed_lef(ROOT / "cells", c), c.name)
+    areas, why = onmetal.off_metal(mine, onmetal.gds_nets(out, c.name))
+    assert areas["A1/li1"] > 0 and any("PIN A1/li1" in r and "off the drawn li1" in r for r in why), why
+    assert all(a == 0 for k, a in areas.items() if k != "A1/li1"), areas

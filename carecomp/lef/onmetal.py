@@ -2,8 +2,10 @@
 
 The GDS is read with klayout.db and its nets are extracted with klayout.db.LayoutToNetlist over
 the rule table's layers: li1 - mcon - met1 - via - met2 - via2 - met3 (those the table has),
-licon1 down to li1, and the wells: the n-well joined through the taps inside it (ntap) and the
-p-substrate through the taps outside it (ptap) to licon1. So in a logic cell the n-well is a net of
+licon1 down to li1, poly through licon1 (two li1 pieces of one net joined by a poly jumper are one
+net, as Magic traces a port when it writes the LEF; diffusion is not a conductor here, so no net
+runs through a transistor), and the wells: the n-well joined through the taps inside it (ntap)
+and the p-substrate through the taps outside it (ptap) to licon1. So in a logic cell the n-well is a net of
 its own (labelled VPB) and in the tap cell it is part of VPWR. A net is found by probing its layer
 at each label whose text is the pin's name (labels on a layer's label and pin purposes, e.g. 67/5
 and 67/16 for li1, 64/5 and 64/16 for nwell, 64/59 for the substrate). For a pin shape on LEF
@@ -26,7 +28,8 @@ from .diff import Macro
 METALS = ["li1", "mcon", "met1", "via", "met2", "via2", "met3"]   # a chain, bottom up
 WELL = "nwell"
 SUBSTRATE = "pwell"          # the LEF layer name Magic writes for the substrate
-CONTACT = "licon1"           # joins li1 to the taps
+CONTACT = "licon1"           # joins li1 to the taps and to poly
+POLY = "poly"                # a poly jumper joins li1 pieces of one net through licon1
 TAP = "tap"
 
 
@@ -90,7 +93,7 @@ def read_gds(gds: Path, top: str) -> tuple:
 def _derived_layers(ly: kdb.Layout, top: kdb.Cell) -> dict:
     """Flat layers put into the top cell for the extraction: the conducting layers as drawn, plus
     ntap (tap in the n-well), ptap (tap outside it) and pwell (the substrate)."""
-    src = {n: _region(ly, top, layer(n)) for n in METALS + [WELL, CONTACT, TAP] if _has(n)}
+    src = {n: _region(ly, top, layer(n)) for n in METALS + [WELL, CONTACT, TAP, POLY] if _has(n)}
     extent = kdb.Region()
     for li in ly.layer_indexes():
         extent += kdb.Region(top.begin_shapes_rec(li))
@@ -109,7 +112,8 @@ def _derived_layers(ly: kdb.Layout, top: kdb.Cell) -> dict:
 
 def _connections(names: set) -> list:
     pairs = [(a, b) for a, b in zip(METALS, METALS[1:])]
-    pairs += [(CONTACT, "li1"), (WELL, "ntap"), ("ntap", CONTACT), (SUBSTRATE, "ptap"), ("ptap", CONTACT)]
+    pairs += [(CONTACT, "li1"), (WELL, "ntap"), ("ntap", CONTACT), (SUBSTRATE, "ptap"), ("ptap", CONTACT),
+              (POLY, CONTACT)]
     return [(a, b) for a, b in pairs if a in names and b in names]
 
 

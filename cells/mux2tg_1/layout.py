@@ -16,7 +16,10 @@ A0 on a poly jumper in the field right of the diffusion (the fifth site holds it
    jumper column JX; a licon1 there lands on a vertical poly strip over field (no diffusion under
    it), which rises to a second licon1 below the poly-contact band; from there A1 goes on li1 up
    the JX column and across a bridge to the pfet c3 column. Both licons on the strip are enclosed
-   by an npc rectangle joined to the band's npc.
+   by an npc rectangle joined to the band's npc. A1 is labelled on the li1 above the jumper only,
+   so the R+C extraction puts the pin there and the nfet's path runs through the jumper (two
+   labels would join both pieces at the pin node and hide the jumper); Magic still writes both
+   li1 pieces into A1's PORT, as one net through the poly.
  - A0 runs on li1 from the nfet c3 column right over the poly strip (between the strip's two
    licons) to the column XRR at the right, up XRR to a track over the pfet row (under the VPWR
    strap) and along it to the pfet c1 column. The X and A1 columns of the pfet row end below
@@ -109,7 +112,6 @@ def draw(lay: kdb.Layout, nfet_w: float = 0.64, pfet_w: float = 0.96, l: float =
     P.pin(c, "S", [s])
     P.pin(c, "SN", [sn])
     P.pin(c, "X", [xx])
-    P.pin(c, "A1", [a1_bar, a1_n, a1_lo])          # the li1 below the jumper, labelled
-    P.pin(c, "A1", [a1_br, a1_up, a1_p])           # the li1 above it, labelled too
+    P.pin(c, "A1", [a1_up, a1_br, a1_p])           # the li1 above the jumper (below it: no label)
     P.pin(c, "A0", [a0_x, a0_n, a0_r, a0_t, a0_p])
     return c
