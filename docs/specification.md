@@ -134,6 +134,7 @@ capacitance and port-to-device resistance, for ours and the kit's cells alike.
 | Liberty leakage_power vs its own operating-point bench | within 5 % (each input state and cell_leakage_power) |
 | Liberty timing_sense | equal to the direction the Liberty gate's bench measures, on every arc at both points |
 | LEF regeneration | exact on the 5 nm grid |
+| LEF signal pin layer | every signal pin has PORT geometry on the rule table's pin_layer (li1) and on no other layer, in the committed and the regenerated LEF |
 | post-extraction output level | within 10 % of its rail at the end of each window |
 | DC current of a cell with no logic | under 1 nA at either corner |
 | netgen W/L tolerance | 1 % (the kit setup's) |
