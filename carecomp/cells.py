@@ -40,6 +40,7 @@ class Cell:
     function: dict = field(default_factory=dict)   # output pin -> Liberty expression
     description: str = ""
     path: Path = None
+    diffusion_inputs: list = field(default_factory=list)   # input pins that drive diffusion
 
     @property
     def name(self) -> str:
@@ -101,7 +102,8 @@ def load(folder: str, cells_dir: Path = CELLS_DIR) -> Cell:
     data = yaml.safe_load(y.read_text())
     pins = [Pin(**p) for p in data["pins"]]
     return Cell(folder=folder, kind=data["kind"], pins=pins, function=data.get("function") or {},
-                description=data.get("description", ""), path=d)
+                description=data.get("description", ""), path=d,
+                diffusion_inputs=list(data.get("diffusion_inputs") or []))
 
 
 @lru_cache(maxsize=None)

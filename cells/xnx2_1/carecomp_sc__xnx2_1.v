@@ -1,0 +1,15 @@
+// carecomp_sc__xnx2_1: XOR and XNOR of A and B (6-transistor complementary pass circuit).
+// Functional model; the specify block is written from the tt Liberty file by the Liberty step
+// (between the markers), never edited here.
+`timescale 1ns/1ps
+`celldefine
+module carecomp_sc__xnx2_1 (A, B, VGND, VNB, VPB, VPWR, X, XN);
+  output X, XN;
+  input  A, B;
+  inout  VPWR, VGND, VPB, VNB;
+  xor  (X, A, B);
+  xnor (XN, A, B);
+  // BEGIN SPECIFY (generated from the tt Liberty)
+  // END SPECIFY
+endmodule
+`endcelldefine
