@@ -23,14 +23,20 @@
 *   passes p/n 0.42/0.42, restorers 0.42/0.42 (minimum): ideal worst -1632 .. -1508 at every corner (stuck)
 *   passes 1.12/0.74, restorers 1.12/0.64:  ideal -1071 -927 -1624 -902 -1457 -1072 -1131 (stuck)
 *   passes 3.36/2.22, restorers 2.24/1.48:  ideal  113  171 -1597  178 -723  180  -75;  inv_2  -54  143 -1626 175 -802 178 -380
-*   passes 3.36/2.22, restorers 2.24/2.22:  ideal  137  174 -1599  179 -729  180   25;  inv_2   26  144 -1628 174 -813  84 -229  <- chosen
+*   passes 3.36/2.22, restorers 2.24/2.22:  ideal  137  174 -1599  179 -729  180   25;  inv_2   26  144 -1628 174 -813  84 -229
+*   passes 3.36/2.22, restorers 2.79/2.22:  ideal  178  180 -1590  180 -421  180  175;  inv_2  170 -1463 -1620 157 -663 -1456 158  <- drawn
 *   passes 3.36/2.22, restorers 3.36/2.22:  ideal  180  180 -1588  180   80  180  180;  inv_2 -1491 -1507 -1618 -1483 -1510 -1480 177
 *   passes 4.48/2.22, restorers 2.24/2.22:  ideal  158  176 -1592  179 -689  180  117;  inv_2   91  137 -1624 175 -789 -873  -22
 *   restorers at L=0.30 or 0.50 um (passes 3.36/2.22, restorers 2.52/1.50): every corner fails (worse than L=0.15)
-* Chosen: the smallest pass widths (three fingers a row) that switch at tt and ss from both drives, and
-* the restorers that keep the inv_2 drive working there. No size of the 81 + 24 tried switches at
-* sf -40 C (X stays near 1.0 V when A=B=0, XN near 0 V) or at fs -40 C; ff -40 C switches from ideal
-* sources only.
+* First drawn with restorers 2.24/2.22 (two pfet fingers of 1.12): on its R+C extraction the same bench
+* read ideal -125 103 -1618 147 -795 176 -542 (tt failed: the drains' junction and wiring capacitance
+* slow the weak states), so the pfet restorer was drawn as three fingers of 0.93 um (2.79 um).
+* On the R+C extraction of the drawn cell the bench reads
+*   ideal  101  158 -1614  171 -816  178  -64;  inv_2  -44 -153 -1643 133 -992 -726 -345
+* (the sim step's Gray-order vectors from ideal sources: tt +105 mV, ss +159 mV, both pass).
+* Chosen: the smallest passes (three fingers a row) with which the extracted cell switches at tt and ss
+* from ideal sources. No size of the 81 + 24 tried switches at sf -40 C (X stays near 1.0 V when
+* A=B=0, XN near 0 V) or at fs -40 C; wider restorers help the ideal drive and break the inv_2 drive.
 .subckt carecomp_sc__xnx2_1 A B VGND VNB VPB VPWR X XN
 * P1: gate A, B to X
 X0 X A B VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
