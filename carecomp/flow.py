@@ -21,7 +21,7 @@ import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD_DIR, CELLS_DIR, ROOT, guard
+from . import BUILD_DIR, CELLS_DIR, ROOT, guard, misses
 from .cells import Cell, all_cells
 from .verdict import Verdict, fail
 
@@ -93,7 +93,8 @@ def run_step(step: str, ctx: Context) -> list:
 
 
 def report(build: Path) -> int:
-    """Every step must have written verdicts, and all must pass."""
+    """Every step must have written verdicts, and each must pass or be a listed miss of UNMET.md
+    (carecomp.misses); a listed row that no longer fails is a failure too."""
     bad = 0
     rows = []
     for step in STEPS:
@@ -111,9 +112,18 @@ def report(build: Path) -> int:
                 bad += 1
                 continue
             rows.append(v)
-            bad += not v.passed
-            print(v.line())
-    print(f"SIGNOFF {'PASS' if bad == 0 else 'FAIL'}: {len(rows)} verdicts, {bad} failing or missing")
+            if v.passed:
+                print(v.line())
+    j = misses.judge_build(build, list(STEPS))
+    for line in j.failing:
+        print(line)
+    for line in j.listed:
+        print(line)
+    for e in j.errors:
+        print(f"FAIL list of misses: {e}")
+    bad += len(j.failing) + len(j.errors)
+    print(f"SIGNOFF {'PASS' if bad == 0 else 'FAIL'}: {len(rows)} verdicts, {bad} failing or missing, "
+          f"{len(j.listed)} listed misses (UNMET.md)")
     return 1 if bad else 0
 
 
@@ -141,10 +151,16 @@ def main(argv=None) -> int:
     if a.jobs:
         ctx.jobs = a.jobs
     steps = list(STEPS) if a.step == "all" else [a.step]
-    ok = True
     for s in steps:
-        ok &= all(v.passed for v in run_step(s, ctx))
-    return 0 if ok else 1
+        run_step(s, ctx)
+    # a failing verdict fails the run unless UNMET.md lists it as a miss of a listable kind
+    # (carecomp.misses); a listed row that no longer fails, fails the run too
+    j = misses.judge_build(build, steps, require_all=not a.cells)
+    for line in j.listed:
+        print(line)
+    for e in j.errors:
+        print(f"FAIL list of misses: {e}")
+    return 0 if j.passed else 1
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import pytest
 
+from carecomp import misses
 from carecomp.cells import all_cells
 from carecomp.flow import STEPS
 from carecomp.verdict import Verdict
@@ -37,10 +38,11 @@ def test_every_cell_has_a_verdict(step, cell):
 
 @pytest.mark.parametrize("step", list(STEPS))
 def test_gate_passes(step):
-    """Every verdict of the step passes; verdicts are read when the test runs, so a missing build
-    folder or a step with no verdict fails here (never an empty, skipped parameter set)."""
+    """Every verdict of the step passes or is a listed miss of UNMET.md (carecomp.misses: only the
+    kinds docs/spec.yaml listable_misses names); verdicts are read when the test runs, so a missing
+    build folder or a step with no verdict fails here (never an empty, skipped parameter set)."""
     vdir = BUILD / "verdicts" / step
     files = sorted(vdir.glob("*.json")) if vdir.is_dir() else []
     assert files, f"step {step} wrote no verdict under {vdir}: run `make flow` first"
-    bad = [v.line() for v in map(Verdict.read, files) if not v.passed]
-    assert not bad, "\n".join(bad)
+    j = misses.judge_build(BUILD, [step])
+    assert j.passed, "\n".join(j.failing + j.errors)

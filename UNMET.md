@@ -3,6 +3,15 @@
 Every figure not yet met and every cell, row, view and fault of the product not yet built, each
 with its reason. CI prints this file. No release is cut while it holds a row.
 
+## Listed misses of the gates
+
+Failing verdicts that stay in and do not fail CI (carecomp/misses.py): only the kinds that
+docs/spec.yaml `listable_misses` names (the function-only corners). A row whose verdict passes, or
+names no verdict of the flow, fails CI.
+
+| step | subject | figure | reason |
+|---|---|---|---|
+
 ## Figures and checks of the built cells (inv_2, buf_4, tap_1, fill_1, the spine block)
 
 | item | state | reason |
