@@ -1,7 +1,11 @@
 """The cell registry: one folder per cell under cells/, described by its cell.yaml.
 
 Adding a cell is adding a folder: cells/<name>/ with
-  cell.yaml                      kind, pins in canonical order, Liberty function
+  cell.yaml                      kind, pins in canonical order, Liberty function; optional
+                                 complement: {SN: S} (the cell assumes SN = !S: only such vectors
+                                 are applied, and SN switches the other way on S's ramp) and
+                                 diffusion_inputs: [A, ...] (pins that drive diffusion, not only
+                                 gates: their input capacitance is measured from a library driver)
   carecomp_sc__<name>.spice      hand-written schematic (.subckt with X devices)
   carecomp_sc__<name>.v          Verilog functional model (logic cells)
   layout.py                      the layout generator: def draw(lay) -> klayout.db.Cell
@@ -40,6 +44,8 @@ class Cell:
     function: dict = field(default_factory=dict)   # output pin -> Liberty expression
     description: str = ""
     path: Path = None
+    complement: dict = field(default_factory=dict)        # {SN: S}: SN is always !S
+    diffusion_inputs: list = field(default_factory=list)  # inputs that drive diffusion
 
     @property
     def name(self) -> str:
@@ -65,10 +71,47 @@ class Cell:
         """Outputs of the Liberty function for one input vector {pin: 0/1}."""
         return {o: eval_expr(e, values) for o, e in self.function.items()}
 
+    @property
+    def free_inputs(self) -> list:
+        """The inputs set on their own: every input but the complement pins (SN of {SN: S})."""
+        return [i for i in self.inputs if i not in self.complement]
+
+    def partner(self, pin: str) -> str | None:
+        """The pin bound to `pin` by complement (S for SN, SN for S), or None."""
+        for c, t in self.complement.items():
+            if pin == c:
+                return t
+            if pin == t:
+                return c
+        return None
+
+    def complete(self, values: dict) -> dict:
+        """values with each complement pin set to the inverse of its pin, in input order (a value
+        given for both pins of a pair is kept and must be complementary)."""
+        out = dict(values)
+        for c, t in self.complement.items():
+            if t in out and c not in out:
+                out[c] = 1 - int(out[t])
+            elif c in out and t not in out:
+                out[t] = 1 - int(out[c])
+            elif c in out and t in out and int(out[c]) == int(out[t]):
+                raise ValueError(f"{self.name}: {c} = {t} = {out[c]}, but the cell assumes {c} = !{t}")
+        return {i: out[i] for i in self.inputs if i in out} | {k: v for k, v in out.items() if k not in self.inputs}
+
+    def with_pin(self, side: dict, pin: str, value: int) -> dict:
+        """side with pin at value and its complement partner (if any) at the inverse."""
+        vals = {**side, pin: int(value)}
+        p = self.partner(pin)
+        if p is not None:
+            vals[p] = 1 - int(value)
+        return vals
+
     def vectors(self):
-        """Every input vector, in binary counting order."""
-        for bits in itertools.product((0, 1), repeat=len(self.inputs)):
-            yield dict(zip(self.inputs, bits))
+        """Every input vector the cell accepts (complement pins the inverse of their pin), in
+        binary counting order of the free inputs."""
+        free = self.free_inputs
+        for bits in itertools.product((0, 1), repeat=len(free)):
+            yield self.complete(dict(zip(free, bits)))
 
 
 _TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|^()*+'])")
@@ -100,8 +143,27 @@ def load(folder: str, cells_dir: Path = CELLS_DIR) -> Cell:
         raise FileNotFoundError(f"no cell.yaml in {d}")
     data = yaml.safe_load(y.read_text())
     pins = [Pin(**p) for p in data["pins"]]
-    return Cell(folder=folder, kind=data["kind"], pins=pins, function=data.get("function") or {},
-                description=data.get("description", ""), path=d)
+    cell = Cell(folder=folder, kind=data["kind"], pins=pins, function=data.get("function") or {},
+                description=data.get("description", ""), path=d,
+                complement=dict(data.get("complement") or {}),
+                diffusion_inputs=list(data.get("diffusion_inputs") or []))
+    check(cell)
+    return cell
+
+
+def check(cell: Cell) -> None:
+    """complement and diffusion_inputs name input pins; a pin is in at most one complement pair."""
+    ins = cell.inputs
+    bad = [p for p in cell.diffusion_inputs if p not in ins]
+    used = []
+    for c, t in cell.complement.items():
+        if c not in ins or t not in ins or c == t:
+            bad.append(f"complement {c}: {t}")
+        used += [c, t]
+    if len(set(used)) != len(used):
+        bad.append(f"a pin in two complement pairs: {cell.complement}")
+    if bad:
+        raise ValueError(f"cells/{cell.folder}/cell.yaml: not input pins of the cell: {bad}")
 
 
 @lru_cache(maxsize=None)

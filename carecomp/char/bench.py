@@ -187,11 +187,12 @@ class ArcGroup:
 
 
 def sense_from_function(cell: Cell, related: str, pin: str) -> str | None:
-    """positive_unate / negative_unate / non_unate from the truth table (None: no arc)."""
+    """positive_unate / negative_unate / non_unate from the truth table (None: no arc). A
+    complement partner of `related` (cell.yaml complement) takes the inverse of it."""
     dirs = set()
     for side in side_vectors(cell, related):
-        lo = cell.evaluate({**side, related: 0})[pin]
-        hi = cell.evaluate({**side, related: 1})[pin]
+        lo = cell.evaluate(cell.with_pin(side, related, 0))[pin]
+        hi = cell.evaluate(cell.with_pin(side, related, 1))[pin]
         if lo != hi:
             dirs.add(hi == 1)
     if not dirs:
@@ -204,21 +205,27 @@ def sense_from_function(cell: Cell, related: str, pin: str) -> str | None:
 
 
 def side_vectors(cell: Cell, related: str):
-    others = [i for i in cell.inputs if i != related]
+    """Every state of the inputs other than `related` and its complement partner, the other
+    complement pins the inverse of theirs (cell.vectors' rule), in binary counting order."""
+    skip = {related, cell.partner(related)}
+    others = [i for i in cell.free_inputs if i not in skip]
     for bits in range(2 ** len(others)):
-        yield {o: (bits >> (len(others) - 1 - k)) & 1 for k, o in enumerate(others)}
+        free = {o: (bits >> (len(others) - 1 - k)) & 1 for k, o in enumerate(others)}
+        full = cell.complete(free)
+        yield {i: full[i] for i in cell.inputs if i in full and i not in skip}
 
 
 def arc_groups(cell: Cell) -> list:
     """Per (input, output): one group for every side-input vector that sensitises the arc (binary
     counting order), with the direction the function gives under it. The Liberty table of the arc
-    is the worst over all of them (carecomp.char.liberty.arc_tables)."""
+    is the worst over all of them (carecomp.char.liberty.arc_tables). The complement partner of
+    the input switches the other way on the same ramp."""
     out = []
     for pin in cell.outputs:
         for rel in cell.inputs:
             for side in side_vectors(cell, rel):
-                lo = cell.evaluate({**side, rel: 0})[pin]
-                hi = cell.evaluate({**side, rel: 1})[pin]
+                lo = cell.evaluate(cell.with_pin(side, rel, 0))[pin]
+                hi = cell.evaluate(cell.with_pin(side, rel, 1))[pin]
                 if lo != hi:
                     out.append(ArcGroup(cell.name, rel, pin, dict(side), hi == 1))
     return out
@@ -284,6 +291,9 @@ def arc_deck(cell: Cell, cor: Corner, netlist: Path, g: ArcGroup, slews: list, l
     vout = signal_node(g.pin)
     L = deck_head(f"{cell.name} arc {g.key} corner {cor.name}: batched table sweep", cor, netlist, cell)
     L.append(f"Vin {vin} 0 PULSE(0 {fmt(cor.vdd)} 0.1n 0.1n 0.1n 1n 10n)")
+    comp = cell.partner(g.related)          # switches the other way on the same ramp
+    if comp is not None:
+        L.append(f"Vinc {signal_node(comp)} 0 PULSE({fmt(cor.vdd)} 0 0.1n 0.1n 0.1n 1n 10n)")
     for s, v in sorted(g.side.items()):
         L.append(f"Vside_{s.lower()} {signal_node(s)} 0 DC {fmt(cor.vdd * v)}")
     for o in cell.outputs:
@@ -298,6 +308,9 @@ def arc_deck(cell: Cell, cor: Corner, netlist: Path, g: ArcGroup, slews: list, l
             r = w["ramp"]
             L.append(f"alter @vin[pulse] = [ 0 {fmt(cor.vdd)} {fmt(w['td'])}n {fmt(r)}n {fmt(r)}n "
                      f"{fmt(w['tmid'] - w['td'] - r)}n {fmt(2 * w['tstop'])}n ]")
+            if comp is not None:
+                L.append(f"alter @vinc[pulse] = [ {fmt(cor.vdd)} 0 {fmt(w['td'])}n {fmt(r)}n {fmt(r)}n "
+                         f"{fmt(w['tmid'] - w['td'] - r)}n {fmt(2 * w['tstop'])}n ]")
             L.append(f"alter cl = {fmt(c)}p")
             L.append(f"echo \"POINT {i} {j}\"")
             L.append(f"tran 1p {fmt(w['tend'])}n 0 {fmt(w['tmax'])}n")
@@ -308,7 +321,8 @@ def arc_deck(cell: Cell, cor: Corner, netlist: Path, g: ArcGroup, slews: list, l
             L.append(f"meas tran v2 FIND v({vout}) AT={fmt(w['tstop'])}n")
             L.append("destroy all")
     if leak:
-        L += leak_control(cell, cor, {g.related: "@vin[pulse]"} | {s: f"vside_{s.lower()}" for s in g.side})
+        L += leak_control(cell, cor, {g.related: "@vin[pulse]"} | {s: f"vside_{s.lower()}" for s in g.side}
+                          | ({comp: "@vinc[pulse]"} if comp is not None else {}))
     L += ["echo \"END\"", "quit", ".endc", ".end", ""]
     return "\n".join(L)
 
@@ -414,50 +428,6 @@ def bench_point() -> tuple:
     return float(b["input_slew_ns"]), float(b["load_pf"])
 
 
-def cap_deck(cell: Cell, cor: Corner, netlist: Path, groups: list) -> str:
-    """Input capacitance of every (input, side vector) of cap_groups, one after the other in one
-    process: the input ramps up and down at the bench transition, the side inputs sit at their
-    levels, every output drives the bench load; c1 / c2 integrate the current into the pin over
-    the rising and the falling half."""
-    slew, load = bench_point()
-    w = point_window(slew, load)
-    r = w["ramp"]
-    L = deck_head(f"{cell.name} input capacitance per pin and side state, corner {cor.name}", cor, netlist, cell)
-    for i in cell.inputs:
-        L.append(f"Vin_{i.lower()} {signal_node(i)} 0 PULSE(0 0 0.1n 0.1n 0.1n 1n 10n)")
-    for o in cell.outputs:
-        L.append(f"Cl_{o.lower()} {signal_node(o)} 0 {fmt(load)}p")
-    L.append(".control")
-    for k, (rel, side) in enumerate(groups):
-        for i in cell.inputs:
-            if i == rel:
-                L.append(f"alter @vin_{i.lower()}[pulse] = [ 0 {fmt(cor.vdd)} {fmt(w['td'])}n {fmt(r)}n {fmt(r)}n "
-                         f"{fmt(w['tmid'] - w['td'] - r)}n {fmt(2 * w['tstop'])}n ]")
-            else:
-                lvl = fmt(cor.vdd * side[i])
-                L.append(f"alter @vin_{i.lower()}[pulse] = [ {lvl} {lvl} 0.1n 0.1n 0.1n 1n 10n ]")
-        L.append(f"echo \"CAP {k}\"")
-        L.append(f"tran 1p {fmt(w['tend'])}n 0 {fmt(w['tmax'])}n")
-        L.append(f"meas tran c1 INTEG i(Vin_{rel.lower()}) FROM={fmt(w['td'])}n TO={fmt(w['tmid'])}n")
-        L.append(f"meas tran c2 INTEG i(Vin_{rel.lower()}) FROM={fmt(w['tmid'])}n TO={fmt(w['tstop'])}n")
-        L.append("destroy all")
-    L += ["echo \"END\"", "quit", ".endc", ".end", ""]
-    return "\n".join(L)
-
-
-def cap_values(text: str, cell: Cell, cor: Corner, groups: list) -> list:
-    """[{"related", "side", "rise", "fall"}] (pF) from a cap_deck run: charge into the pin / vdd."""
-    pts = parse_points(text, MEAS_CAP, marker="CAP")
-    out = []
-    for k, (rel, side) in enumerate(groups):
-        if (str(k),) not in pts:
-            raise ToolError(f"{cell.name}: no input capacitance result for {rel} at side state {side}")
-        v = pts[(str(k),)]
-        out.append({"related": rel, "side": dict(side), "rise": -v["c1"] / cor.vdd * 1e12,
-                    "fall": v["c2"] / cor.vdd * 1e12})
-    return out
-
-
 # ----------------------------------------------------------------------------------- leakage deck
 
 def states(cell: Cell) -> list:
@@ -484,3 +454,26 @@ def leak_values(text: str, cell: Cell, cor: Corner) -> dict:
         i = pts[(str(k),)][f"v{SUPPLY_NODE}#branch"]
         out[when_of(st)] = -i * cor.vdd * 1e9                # nW
     return out
+
+
+# ----------------------------------------------------------------------------------- capacitance deck
+# carecomp.char.capdeck (an ideal ramp, or a library driver for a diffusion-driving pin)
+
+def cap_deck(cell: Cell, cor: Corner, netlist: Path, groups: list, driver_net: Path | None = None) -> str:
+    from .capdeck import cap_deck as f
+    return f(cell, cor, netlist, groups, driver_net)
+
+
+def cap_values(text: str, cell: Cell, cor: Corner, groups: list) -> list:
+    from .capdeck import cap_values as f
+    return f(text, cell, cor, groups)
+
+
+def driver_cell() -> Cell:
+    from .capdeck import driver_cell as f
+    return f()
+
+
+def driver_netlist(build: Path) -> Path:
+    from .capdeck import driver_netlist as f
+    return f(build)

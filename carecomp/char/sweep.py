@@ -65,11 +65,12 @@ def char_jobs(build: Path, cells: list, cors: list, rundir_of) -> list:
             raise ToolError(f"{cell.name}: leakage and delay are read from different netlists; the "
                             f"characteriser runs them in one process")
         cnet = B.cell_netlist(build, cell, "capacitance")
+        dnet = B.driver_netlist(build) if cell.diffusion_inputs else None
         for cor in cors:
             groups = B.arc_groups(cell)
             cgroups = B.cap_groups(cell)
             if cgroups:
-                jobs.append(Job(rundir_of(cell) / f"char_{cor.name}_cap", B.cap_deck(cell, cor, cnet, cgroups),
+                jobs.append(Job(rundir_of(cell) / f"char_{cor.name}_cap", B.cap_deck(cell, cor, cnet, cgroups, dnet),
                                 tag=("cap", cell.folder, cor.name)))
             for n, g in enumerate(groups):
                 jobs.append(Job(rundir_of(cell) / f"char_{cor.name}_{g.key}",

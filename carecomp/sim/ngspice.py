@@ -41,11 +41,20 @@ def models() -> Path:
     return path
 
 
+def function_corners() -> dict:
+    """docs/spec.yaml function_corners: {name: {models, temp_c, vdd}} (the functional check only)."""
+    return dict(specmod.spec().get("function_corners") or {})
+
+
 def corner(name: str) -> dict:
-    corners = specmod.corners()
+    """A corner of docs/spec.yaml: one of corners, else one of function_corners."""
+    corners = {**function_corners(), **specmod.corners()}
     if name not in corners:
         raise ToolError(f"no corner {name!r} in docs/spec.yaml (have {sorted(corners)})")
-    return corners[name]
+    c = corners[name]
+    if not all(k in c for k in ("models", "temp_c", "vdd")):
+        raise ToolError(f"docs/spec.yaml corner {name!r} lacks models / temp_c / vdd")
+    return c
 
 
 def header(corner_name: str, title: str) -> str:

@@ -13,12 +13,17 @@ measure, and a singular matrix (a node with no DC path: a cut net) fail the cell
 ngspice process per corner per cell, one thread each, ctx.jobs of them at a time. The Verilog model (cells/<folder>/<name>.v) is run
 once with iverilog over the same vectors and must give cell.evaluate's outputs.
 
+Logic cells again at the function-only corners (docs/spec.yaml function_corners: sf and fs at
+-40 C and 100 C, ff at -40 C): the same deck, windows, loads and margin, one ngspice process per
+corner; their verdict has its own subject, "<cell>.function_corners", naming the worst corner,
+its margin and every failing corner (judge_function_corners); a corner with no result fails.
+
 Cells with no logic (kind tap or fill): VPWR at vdd, VGND at 0 (VPB tied to VPWR and VNB to
 VGND when the netlist has them), `.op` at each corner; the current drawn from VPWR must be under
 tolerances.dc_current_max_a at both corners.
 
-The judging is in pure functions (judge_levels, judge_corners, judge_dc) that tests feed with
-synthetic values.
+The judging is in pure functions (carecomp.sim.judge: judge_levels, judge_corners,
+judge_function_corners, judge_dc) that tests feed with synthetic values.
 """
 from __future__ import annotations
 
@@ -42,96 +47,9 @@ TSTEP_NS = 0.01                # transient print step, also the largest internal
 SUPPLY_NODES = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpwr", "VNB": "vgnd"}
 
 
-# ----------------------------------------------------------------------------- judging (pure)
-
-@dataclass
-class LevelJudgement:
-    passed: bool
-    worst_margin_v: float | None = None   # least distance from the failing threshold (negative: failed)
-    worst_key: tuple | None = None        # (window, output) where it occurs
-    worst_level_v: float | None = None
-    failures: list = field(default_factory=list)
-
-
-def level_margin(v: float, expected: int, vdd: float, margin_frac: float) -> float:
-    """Distance of v from the failing threshold of its expected rail (>= 0: within the margin)."""
-    band = margin_frac * vdd
-    return (band - v) if expected == 0 else (v - (vdd - band))
-
-
-def judge_levels(samples: dict, expected: dict, vdd: float, margin_frac: float,
-                 labels: dict | None = None) -> LevelJudgement:
-    """samples {(window, output): volts} against expected {(window, output): 0|1}.
-
-    Pass when every expected key has a finite sample within margin_frac * vdd of its rail.
-    labels {window: text} (e.g. the input vector) only names the windows in the failures.
-    """
-    labels = labels or {}
-    if not expected:
-        return LevelJudgement(False, failures=["no expected output values"])
-    fails, worst = [], None
-    for key in sorted(expected):
-        exp = expected[key]
-        if exp not in (0, 1):
-            fails.append(f"{key}: expected value {exp!r} is not 0 or 1")
-            continue
-        v = samples.get(key)
-        if v is None or not isinstance(v, (int, float)) or not math.isfinite(v):
-            fails.append(f"{key}: no sample")
-            continue
-        m = level_margin(float(v), exp, vdd, margin_frac)
-        if worst is None or m < worst[0]:
-            worst = (m, key, float(v))
-        if m < 0:
-            where = f" ({labels[key[0]]})" if key[0] in labels else ""
-            fails.append(f"window {key[0]}{where} output {key[1]} = {v:.4f} V, expected "
-                         f"{'low' if exp == 0 else 'high'} (outside the margin by {-m * 1000:.1f} mV)")
-    extra = sorted(set(samples) - set(expected))
-    if extra:
-        fails.append(f"samples with no expected value: {extra[:4]}")
-    if worst is None:
-        return LevelJudgement(False, failures=fails or ["no samples"])
-    return LevelJudgement(not fails, worst[0], worst[1], worst[2], fails)
-
-
-def judge_corners(judgements: dict) -> tuple:
-    """{corner: LevelJudgement | None (could not run)} -> (passed, worst corner, worst judgement)."""
-    if not judgements:
-        return False, None, None
-    passed = all(j is not None and j.passed for j in judgements.values())
-    rated = [(j.worst_margin_v, c) for c, j in sorted(judgements.items())
-             if j is not None and j.worst_margin_v is not None]
-    if not rated:
-        return False, None, None
-    _, c = min(rated)
-    return passed, c, judgements[c]
-
-
-@dataclass
-class DcJudgement:
-    passed: bool
-    worst_corner: str | None = None
-    worst_current_a: float | None = None
-    failures: list = field(default_factory=list)
-
-
-def judge_dc(currents: dict, limit_a: float, corners: list | None = None) -> DcJudgement:
-    """{corner: amps drawn from VPWR}; every corner (all of `corners` if given) must be under limit_a."""
-    fails, worst = [], None
-    for c in (corners if corners is not None else sorted(currents)):
-        i = currents.get(c)
-        if i is None or not isinstance(i, (int, float)) or not math.isfinite(i):
-            fails.append(f"{c}: no current")
-            continue
-        if worst is None or abs(i) > abs(worst[1]):
-            worst = (c, float(i))
-        if not abs(i) < limit_a:
-            fails.append(f"{c}: |I(VPWR)| = {abs(i):.4g} A, not under {limit_a:.4g} A")
-    if not currents and corners is None:
-        fails.append("no corner simulated")
-    if worst is None:
-        return DcJudgement(False, failures=fails)
-    return DcJudgement(not fails, worst[0], worst[1], fails)
+# the pure judges (judge_levels, judge_corners, judge_dc, judge_function_corners): carecomp.sim.judge
+from .judge import (DcJudgement, FunctionCornersJudgement, LevelJudgement, judge_corners,  # noqa: F401
+                    judge_dc, judge_function_corners, judge_levels, level_margin)
 
 
 # ----------------------------------------------------------------------------- vectors and decks
@@ -351,12 +269,12 @@ def _prepare(ctx, cell: Cell) -> _Job:
     return job
 
 
-def _logic_verdict(job: _Job, corner_names: list, rundir: Path) -> Verdict:
+def _corner_judgements(job: _Job, corner_names: list, figs: dict) -> tuple:
+    """({corner: LevelJudgement | None}, [reasons]) of the finished runs at corner_names; each
+    corner's worst sample goes into figs."""
     cell = job.cell
     margin = specmod.tol("output_margin_frac")
     expected = expected_levels(cell, job.seq)
-    figs = {"netlist": job.kind, "netlist_file": str(job.netlist), "vectors": len(list(cell.vectors())),
-            "windows": len(job.seq), "margin_frac": margin}
     reasons, judgements = [], {}
     for c in corner_names:
         res, err, secs = job.futures[c].result()
@@ -379,6 +297,15 @@ def _logic_verdict(job: _Job, corner_names: list, rundir: Path) -> Verdict:
         reasons += [f"{c}: {f}" for f in j.failures[:8]]
         if len(j.failures) > 8:
             reasons.append(f"{c}: {len(j.failures) - 8} more failing samples")
+    return judgements, reasons
+
+
+def _logic_verdict(job: _Job, corner_names: list, rundir: Path) -> Verdict:
+    cell = job.cell
+    margin = specmod.tol("output_margin_frac")
+    figs = {"netlist": job.kind, "netlist_file": str(job.netlist), "vectors": len(list(cell.vectors())),
+            "windows": len(job.seq), "margin_frac": margin}
+    judgements, reasons = _corner_judgements(job, corner_names, figs)
     passed, wc, wj = judge_corners(judgements)
     passed = passed and not reasons
     if wj is not None:
@@ -389,6 +316,32 @@ def _logic_verdict(job: _Job, corner_names: list, rundir: Path) -> Verdict:
         reasons += [f"Verilog model: {m}" for m in job.verilog[:8]]
     figs["verilog"] = "mismatch" if job.verilog else "match"
     return Verdict(STEP, cell.name, passed, figs, str(rundir), reasons)
+
+
+def function_subject(cell: Cell) -> str:
+    return f"{cell.name}.function_corners"
+
+
+def _function_verdict(job: _Job, fnames: list, rundir: Path) -> Verdict:
+    """The functional check at the function-only corners (docs/spec.yaml function_corners): its
+    own subject, naming the worst corner, its margin and every failing corner."""
+    cell = job.cell
+    margin = specmod.tol("output_margin_frac")
+    figs = {"netlist": job.kind, "netlist_file": str(job.netlist), "corners": ",".join(fnames),
+            "windows": len(job.seq), "margin_frac": margin}
+    judgements, reasons = _corner_judgements(job, fnames, figs)
+    fj = judge_function_corners(judgements, fnames)
+    if fj.worst_corner is not None:
+        figs["worst_corner"] = fj.worst_corner
+        figs["worst_margin_v"] = round(fj.worst_margin_v, 6)
+    figs["failing_corners"] = ",".join(fj.failing) or "none"
+    if not fj.passed and not reasons:
+        reasons += fj.failures or ["the function-only corners were not judged"]
+    reasons += [f for f in fj.failures if f.startswith("results of corners")]
+    if fj.failing:
+        reasons.insert(0, f"failing corners: {', '.join(fj.failing)}")
+    return Verdict(STEP, function_subject(cell), fj.passed and not reasons, figs, str(rundir),
+                   list(dict.fromkeys(reasons)))
 
 
 def _dc_verdict(job: _Job, corner_names: list, rundir: Path) -> Verdict:
@@ -417,12 +370,13 @@ def _dc_verdict(job: _Job, corner_names: list, rundir: Path) -> Verdict:
 
 def run(ctx) -> list:
     corner_names = list(specmod.corners())
+    fnames = list(ngspice.function_corners())
     jobs = [_prepare(ctx, c) for c in ctx.cells]
     with ThreadPoolExecutor(max_workers=max(1, int(ctx.jobs))) as pool:
         for job in jobs:
             if job.error:
                 continue
-            for c in corner_names:
+            for c in corner_names + (fnames if job.cell.kind == "logic" else []):
                 rundir = ctx.cell_dir(job.cell) / "sim" / c
                 if job.cell.kind == "logic":
                     job.futures[c] = pool.submit(_guard, simulate_levels, job.cell, job.netlist, job.subckt,
@@ -435,8 +389,11 @@ def run(ctx) -> list:
             rundir = ctx.cell_dir(job.cell) / "sim"
             if job.error:
                 verdicts.append(fail(STEP, job.cell.name, job.error, str(rundir)))
+                if job.cell.kind == "logic":
+                    verdicts.append(fail(STEP, function_subject(job.cell), job.error, str(rundir)))
             elif job.cell.kind == "logic":
                 verdicts.append(_logic_verdict(job, corner_names, rundir))
+                verdicts.append(_function_verdict(job, fnames, rundir))
             else:
                 verdicts.append(_dc_verdict(job, corner_names, rundir))
     return verdicts

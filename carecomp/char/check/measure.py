@@ -113,13 +113,26 @@ def edge_figures(cor, r: Run, raw: dict, where: str) -> dict:
     return res
 
 
-def cap_figures(cor, r: Run, raw: dict, where: str) -> dict:
+def cap_figures(cor, r: Run, raw: dict, where: str, driven: bool = False) -> dict:
+    """Charge into the pin over each half / vdd. driven: the pin is fed by the library driver
+    through the meter vq_<pin> (current into the pin positive), and must settle at its rail by the
+    end of each half (the edge is over); else the pin's ideal source (current into its + node:
+    charging the pin reads negative)."""
     tm = {k: v / NS for k, v in P.times(*r.point).items()}
-    t, i = W.vector(raw, "time"), W.vector(raw, f"i(vd_{r.rel.lower()})")
+    if driven:
+        t, i = W.vector(raw, "time"), W.vector(raw, f"i(vq_{r.rel.lower()})")
+        vp = W.vector(raw, f"v({node(r.rel)})")
+        lv = [_settled(t, vp, a, b, cor.vdd, f"{where} (pin {r.rel})")
+              for a, b in ((0.0, tm["t1"]), (tm["t1"], tm["t2"]), (tm["t2"], tm["tstop"]))]
+        if lv != [0, 1, 0]:
+            raise ToolError(f"{where}: the driven pin {r.rel} ends its halves at levels {lv}, not [0, 1, 0]")
+        sign = 1.0
+    else:
+        t, i = W.vector(raw, "time"), W.vector(raw, f"i(vd_{r.rel.lower()})")
+        sign = -1.0
     q_r = W.integral(t, i, tm["t1"], tm["t2"])
     q_f = W.integral(t, i, tm["t2"], tm["tstop"])
-    # the source's current flows into its + node: charging the pin draws a negative current
-    return {"rise": -q_r / cor.vdd * PF, "fall": q_f / cor.vdd * PF}
+    return {"rise": sign * q_r / cor.vdd * PF, "fall": -sign * q_f / cor.vdd * PF}
 
 
 def measure_run(job: Job, r: Run, raw: dict) -> dict:
@@ -129,7 +142,7 @@ def measure_run(job: Job, r: Run, raw: dict) -> dict:
             raise ToolError(f"{where}: plot {raw['plot']!r} is not an operating point")
         return {"leakage": -job.corner.vdd * W.vector(raw, "i(vsup)")[0] * NW}
     if r.kind == "cap":
-        return cap_figures(job.corner, r, raw, where)
+        return cap_figures(job.corner, r, raw, where, r.rel in job.driven)
     return edge_figures(job.corner, r, raw, where)
 
 

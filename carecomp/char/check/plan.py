@@ -74,6 +74,16 @@ def corners() -> list:
     return out
 
 
+def diffusion_driver() -> tuple:
+    """(driver cell folder, load pF on every output) of a diffusion-driving pin's capacitance
+    runs, docs/spec.yaml liberty.diffusion_pins."""
+    try:
+        d = specmod.spec()["liberty"]["diffusion_pins"]
+        return str(d["driver"]), float(d["out_load_pf"])
+    except (KeyError, TypeError, ValueError):
+        raise ToolError("docs/spec.yaml has no liberty.diffusion_pins.driver / out_load_pf") from None
+
+
 def settle_frac() -> float:
     return _num("tolerances", "settle_frac")
 
@@ -110,16 +120,49 @@ def tran_step_ns(slew_ns: float) -> float:
 
 # ------------------------------------------------------------------------------------ arcs
 
+def partner(cell: Cell, pin: str) -> str | None:
+    """The input bound to pin by cell.yaml complement ({SN: S}: SN is always !S), or None."""
+    for c, t in (cell.complement or {}).items():
+        if pin in (c, t):
+            return t if pin == c else c
+    return None
+
+
+def _bind(cell: Cell, free: dict) -> dict:
+    """free with every complement pin whose partner is set given the inverse value."""
+    out = dict(free)
+    for c, t in (cell.complement or {}).items():
+        if t in out:
+            out[c] = 1 - out[t]
+    return out
+
+
 def side_states(cell: Cell, rel: str) -> list:
-    """Every assignment of the inputs other than rel, in binary counting order."""
-    others = [i for i in cell.inputs if i != rel]
-    return [{o: (k >> (len(others) - 1 - n)) & 1 for n, o in enumerate(others)} for k in range(2 ** len(others))]
+    """Every assignment of the inputs other than rel and its complement partner (each other
+    complement pin the inverse of its pin), in binary counting order of the free inputs."""
+    skip = {rel, partner(cell, rel)}
+    others = [i for i in cell.inputs if i not in skip and i not in (cell.complement or {})]
+    out = []
+    for k in range(2 ** len(others)):
+        st = _bind(cell, {o: (k >> (len(others) - 1 - n)) & 1 for n, o in enumerate(others)})
+        out.append({i: st[i] for i in cell.inputs if i in st})
+    return out
+
+
+def drive(cell: Cell, state: dict, rel: str, v: int) -> dict:
+    """The whole input state: state, rel at v, rel's complement partner at 1 - v."""
+    full = {**state, rel: v}
+    p = partner(cell, rel)
+    if p is not None:
+        full[p] = 1 - v
+    return full
 
 
 def sensitising(cell: Cell, rel: str, out: str) -> list:
-    """The side states under which a change of rel changes out (from the cell's function)."""
+    """The side states under which a change of rel (and of its complement partner the other way)
+    changes out (from the cell's function)."""
     return [s for s in side_states(cell, rel)
-            if cell.evaluate({**s, rel: 0})[out] != cell.evaluate({**s, rel: 1})[out]]
+            if cell.evaluate(drive(cell, s, rel, 0))[out] != cell.evaluate(drive(cell, s, rel, 1))[out]]
 
 
 def arcs(cell: Cell) -> list:
@@ -153,9 +196,15 @@ def pin_states(cell: Cell, pin: str) -> list:
 
 
 def input_states(cell: Cell) -> list:
-    """Every input vector (the leakage states)."""
-    n = len(cell.inputs)
-    return [{p: (k >> (n - 1 - b)) & 1 for b, p in enumerate(cell.inputs)} for k in range(2 ** n)]
+    """Every input vector the cell accepts (the leakage states): complement pins the inverse of
+    their pins."""
+    free = [i for i in cell.inputs if i not in (cell.complement or {})]
+    n = len(free)
+    out = []
+    for k in range(2 ** n):
+        st = _bind(cell, {p: (k >> (n - 1 - b)) & 1 for b, p in enumerate(free)})
+        out.append({i: st[i] for i in cell.inputs})
+    return out
 
 
 def when(state: dict) -> str:
