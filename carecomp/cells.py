@@ -124,7 +124,7 @@ def eval_expr(expr: str, values: dict) -> int:
         if tok in values:
             py.append(f"({int(values[tok])})")
         elif tok in ("!",):
-            py.append(" 1^")
+            py.append("~")          # binds tighter than & ^ |, as Liberty's '!' (bitwise on 0/1: the low bit is the value)
         elif tok in ("&", "*"):
             py.append("&")
         elif tok in ("|", "+"):

@@ -37,6 +37,19 @@ def _inv() -> Cell:
     return load("inv_2", CELLS_DIR)
 
 
+def _main(vs: list) -> Verdict:
+    """The tt/ss verdict of a one-cell run; a logic cell's second verdict is its function-only
+    corners' (subject '<cell>.function_corners'), and it fails whenever the first cannot run."""
+    assert vs and not vs[0].subject.endswith(".function_corners")
+    if len(vs) == 2:
+        assert vs[1].subject == vs[0].subject + ".function_corners"
+        if not vs[0].passed and not vs[0].figures:
+            assert not vs[1].passed
+    else:
+        assert len(vs) == 1, [v.subject for v in vs]
+    return vs[0]
+
+
 def _ctx(tmp_path: Path, cells: list, jobs: int = 2) -> Context:
     return Context(build=tmp_path / "build", cells=cells, jobs=jobs, cells_dir=CELLS_DIR)
 
@@ -89,7 +102,7 @@ def test_end_to_end_real_netlist_unchanged_passes(tmp_path):
     cell, path, kind = _built_inv_netlist()
     ctx = _ctx(tmp_path, [cell])
     _place_netlist(ctx, cell, path.read_text(), kind)
-    [v] = postext.run(ctx)
+    v = _main(postext.run(ctx))
     assert v.passed, v.line()
     assert v.figures["netlist"] == kind and v.figures["windows"] == 3
     for c in CORNERS:
@@ -106,7 +119,7 @@ def test_end_to_end_real_netlist_output_tied_to_input(tmp_path):
     lines.insert(end, "Rcc_tie Y A 1")         # the output now follows the input
     ctx = _ctx(tmp_path, [cell])
     _place_netlist(ctx, cell, "\n".join(lines) + "\n", kind)
-    [v] = postext.run(ctx)
+    v = _main(postext.run(ctx))
     assert not v.passed, v.line()
     for c in CORNERS:
         assert v.figures[f"{c}_worst_margin_v"] < 0
@@ -296,7 +309,7 @@ def test_verilog_model_checked_against_function(tmp_path):
 
 def test_missing_netlist_fails(tmp_path):
     cell = _inv()
-    [v] = postext.run(_ctx(tmp_path, [cell]))
+    v = _main(postext.run(_ctx(tmp_path, [cell])))
     assert not v.passed and "extracted netlist missing" in v.reasons[0]
 
 
@@ -305,7 +318,7 @@ def test_netlist_without_subckt_fails(tmp_path):
     ctx = _ctx(tmp_path, [cell])
     _place_netlist(ctx, cell, "\n".join(l for l in SMALL_INV.splitlines()
                                          if not l.lower().startswith((".subckt", ".ends"))) + "\n")
-    [v] = postext.run(ctx)
+    v = _main(postext.run(ctx))
     assert not v.passed and "no .subckt line" in v.reasons[0]
 
 
@@ -343,7 +356,7 @@ def test_step_fails_on_incomplete_ngspice_output(tmp_path, monkeypatch, garble):
         out += 'echo "Warning: singular matrix:  check node xdut.a_cut#"\necho "cc_w1_y = 0.0"\n'
     _fake_ngspice(tmp_path / "bin", out + "exit 0\n")
     monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
-    [v] = postext.run(ctx)
+    v = _main(postext.run(ctx))
     assert not v.passed
     text = " ".join(v.reasons)
     want = {"failed": "could not simulate: ngspice reported: Error: measure",
@@ -367,7 +380,7 @@ def test_ngspice_not_on_path_fails(tmp_path, monkeypatch):
     _place_netlist(ctx, cell, SMALL_INV)
     (tmp_path / "emptybin").mkdir()
     monkeypatch.setenv("PATH", str(tmp_path / "emptybin"))
-    [v] = postext.run(ctx)
+    v = _main(postext.run(ctx))
     assert not v.passed and "tool not found on PATH: ngspice" in v.reasons[0]
 
 
@@ -378,7 +391,7 @@ def test_nokit_fails(tmp_path, monkeypatch):
         _place_netlist(ctx, c, SMALL_INV.replace("carecomp_sc__inv_2", c.name))
     monkeypatch.setenv("PDK", "nokit")
     vs = postext.run(ctx)
-    assert len(vs) == len(cells)
+    assert len(vs) == len(cells) + sum(c.kind == "logic" for c in cells)
     for v in vs:
         assert not v.passed and "process kit 'nokit' not found" in v.reasons[0], v.line()
 
@@ -438,3 +451,121 @@ def test_judge_dc_worst_is_the_greatest_in_both_orders(order):
     cur = {"tt": 2e-12, "ss": 5e-10}
     j = postext.judge_dc({c: cur[c] for c in order}, 1e-9, list(order))
     assert j.passed and j.worst_corner == "ss" and j.worst_current_a == 5e-10
+
+
+# ----------------------------------------------------------------------------- function-only corners
+# docs/spec.yaml function_corners (sf, fs at -40 C and 100 C, ff at -40 C): the same functional
+# check, its own verdict subject "<cell>.function_corners" naming the worst corner, its margin and
+# every failing corner.
+
+FCORNERS = list(ngspice.function_corners())
+
+
+def test_function_corners_are_the_specifications():
+    fc = specmod.spec()["function_corners"]
+    got = {(c["models"], float(c["temp_c"]), float(c["vdd"])) for c in fc.values()}
+    assert got == {("sf", -40.0, 1.8), ("sf", 100.0, 1.8), ("fs", -40.0, 1.8), ("fs", 100.0, 1.8),
+                   ("ff", -40.0, 1.8)}
+    assert not set(fc) & set(specmod.corners())
+    for name in fc:
+        assert f"sky130.lib.spice {fc[name]['models']}\n" in ngspice.header(name, "t")
+        assert ngspice.header(name, "t").rstrip().endswith(f".temp {float(fc[name]['temp_c']):g}")
+
+
+def _fjs(levels: dict, exp: int = 1) -> dict:
+    """{corner: judgement} of one window whose output should be `exp`, sampled at levels[corner]."""
+    return {c: judge_levels({(0, "Y"): v}, {(0, "Y"): exp}, VDD, MARGIN) for c, v in levels.items()}
+
+
+@pytest.mark.parametrize("failing", FCORNERS)
+@pytest.mark.parametrize("side,past", [("low", True), ("low", False), ("high", True), ("high", False)])
+def test_function_corners_one_failing_while_the_rest_pass(failing, side, past):
+    """One corner just past (or just inside) the margin, every other corner well inside: the
+    verdict fails naming that corner alone (or passes), and the worst corner is that one."""
+    exp = 0 if side == "low" else 1
+    good = 0.0 if exp == 0 else VDD
+    edge = LOW_EDGE if exp == 0 else HIGH_EDGE
+    step = MV if past else -MV
+    bad = edge + step if exp == 0 else edge - step
+    j = postext.judge_function_corners(_fjs({c: (bad if c == failing else good) for c in FCORNERS}, exp), FCORNERS)
+    assert j.passed is (not past)
+    assert j.failing == ([failing] if past else [])
+    assert j.worst_corner == failing
+    assert j.worst_margin_v == pytest.approx(-MV if past else MV, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_function_corners_worst_is_the_least_margin_in_both_orders(order):
+    a, b = FCORNERS[0], FCORNERS[-1]
+    m = (0.020, 0.050) if order == 0 else (0.050, 0.020)
+    levels = {c: VDD for c in FCORNERS}
+    levels[a], levels[b] = HIGH_EDGE + m[0], HIGH_EDGE + m[1]
+    j = postext.judge_function_corners(_fjs(levels), FCORNERS)
+    assert j.passed and j.worst_corner == (a if order == 0 else b)
+    assert j.worst_margin_v == pytest.approx(0.020)
+
+
+def test_function_corners_missing_or_garbled_result_fails():
+    levels = {c: VDD for c in FCORNERS}
+    js = _fjs(levels)
+    missing = dict(js)
+    del missing[FCORNERS[2]]
+    j = postext.judge_function_corners(missing, FCORNERS)
+    assert not j.passed and j.failing == [FCORNERS[2]] and f"{FCORNERS[2]}: no result" in j.failures
+    none = dict(js, **{FCORNERS[1]: None})
+    j = postext.judge_function_corners(none, FCORNERS)
+    assert not j.passed and j.failing == [FCORNERS[1]]
+    garbled = dict(js, **{FCORNERS[3]: judge_levels({(0, "Y"): float("nan")}, {(0, "Y"): 1}, VDD, MARGIN)})
+    j = postext.judge_function_corners(garbled, FCORNERS)
+    assert not j.passed and j.failing == [FCORNERS[3]]
+    assert not postext.judge_function_corners({}, FCORNERS).passed
+    assert not postext.judge_function_corners(js, []).passed
+    extra = dict(js, tt=js[FCORNERS[0]])
+    assert not postext.judge_function_corners(extra, FCORNERS).passed
+
+
+def test_built_cells_pass_at_the_function_corners():
+    """Every logic cell's function-corner verdict from the flow passes, with a margin at each corner."""
+    for cell in all_cells(CELLS_DIR):
+        if cell.kind != "logic":
+            continue
+        f = verdict_path(BUILD_DIR, "sim", postext.function_subject(cell))
+        assert f.is_file(), f"no function-corner verdict for {cell.name}: {f}"
+        v = Verdict.read(f)
+        assert v.passed, v.line()
+        assert v.figures["failing_corners"] == "none" and v.figures["worst_corner"] in FCORNERS
+        for c in FCORNERS:
+            assert v.figures[f"{c}_worst_margin_v"] >= 0
+
+
+def test_end_to_end_a_corner_that_cannot_run_fails_alone(tmp_path, monkeypatch):
+    """The built inv_2 netlist with one function corner pointing at a model section the kit does
+    not have: the tt/ss verdict passes, the function-corner verdict fails naming that corner
+    alone, and the other corners keep their margins."""
+    cell, path, kind = _built_inv_netlist()
+    ctx = _ctx(tmp_path, [cell])
+    _place_netlist(ctx, cell, path.read_text(), kind)
+    bad = dict(ngspice.function_corners())
+    bad["zz_m40"] = {"models": "nosuchsection", "temp_c": -40, "vdd": 1.8}
+    monkeypatch.setattr(ngspice, "function_corners", lambda: bad)
+    v, fv = postext.run(ctx)
+    assert v.passed, v.line()
+    assert not fv.passed and fv.subject == f"{cell.name}.function_corners"
+    assert fv.figures["failing_corners"] == "zz_m40"
+    assert fv.reasons[0] == "failing corners: zz_m40"
+    for c in FCORNERS:
+        assert fv.figures[f"{c}_worst_margin_v"] >= 0
+
+
+def test_end_to_end_output_tied_to_input_fails_at_every_function_corner(tmp_path):
+    cell, path, kind = _built_inv_netlist()
+    name, _ = ngspice.subckt_ports(path, cell.name)
+    lines = path.read_text().splitlines()
+    start = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt") and name in l.split())
+    end = next(i for i in range(start, len(lines)) if lines[i].strip().lower().startswith(".ends"))
+    lines.insert(end, "Rcc_tie Y A 1")
+    ctx = _ctx(tmp_path, [cell])
+    _place_netlist(ctx, cell, "\n".join(lines) + "\n", kind)
+    v, fv = postext.run(ctx)
+    assert not v.passed and not fv.passed
+    assert sorted(fv.figures["failing_corners"].split(",")) == sorted(FCORNERS)
