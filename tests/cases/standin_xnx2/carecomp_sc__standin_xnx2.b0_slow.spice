@@ -4,12 +4,12 @@
 * pAN || pB); X = !XN (inverter). The pull paths used when B = 0 (A -> XN: pA with pB, nA with nBN) are narrow, so B = 0 is the slow side state of A -> X, XN.
 * Wiring caps stand for a layout's.
 .subckt carecomp_sc__standin_xnx2 A B VGND VNB VPB VPWR X XN
-XIA AN A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XIAP AN A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XIB BN B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XIBP BN B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XN1 XN A nd1 VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XN2 nd1 BN VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XIA AN A VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XIAP AN A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+XIB BN B VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XIBP BN B VPWR VPB sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+XN1 XN A nd1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 nd1 BN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN3 XN AN nd2 VNB sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
 XN4 nd2 B VGND VNB sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
 XP1 np A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
