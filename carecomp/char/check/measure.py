@@ -195,7 +195,8 @@ def collect(cell, cor, finished: list) -> dict:
     for r, v in per:
         if r.kind == "leak":
             res["leakage"][P.when(r.state)] = v["leakage"]
-    if len(res["leakage"]) != 2 ** len(cell.inputs):
-        raise ToolError(f"{cell.name} {cor.name}: leakage of {len(res['leakage'])} states, not {2 ** len(cell.inputs)}")
+    n_states = len(P.input_states(cell))
+    if len(res["leakage"]) != n_states:
+        raise ToolError(f"{cell.name} {cor.name}: leakage of {len(res['leakage'])} states, not {n_states}")
     res["cell_leakage"] = statistics.fmean(res["leakage"].values())
     return res
