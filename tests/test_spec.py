@@ -328,3 +328,31 @@ def test_leakage_gmin_matches_the_specification():
     assert len(g) == 1, g
     want = float(spec.spec()["liberty"]["leakage_gmin_s"])
     assert float(g[0]) == want and want < 1e-12
+
+
+def test_function_corners_match_the_specification():
+    """The function-only corners printed in docs/specification.md are docs/spec.yaml's."""
+    md = SPEC_MD.read_text()
+    rows = md_table(md, "Function-only corners")
+    N = r"(-?[0-9]*\.?[0-9]+)"
+    got = {r[0]: {"models": r[1], "temp_c": _num(r[2], rf"^{N} C$", "temperature"),
+                  "vdd": _num(r[3], rf"^{N} V$", "supply")} for r in rows}
+    want = {c: {"models": v["models"], "temp_c": float(v["temp_c"]), "vdd": float(v["vdd"])}
+            for c, v in spec.spec()["function_corners"].items()}
+    assert got == want
+    assert not set(want) & set(spec.corners())
+    bad = md.replace("| fs_100 | fs | 100 C | 1.80 V |", "| fs_100 | fs | 85 C | 1.80 V |")
+    assert bad != md
+    rows = md_table(bad, "Function-only corners")
+    assert {r[0]: _num(r[2], rf"^{N} C$", "t") for r in rows}["fs_100"] != want["fs_100"]["temp_c"]
+
+
+def test_diffusion_pin_values_match_the_specification():
+    m = re.search(r"^\| diffusion-driving pin \| value \|$(.*?)(?=^\s*$)", SPEC_MD.read_text(), re.M | re.S)
+    assert m, "specification.md has no diffusion-driving pin table"
+    rows = {r.strip("|").split("|")[0].strip(): r.strip("|").split("|")[1].strip()
+            for r in m.group(1).strip().splitlines()[1:]}
+    d = spec.spec()["liberty"]["diffusion_pins"]
+    assert rows["driver"].strip("`") == d["driver"]
+    assert _num(rows["load on every output"], r"^([0-9.]+) pF$", "load") == float(d["out_load_pf"])
+    assert float(d["out_load_pf"]) in [float(x) for x in spec.spec()["liberty"]["index_2_load_pf"]]

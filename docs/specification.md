@@ -30,6 +30,24 @@ below print the same values, and `tests/test_spec.py` fails if the two disagree.
 
 Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
 
+## Function-only corners
+
+The post-extraction functional check (step sim) of every logic cell also runs at these corners,
+with the same vector windows, output margin and loads as at tt and ss; there is no Liberty view and
+no STA at them. Its verdict has its own subject, `<cell>.function_corners`, naming the worst corner,
+its margin and every failing corner; a corner with no result fails. A cell that does not switch at
+one of them is a listed miss on UNMET.md, never a skip.
+
+| corner | models | temperature | supply |
+|---|---|---|---|
+| sf_m40 | sf | -40 C | 1.80 V |
+| sf_100 | sf | 100 C | 1.80 V |
+| fs_m40 | fs | -40 C | 1.80 V |
+| fs_100 | fs | 100 C | 1.80 V |
+| ff_m40 | ff | -40 C | 1.80 V |
+
+Models: the sections sf, fs and ff of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
+
 ## Bench conditions
 
 From "Design of a low-power 4-2 compressor for fast multiplication", section 4, Table 1:
@@ -72,6 +90,42 @@ cell_leakage_power is the mean over the states. Input capacitance is the charge 
 ramp of the bench transition into the bench load on every output, divided by vdd, in runs of its
 own on the C-only netlist, the greatest over the side-input states that sensitise an arc from the
 pin (rise, fall; the capacitance attribute is their mean).
+
+Cells with several outputs give each output its own pin group. A non-unate arc (the output rises
+on a rising input under one side-input state and falls under another, as in an XOR) is one timing
+group with `timing_sense : non_unate`, holding point by point the worst (greatest) value over every
+side-input state that sensitises it, of either direction; there are no `when` conditions on timing
+groups. The Verilog specify block gets one `(in => out)` path per arc of each output.
+
+Complement pins (cell.yaml `complement: {SN: S}`: the cell assumes SN = !S): only input vectors
+with SN = !S are applied (characterisation, leakage states, post-extraction check, Verilog check);
+the arc from S is simulated with SN switching the other way on the same ramp, and the arc from SN
+with S switching the other way, in the characteriser, the Liberty gate's bench, the capacitance
+runs and the post-extraction check; sense and side states come from the cell's function with SN
+bound to !S (SN is not a side input of S's arcs).
+
+Pins that drive diffusion (cell.yaml `diffusion_inputs`), as a pass gate's data input: an ideal
+source hides the current such a pin draws from its driver. Delay, transition and internal_power
+tables stay indexed by the transition at the pin, with the ideal ramp at the pin (what STA looks
+up). The input capacitance of such a pin is measured with the pin driven by the library cell named
+in docs/spec.yaml liberty.diffusion_pins.driver (its R+C extraction in the build), whose input
+takes a linear ramp of the bench transition, every output of the cell under test loaded with
+liberty.diffusion_pins.out_load_pf (table below; a pass-gate pin also charges the load it passes,
+so the bench load of 58 fF would be counted into the pin's capacitance, while index_2's third
+point is about one fan-out plus wire); the capacitance is the charge the driver's output delivers
+into the pin over each edge and its settling, divided by vdd, the greatest over the side-input
+states that sensitise an arc from the pin (rise, fall). The Liberty gate's bench measures the same
+with its own deck (and requires the pin to settle at its rail in each half).
+
+| diffusion-driving pin | value |
+|---|---|
+| driver | `buf_4` |
+| load on every output | 0.0054 pF |
+
+The energy drawn through the input pins (carecomp.sim.energy, printed beside the supply's energy):
+vdd x the charge flowing into the input pins while it flows in (the charge a CMOS driver would
+take from its VPWR; current out of a pin goes to the driver's VGND), per vector window, summed over
+the pins; per operation, the mean over the vectors of a sequence that returns to its first vector.
 
 The Liberty gate checks the committed Liberty against a bench of its own (carecomp.char.check). It shares with the characterisation the
 object under test (the extracted netlists, capacitance from the C-only extraction and every other
