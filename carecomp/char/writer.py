@@ -161,6 +161,12 @@ PG_BIAS = {"VPWR": "VPB", "VGND": "VNB"}
 def write_cell(w: LF.Writer, cell: Cell, entry: dict | None, width: float, dtmpl: str, etmpl: str) -> None:
     conv = B.lib_conventions()
     w.open(f"cell ({LF.q(cell.name)})")
+    for c, t in sorted(cell.complement.items()):
+        w.raw(f"/* the cell assumes {c} = !{t}: only such input states were characterised, and the arcs "
+              f"from {t} and {c} were simulated with the other pin switching the other way on the same ramp */")
+    if cell.diffusion_inputs:
+        w.raw(f"/* pins {', '.join(cell.diffusion_inputs)} drive diffusion: their capacitance is the charge a "
+              f"library driver delivers into the pin / vdd (docs/specification.md, Liberty conventions) */")
     w.attr("area", LF.f6(area_um2(width)))
     pg = [p.name for p in cell.pins if not p.is_signal]
     if cell.kind != "logic":

@@ -6,7 +6,11 @@ pins in the kit's order, Liberty function), the hand-written schematic
 `carecomp_sc__<name>.spice` (X devices, full `sky130_fd_pr__` model names, written from the
 circuit, never extracted), the Verilog model `carecomp_sc__<name>.v`, the generator `layout.py`
 (`draw(layout) -> Cell`, drawing primitives from `carecomp/layout/prims.py`), and the generated
-views (`.lef` here, Liberty in `lib/`). No step needs new code for a new cell.
+views (`.lef` here, Liberty in `lib/`). No step needs new code for a new cell. Optional cell.yaml
+keys: `complement: {SN: S}` (the cell assumes SN = !S: only such vectors are applied, and each of
+the two switches the other way on the other's ramp) and `diffusion_inputs: [A, B]` (pins that
+drive diffusion: their input capacitance is read through the library driver of docs/spec.yaml
+liberty.diffusion_pins). Stand-in cells for tests (never drawn) live in `tests/cases/`.
 
 Pin order: inputs, then the bias and supply pins VGND VNB VPB VPWR (those the cell has), then
 outputs, as in the kit's SPICE (`sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y`,
