@@ -11,6 +11,12 @@ module carecomp_sc__mux2tg_1 (A0, A1, S, SN, VGND, VNB, VPB, VPWR, X);
   assign X = (S === 1'b1 && SN === 1'b0) ? A1 :
              (S === 1'b0 && SN === 1'b1) ? A0 : 1'bx;
   // BEGIN SPECIFY (generated from the tt Liberty)
+  specify
+    (A0 => X) = (0.2429, 0.2038);
+    (A1 => X) = (0.2381, 0.2274);
+    (S => X) = (0.2943, 0.2528);
+    (SN => X) = (0.2943, 0.2528);
+  endspecify
   // END SPECIFY
 endmodule
 `endcelldefine

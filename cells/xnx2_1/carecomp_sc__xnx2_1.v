@@ -10,6 +10,12 @@ module carecomp_sc__xnx2_1 (A, B, VGND, VNB, VPB, VPWR, X, XN);
   xor  (X, A, B);
   xnor (XN, A, B);
   // BEGIN SPECIFY (generated from the tt Liberty)
+  specify
+    (A => X) = (0.2194, 0.4772);
+    (B => X) = (0.2194, 0.4660);
+    (A => XN) = (0.9339, 0.1556);
+    (B => XN) = (0.9440, 0.1506);
+  endspecify
   // END SPECIFY
 endmodule
 `endcelldefine
