@@ -7,12 +7,15 @@
 * Inner nodes: x1 (carry, A||B to CIN), x2 (carry, A to B), x3 (sum, A||B||CIN to con), x4 and x5
 * (sum, the A-B-CIN chain); y1..y5 the same nodes of the pfet networks.
 * Sizes (all L=0.15 um): the 24 stage devices W=0.42 um (nfet and pfet); output inverters nfet
-* W=0.55 um, pfet W=0.84 um. Chosen on a pre-layout ngspice bench (tt, 58 fF on each output, 200 ps
-* ramps, every single-input change) against sky130_fd_sc_hd__fa_1's devices read from the kit at
-* run time: the stage devices as small as the kit's (the internal energy per operation stays below
-* it), the output inverters larger than the kit's 0.65/1.0 hvt pair would cost energy; 0.55/0.84
-* with the faster standard-Vt pfet gave the lower worst delay and the lower internal energy of the
-* sizes tried. Bodies: pfets on VPB, nfets on VNB.
+* W=0.55 um, pfet W=1.0 um. Chosen on a scratch ngspice bench (58 fF on each output, 200 ps ramps,
+* every single-input change, 2 ns per vector) beside sky130_fd_sc_hd__fa_1's devices read from the
+* kit at run time: the stage devices as small as the kit's, so that the internal energy per
+* operation stays below the kit's; output pfet 1.0 um because with 0.84 um the extracted cell's
+* SUM rose to only 0.014 V inside the 10 % margin by the end of a 2 ns window at sf -40 C (a 58 fF
+* load on one standard-Vt pfet); 1.12 um cost 4 % more internal energy before extraction for 5 %
+* less delay. Pre-layout at tt: worst delay 607 ps and internal energy 0.389 pJ over the bench's
+* sequence, against 786 ps and 0.394 pJ for the kit cell's devices on the same bench.
+* Bodies: pfets on VPB, nfets on VNB.
 .subckt carecomp_sc__fa_1 A B CIN VGND VNB VPB VPWR COUT SUM
 * carry stage, nfets
 X0 x1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -44,7 +47,7 @@ X22 y5 A y4 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 X23 sn CIN y5 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * output inverters
 X24 COUT con VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-X25 COUT con VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X25 COUT con VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 X26 SUM sn VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-X27 SUM sn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X27 SUM sn VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 .ends

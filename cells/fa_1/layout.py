@@ -40,7 +40,9 @@ SITES = 15
 
 L = 0.15
 N_TOP = 1.195                    # nfet row: the template's edge
-P_BOT = 2.13                     # pfet row (raised, see above)
+P_BOT = 2.13                     # pfet row of the stages (raised, see above)
+P_INV_BOT = 1.845                # pfet row of the inverters: the template's edge
+P_INV_LICON = 2.085              # the inverters' drain licons start above this (li1 off T2)
 T1, T2 = 1.47, 1.81              # centres of the band's li1 tracks (poly contact heights)
 A_BUS = (0.285, 0.435)           # poly bus of the A gates under the nfet row
 B_BUS = (2.89, 3.04)             # poly bus of the B gates over the pfet row
@@ -53,7 +55,7 @@ STEP_D = 0.25                    # diffusion past a gate before its width steps 
 
 
 def draw(lay: kdb.Layout, n_w: float = 0.42, p_w: float = 0.42, ninv_w: float = 0.55,
-         pinv_w: float = 0.84) -> kdb.Cell:
+         pinv_w: float = 1.0) -> kdb.Cell:
     c = P.new_cell(lay, FOLDER)
     w = P.frame(c, SITES)
     P.body_pins(c, w)
@@ -77,7 +79,7 @@ def draw(lay: kdb.Layout, n_w: float = 0.42, p_w: float = 0.42, ninv_w: float = 
         return (y0, y1)
     n_inv = (N_TOP - ninv_w, N_TOP)
     n_st = (N_TOP - n_w, N_TOP)
-    p_inv = (P_BOT, P_BOT + pinv_w)
+    p_inv = (P_INV_BOT, P_INV_BOT + pinv_w)
     p_st = (P_BOT, P_BOT + p_w)
     step1 = g[1] + L + STEP_D       # the width steps STEP_D past the inverter gate (poly.7)
     step2 = g[14] - STEP_D
@@ -117,7 +119,8 @@ def draw(lay: kdb.Layout, n_w: float = 0.42, p_w: float = 0.42, ninv_w: float = 
     poly_contact(gc[10], T2, npc=False)
     poly_contact(gc[1] + inv_off, T1, npc=False)
     poly_contact(gc[14] - inv_off, T1, npc=False)
-    P.rect(c, "npc", 0, T2 - h - 0.1, w, T2 + h + 0.1)     # the template's npc band covers T1
+    # the template's npc band covers T1; T2's one contact gets its own npc
+    P.rect(c, "npc", gc[10] - h - 0.1, T2 - h - 0.1, gc[10] + h + 0.1, T2 + h + 0.1)
     poly_contact(gc[12], A_CON_Y)
     poly_contact(gc[3], B_CON_Y)
 
@@ -128,7 +131,7 @@ def draw(lay: kdb.Layout, n_w: float = 0.42, p_w: float = 0.42, ninv_w: float = 
     n_ys, p_ys = {}, {}
     for k in ("cout", "sum"):
         n_ys[k] = licons(col[k], *n_inv)
-        p_ys[k] = licons(col[k], *p_inv)
+        p_ys[k] = licons(col[k], P_INV_LICON, p_inv[1])
     for k in ("con", "x1a", "g5", "x1b", "g7", "x3a", "g9", "x3b", "sn"):
         n_ys[k] = licons(col[k], *n_st)
         p_ys[k] = licons(col[k], *p_st)
