@@ -109,7 +109,7 @@ def test_pin_order_is_the_kits(cell):
     assert [x.strip() for x in m.group(1).split(",")] == want
 
 
-KIT_TWIN = {"inv_2": "inv_2", "buf_4": "buf_4", "fill_1": "fill_1", "tap_1": "tapvpwrvgnd_1"}
+KIT_TWIN = {"inv_2": "inv_2", "buf_4": "buf_4", "fill_1": "fill_1", "tap_1": "tapvpwrvgnd_1", "fa_1": "fa_1"}
 
 
 @pytest.mark.parametrize("folder", sorted(KIT_TWIN))
