@@ -9,7 +9,7 @@ One function per view:
                    checking that the regenerated file reads and holds every cell of cells/;
   update_specify   rewrites the generated specify region of cells/<folder>/<name>.v (between
                    the BEGIN SPECIFY and END SPECIFY markers, nothing else) from lib/'s tt file;
-  update_liberty_fault  (only when lib/ itself was updated) rewrites the planted fault
+  update_liberty_fault  (only when lib/ itself was updated) rewrites the planted faults
                    tests/faults/liberty_delay_halved.patch from the new tt file.
 """
 from __future__ import annotations
@@ -70,14 +70,23 @@ def update_specify(lib_dir: Path, cells_dir: Path) -> list:
     return out
 
 
-def update_liberty_fault() -> Path:
-    """tests/faults/liberty_delay_halved.patch is made from the committed tt Liberty: rewrite it
-    (scripts/make_liberty_fault.py) so that it keeps applying to the file just copied."""
+def update_liberty_fault(build: Path) -> list:
+    """tests/faults/liberty_delay_halved.patch and liberty_best_state.patch are made from the
+    committed tt Liberty (the second also from the build's per-state results, BUILD/liberty/
+    char_tt.json): rewrite them (scripts/make_liberty_fault.py, scripts/make_best_state_fault.py)
+    so that they keep applying to the file just copied."""
     import runpy
-    script = ROOT / "scripts" / "make_liberty_fault.py"
-    out = ROOT / "tests" / "faults" / "liberty_delay_halved.patch"
-    runpy.run_path(str(script), run_name="carecomp_views")["main"](["--out", str(out)])
-    return out
+    faults = ROOT / "tests" / "faults"
+    out = faults / "liberty_delay_halved.patch"
+    runpy.run_path(str(ROOT / "scripts" / "make_liberty_fault.py"), run_name="carecomp_views")["main"](
+        ["--out", str(out)])
+    char = Path(build) / "liberty" / "char_tt.json"
+    if not char.is_file():
+        raise ToolError(f"no per-state characterisation results {char}: cannot rewrite the best-state fault")
+    best = faults / "liberty_best_state.patch"
+    runpy.run_path(str(ROOT / "scripts" / "make_best_state_fault.py"), run_name="carecomp_views")["main"](
+        ["--char", str(char), "--out", str(best)])
+    return [out, best]
 
 
 def main(argv=None) -> int:
@@ -97,7 +106,8 @@ def main(argv=None) -> int:
         for p in update_specify(lib_dir, cells_dir):
             print(f"views: rewrote the specify region of {p}")
         if lib_dir.resolve() == (ROOT / "lib").resolve():
-            print(f"views: rewrote {update_liberty_fault()}")
+            for p in update_liberty_fault(build):
+                print(f"views: rewrote {p}")
     except ToolError as e:
         print(f"views: FAIL: {e}", file=sys.stderr)
         return 1

@@ -47,7 +47,7 @@ from carecomp.verdict import Verdict
 from conftest import ROOT, copy_repo_views, run_steps, update_views
 
 FAULT_DIR = ROOT / "tests" / "faults"
-# The faults issues 2 and 5 ask for; every one runs on every CI run (nothing is drawn at random).
+# The faults issues 2, 5 and 6 ask for; every one runs on every CI run (nothing is drawn at random).
 REQUIRED = {
     "drc_spacing": "a spacing cut below the rule: both DRCs fail on li.3",
     "drc_poly_endcap": "a 0.12 um poly endcap (poly.8: 0.13 um): Magic's drc(full) fails on poly.8",
@@ -57,6 +57,11 @@ REQUIRED = {
     "liberty_delay_halved": "a Liberty delay halved: cell_rise against the separate bench fails",
     "lvs_width": "one device's W just past netgen's 1 % tolerance: LVS alone fails (views regenerated)",
     "lvs_port_swap": "two ports swapped in the subcircuit line: LVS alone fails (views regenerated)",
+    # issue 6: the static leaves
+    "mux2tg_data_swap": "mux2tg_1's data inputs swapped: LVS and the post-extraction simulation fail",
+    "fa1_inner_cut": "an inner node of fa_1 cut (sn to the SUM inverter): LVS and the simulation fail",
+    "xnx2_restore_n_removed": "xnx2_1's restoring nfet removed: LVS fails, the simulation's level check fails on X",
+    "liberty_best_state": "an xnx2_1 table holding the best side-input state: the separate bench fails",
 }
 # faults that must be consistent designs failing one gate alone
 REGENERATED = {"lvs_width", "lvs_port_swap"}
