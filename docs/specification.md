@@ -38,6 +38,14 @@ no STA at them. Its verdict has its own subject, `<cell>.function_corners`, nami
 its margin and every failing corner; a corner with no result fails. A cell that does not switch at
 one of them is a listed miss on UNMET.md, never a skip.
 
+A listed miss (carecomp/misses.py) is a failing verdict that UNMET.md's section "Listed misses of
+the gates" names by step and subject. It stays failing and is printed as `MISS (listed on
+UNMET.md)`; it does not fail CI. Only the kinds that docs/spec.yaml `listable_misses` names can be
+listed: today the function-only corners (`sim`, subjects ending `.function_corners`). A sign-off
+gate (DRC, LVS, the tt/ss functional check, LEF, Liberty, the block) can never be listed. A listed
+row whose verdict passes, or that names no verdict of a whole run, fails CI, and so does a list that
+cannot be read.
+
 | corner | models | temperature | supply |
 |---|---|---|---|
 | sf_m40 | sf | -40 C | 1.80 V |
