@@ -1,30 +1,41 @@
-"""carecomp_sc__xnx2_1: 6-transistor complementary XOR-XNOR, sixteen sites (7.68 um).
+"""carecomp_sc__xnx2_1: 6-transistor complementary XOR-XNOR, thirteen sites (6.24 um).
 
-Two sections side by side, left to right.
+Every net is on li1 (the signal pins on li1 alone, the rule table's pin_layer) and poly; no met1
+but the rails. Two sections side by side, left to right.
 
-Pass section: one diffusion per row, seven contact columns and six gates
-    A | gB | X | gA | B | gA | X | gB | A | gB | X | gA | B
-The p row is the two pfet passes (gate A passing B to X, gate B passing A to X, three fingers
-each), the n row the two nfet passes (same gates, same columns; their drains are XN). The
-columns A and B run in li1 through the poly-contact band from the n row to the p row; the drain
-columns are X above the band and XN below it. Each gate has its own poly contact in the band,
-in the gap of the drain column next to it (the drain columns are widened to 0.71 um between
-the gates so that the two contacts of a gap keep the poly spacing 0.21 and their 0.08 poly
-enclosure in x; each licon sits on its gate's edge); the XN columns' licons are held below y=1.12 to keep the li1 spacing to the
-pads.
+Pass section: one diffusion per row, seven contact columns and six gates, the gates straight
+through both rows, grouped by net:
+    c1 B | A | c2 D | A | c3 B | A | c4 D | B | c5 A | B | c6 D | B | c7 A
+The p row is the two pfet passes (three fingers of gate A passing B to X, three of gate B passing
+A to X), the n row the two nfet passes (same gates and columns; their drains are XN). The drain
+columns D are X in the p row and XN in the n row; the source columns c1 c3 (B) and c5 c7 (A)
+run in li1 from the n row through the poly-contact band to the p row.
+ - X: a track over the p row (under the VPWR strap) joins the X columns; the p-row source
+   columns end below it. XN: a track under the n row (over the VGND strap) joins the XN columns;
+   the n-row source columns end above it (one contact each where the track passes).
+ - A and B in the band: a thin li1 strip at the poly-contact height joins c1 to c3 (B) over the
+   A gates' poly bar, another c5 to c7 (A) over the B gates' bar. The gates' poly contacts sit in
+   the widened gap of c4 (A's right of its third gate, B's left of its fourth), and the two nets
+   cross there: A rises from its contact to a lane at the bottom of the p row and runs over B's
+   contact and the fourth gate to c5; B drops from its contact to a lane at the top of the n row
+   and runs under A's contact and over the third gate to c3. c4's X column starts above the A
+   lane and its XN column ends below the B lane.
 
-Restoring section: the pfet restorer (three fingers, VPWR | gX | XN | gX | VPWR | gX | XN, p row
-only) and the nfet restorer (three fingers, VGND | gXN | X | gXN | VGND | gXN | X, n row only),
-the nfet one shifted right by three columns so that its first VGND column lies under the pfet
-one's last XN column (XN joins its other drain column by met1 at the A bus height, where the A
-bus has ended). The pfet restorer's gate contact sits in the band over its first VPWR column
-(whose li1 stays above the band), the nfet restorer's over its second VGND column (li1 below
-the band); the drain columns XN (pfet) and X (nfet) cross the band in li1 over the poly bars.
-
-Wiring: four horizontal met1 buses, bottom to top XN, B, A, X, with mcons onto the li1 columns
-and pads of their nets; the gate pads reach the bus next to the band by a short met1 stub
-(A pads up to A, B pads down to B, the restorers' pads to X above and XN below, where the A
-and B buses have ended). Rows, rails, wells and implants are the template's.
+Restoring section, right of the pass section: the pfet restorer (three fingers, VPWR | gX | XN |
+gX | VPWR | gX | XN, p row) over the nfet restorer (three fingers, VGND | gXN | X | gXN | VGND |
+gXN | X, n row), same columns. Their gates are split: the pfet gates hang from a poly strip
+above the p row, the nfet gates stand on a poly strip under the n row.
+ - XN: the XN track under the n row ends on a poly contact of the nfet strip (npc around it)
+   and rises in li1 (column XV, in the field between the sections) through the band to a lane at
+   the bottom of the p row that takes the pfet restorer's XN columns.
+ - X: the X track over the p row ends on two poly contacts of a poly plate (npc around them) in
+   the field between the sections, which joins the pfet strip and reaches down into the band;
+   a poly contact there (column XJ) takes X on li1 along a lane in the band to the nfet
+   restorer's X columns. The plate passes under the XN column XV: X's li1 is in two pieces
+   joined through the plate, and X is labelled on the piece of the passes only (the R+C
+   extraction keeps the plate in the nfet restorer's path).
+ - VPWR columns start above the XN lane, VGND columns end below the X lane.
+Rows, rails, wells, implants and the band's npc are the template's.
 """
 from __future__ import annotations
 
@@ -33,35 +44,38 @@ import klayout.db as kdb
 from carecomp.layout import prims as P
 
 FOLDER = "xnx2_1"
-SITES = 16
+SITES = 13
 
-GAP = 0.71                # gate to gate across a drain column holding two poly contacts
-PAD_EXT = 0.25            # a pad's poly beyond its gate: licon 0.17 + 0.08 enclosure
-PAD_OFF = 0.085           # licon centre from its gate's edge
-N_X_TOP = 1.12            # the XN columns' licons are placed below this y (pads above)
-N_S_TOP = 0.98            # nfet restorer's last VGND column: licons below this y
-P_S_BOT = 1.94            # pfet restorer's first VPWR column: licons above this y
-HALF = 0.115              # half width of a met1 wire over an mcon (0.03 enclosure)
-END = 0.145               # met1 past an mcon centre at a wire end (0.06 enclosure)
-# met1 bus centres (y): XN, B, A, X; pads' mcons at the poly-contact height
-BUS = {"XN": 0.495, "B": 1.07, "A": 1.87, "X": 2.24}
+H = P.LICON / 2                  # 0.085
+PAD_PX = 0.165                   # poly (and li1 along a lane) past a poly licon's centre: 0.085 + 0.08
+POLY_SP = 0.21                   # poly to poly
+GAP = 0.71                       # third to fourth gate: two poly contacts 0.21 apart
+C1 = 0.27                        # first contact column
+TOP = (2.86, 3.03)               # X track over the p row (0.17 below the VPWR strap)
+BOT = (0.30, 0.47)               # XN track under the n row (0.17 above the VGND strap)
+LO = (1.385, 1.555)              # thin li1 at the poly-contact height (band strips, the X lane)
+A_LANE = (1.805, 1.975)          # A from its contact to c5, at the bottom of the p row
+B_LANE = (0.965, 1.135)          # B from c3 to its contact, at the top of the n row
+XN_LANE = (1.725, 1.895)         # XN to the pfet restorer's drains
+P_SRC_TOP = 2.67                 # p-row columns under the X track: diffusion window for licons
+N_SRC_BOT = 0.66                 # n-row columns over the XN track: diffusion window for licons
+C4_P_BOT = 2.165                 # c4's X contacts above the A lane
+C4_N_TOP = 0.775                 # c4's XN contacts below the B lane
+VPWR_BOT = 2.085                 # pfet restorer's VPWR contacts above the XN lane
+XV_DX = 0.40                     # c7 to the XN column XV (its poly contact 0.19 from the n diffusion)
+TOP_LICON_DX = (0.05, 0.39)      # X's plate contacts, from XV
+XJ_DX = 0.42                     # XV to the X lane's band contact XJ
+R0_DX = 0.875                    # XV to the restorers' first column
+PLATE = 0.075                    # the plate's poly 0.075 from the diffusions beside it
+STRIP_P = (2.85, 3.08)           # pfet restorer's gate strip (0.075 over the p diffusion)
+STRIP_N = (0.23, 0.38)           # nfet restorer's gate strip (0.075 under the n diffusion)
+NPC_ENC = 0.10
 
 
-def _mcon(c: kdb.Cell, x: float, y: float) -> None:
-    P.contact(c, "mcon", x, y, P.MCON)
-
-
-def _stub(c: kdb.Cell, x: float, y_pad: float, y_bus: float) -> None:
-    """mcon on a pad at (x, y_pad) and a vertical met1 wire to the bus centred on y_bus."""
-    _mcon(c, x, y_pad)
-    lo, hi = min(y_pad, y_bus), max(y_pad, y_bus)
-    P.rect(c, "met1", x - HALF, lo - (END if lo == y_pad else HALF), x + HALF,
-           hi + (END if hi == y_pad else HALF))
-
-
-def _bus(c: kdb.Cell, net: str, xs: list) -> None:
-    y = BUS[net]
-    P.rect(c, "met1", min(xs) - END, y - HALF, max(xs) + END, y + HALF)
+def _poly_licon(c: kdb.Cell, x: float, y: float) -> None:
+    """licon1 on poly with its poly pad (0.08 past it along x, 0.05 along y) and npc."""
+    P.contact(c, "licon1", x, y)
+    P.rect(c, "poly", x - PAD_PX, y - H - 0.05, x + PAD_PX, y + H + 0.05)
 
 
 def draw(lay: kdb.Layout, wpp: float = 1.12, wnp: float = 0.74, wpr: float = 0.93,
@@ -69,125 +83,106 @@ def draw(lay: kdb.Layout, wpp: float = 1.12, wnp: float = 0.74, wpr: float = 0.9
     c = P.new_cell(lay, FOLDER)
     w = P.frame(c, SITES)
     P.body_pins(c, w)
-    pitch = round(P.LICON / 2 + P.GATE_TO_LICON, 4)       # column centre to gate edge: 0.14
-    rp = P.device_rows()
+    pitch = round(H + P.GATE_TO_LICON, 4)                 # column centre to gate edge: 0.14
+    step = round(2 * pitch + l, 4)                        # column to column across a gate: 0.43
+    rows = P.device_rows()
+    yc = float(rows["poly_contact_y"])
 
-    # ---- pass section: columns c1..c7 (A X B X A X B), gates g1..g6 (B A A B B A)
-    c1 = 0.27
-    gates, cols = [], [c1]
-    x = c1 + pitch
-    for k in range(6):
-        gates.append(round(x, 4))
-        right = x + l
-        if k % 2 == 0:                                     # next column is a drain: the wide gap
-            cols.append(round(right + GAP / 2, 4))
-            x = right + GAP
-        else:
-            cols.append(round(right + pitch, 4))
-            x = right + 2 * pitch
-    c1, c2, c3, c4, c5, c6, c7 = cols
-    x0 = round(c1 - P.LICON / 2 - P.DIFF_ENC_LICON_SIDE, 4)
-    x1 = round(c7 + P.LICON / 2 + P.DIFF_ENC_LICON_SIDE, 4)
-    nd = P.diff(c, "n", x0, x1, wnp)
-    pd = P.diff(c, "p", x0, x1, wpp)
+    # ---- pass section
+    c1, c2, c3 = C1, round(C1 + step, 4), round(C1 + 2 * step, 4)
+    g3r = round(c3 + pitch + l, 4)
+    c4, g4 = round(g3r + GAP / 2, 4), round(g3r + GAP, 4)
+    c5 = round(g4 + l + pitch, 4)
+    c6, c7 = round(c5 + step, 4), round(c5 + 2 * step, 4)
+    gates = [round(x + pitch, 4) for x in (c1, c2, c3)] + [g4] + [round(x + pitch, 4) for x in (c5, c6)]
+    la, lb = round(g3r + H, 4), round(g4 - H, 4)          # A's and B's poly contacts
+    nd = P.diff(c, "n", c1 - H - P.DIFF_ENC_LICON_SIDE, c7 + H + P.DIFF_ENC_LICON_SIDE, wnp)
+    pd = P.diff(c, "p", c1 - H - P.DIFF_ENC_LICON_SIDE, c7 + H + P.DIFF_ENC_LICON_SIDE, wpp)
     for g in gates:
         P.gate(c, g, l, nd, pd)
-    gate_net = ["B", "A", "A", "B", "B", "A"]
-    pads = {"A": [], "B": []}
-    for k, g in enumerate(gates):
-        if k % 2 == 0:      # the drain gap is to the right: pad right of the gate
-            P.poly_bar(c, g, g + l + PAD_EXT)
-            px = round(g + l + PAD_OFF, 4)
-        else:               # the drain gap is to the left
-            P.poly_bar(c, g - PAD_EXT, g + l)
-            px = round(g - PAD_OFF, 4)
-        P.poly_contact(c, px)
-        yc0 = float(rp["poly_contact_y"])
-        P.li_box(c, px - P.LICON / 2, yc0 - P.LICON / 2 - P.LI_ENC_LICON,
-                 px + P.LICON / 2, yc0 + P.LICON / 2 + P.LI_ENC_LICON)
-        pads[gate_net[k]].append(px)
+    P.poly_bar(c, gates[0], la + PAD_PX)                  # A gates and A's contact
+    P.poly_bar(c, lb - PAD_PX, gates[5] + l)              # B's contact and B gates
+    P.poly_contact(c, la)
+    P.poly_contact(c, lb)
 
-    # columns A and B: full height li1 through the band; X above, XN below the band
-    li = {}
-    for cx in (c1, c3, c5, c7):
-        n_ys = P.licon_column(c, cx, nd.y0, nd.y1)
-        p_ys = P.licon_column(c, cx, pd.y0, pd.y1)
-        li[cx] = P.li_col(c, cx, P.below(n_ys), P.above(p_ys))
+    # source columns: c1 full height (no track passes it), c3 c5 c7 held clear of both tracks
+    n_ys = P.licon_column(c, c1, nd.y0, nd.y1)
+    p_ys = P.licon_column(c, c1, pd.y0, pd.y1)
+    src = {c1: P.li_col(c, c1, P.below(n_ys), P.above(p_ys))}
+    for cx in (c3, c5, c7):
+        n_ys = P.licon_column(c, cx, N_SRC_BOT, nd.y1)
+        p_ys = P.licon_column(c, cx, pd.y0, P_SRC_TOP)
+        lo, hi = P.below(n_ys), P.above(p_ys)
+        assert lo >= BOT[1] + 0.17 - 1e-9 and hi <= TOP[0] - 0.17 + 1e-9, (cx, lo, hi)
+        src[cx] = P.li_col(c, cx, lo, hi)
+    # drain columns: X up to the X track, XN down to the XN track
     x_li, xn_li = [], []
     for cx in (c2, c4, c6):
-        n_ys = P.licon_column(c, cx, nd.y0, N_X_TOP)
-        p_ys = P.licon_column(c, cx, pd.y0, pd.y1)
-        xn_li.append(P.li_col(c, cx, min(P.below(n_ys), BUS["XN"] - P.MCON / 2), P.above(n_ys)))
-        x_li.append(P.li_col(c, cx, P.below(p_ys), P.above(p_ys)))
+        p_ys = P.licon_column(c, cx, C4_P_BOT if cx == c4 else pd.y0, pd.y1)
+        n_ys = P.licon_column(c, cx, nd.y0, C4_N_TOP if cx == c4 else nd.y1)
+        x_li.append(P.li_col(c, cx, P.below(p_ys), TOP[1]))
+        xn_li.append(P.li_col(c, cx, BOT[0], P.above(n_ys)))
+        if cx == c4:
+            assert P.below(p_ys) >= A_LANE[1] + 0.17 - 1e-9 and P.above(n_ys) <= B_LANE[0] - 0.17 + 1e-9
+        else:
+            assert P.below(p_ys) >= LO[1] + 0.17 - 1e-9 and P.above(n_ys) <= LO[0] - 0.17 + 1e-9
+    b_link = P.li_box(c, c1 - H, LO[0], c3 + H, LO[1])
+    a_link = P.li_box(c, c5 - H, LO[0], c7 + H, LO[1])
+    a_pad = P.li_box(c, la - H, yc - H - P.LI_ENC_LICON, la + H, A_LANE[1])
+    a_lane = P.li_box(c, la - H, A_LANE[0], c5 + H, A_LANE[1])
+    b_pad = P.li_box(c, lb - H, B_LANE[0], lb + H, yc + H + P.LI_ENC_LICON)
+    b_lane = P.li_box(c, c3 - H, B_LANE[0], lb + H, B_LANE[1])
 
     # ---- restoring section
-    r0 = round(x1 + 0.27 + P.LICON / 2 + P.DIFF_ENC_LICON_SIDE, 4)   # diffusion spacing 0.27
-    r1, r2, r3 = (round(r0 + k * (2 * pitch + l), 4) for k in (1, 2, 3))
-    s0 = r3
-    s1, s2, s3 = (round(s0 + k * (2 * pitch + l), 4) for k in (1, 2, 3))
-    end = P.LICON / 2 + P.DIFF_ENC_LICON_SIDE
-    prd = P.diff(c, "p", r0 - end, r3 + end, wpr)
-    nrd = P.diff(c, "n", s0 - end, s3 + end, wnr)
-    bar = rp["poly_bar"]
-    for g in (r0 + pitch, r1 + pitch, r2 + pitch):       # pfet restorer gates: band to above the p row
-        P.rect(c, "poly", g, float(bar[0]), g + l, prd.y1 + P.POLY_ENDCAP)
-    for g in (s0 + pitch, s1 + pitch, s2 + pitch):       # nfet restorer gates: below the n row to the band
-        P.rect(c, "poly", g, nrd.y0 - P.POLY_ENDCAP, g + l, float(bar[1]))
-    P.poly_bar(c, r0 - P.LICON / 2 - 0.08, r2 + pitch + l)
-    P.poly_contact(c, r0)
-    P.poly_bar(c, s0 + pitch, s2 + pitch + l)
-    P.poly_contact(c, s2)
-    yc = float(rp["poly_contact_y"])
-    pad_h = P.LICON / 2 + P.LI_ENC_LICON
-    P.li_box(c, r0 - P.LICON / 2, yc - pad_h, r0 + P.LICON / 2, yc + pad_h)     # gate X
-    P.li_box(c, s2 - P.LICON / 2, yc - pad_h, s2 + P.LICON / 2, yc + pad_h)     # gate XN
-    # pfet restorer: VPWR columns r0 (held above the band) and r2; drains XN: r1 crosses the band
-    # down to the XN bus, r3 (over the nfet restorer's first VGND column) joins r1 by met1 at y(A)
-    ys = P.licon_column(c, r0, P_S_BOT, prd.y1)
-    P.li_col(c, r0, P.below(ys), P.ROW_H)
-    ys = P.licon_column(c, r2, prd.y0, prd.y1)
-    P.li_col(c, r2, P.below(ys), P.ROW_H)
-    ys = P.licon_column(c, r1, prd.y0, prd.y1)
-    xn_r = P.li_col(c, r1, BUS["XN"] - P.MCON / 2, P.above(ys))
-    ys = P.licon_column(c, r3, prd.y0, prd.y1)
-    P.li_col(c, r3, min(P.below(ys), BUS["A"] - P.MCON / 2), P.above(ys))
-    # nfet restorer: VGND columns s0 and s2 (s2 held below the band), drains X (s1, s3) up to the X bus
-    ys = P.licon_column(c, s0, nrd.y0, nrd.y1)
-    P.li_col(c, s0, 0.0, P.above(ys))
-    ys = P.licon_column(c, s2, nrd.y0, N_S_TOP)
-    P.li_col(c, s2, 0.0, P.above(ys))
-    x_r = []
-    for sx in (s1, s3):
-        ys = P.licon_column(c, sx, nrd.y0, nrd.y1)
-        x_r.append(P.li_col(c, sx, P.below(ys), BUS["X"] + P.MCON / 2))
+    xv = round(c7 + XV_DX, 4)
+    xj = round(xv + XJ_DX, 4)
+    t1, t2 = (round(xv + d, 4) for d in TOP_LICON_DX)
+    r = [round(xv + R0_DX + k * step, 4) for k in range(4)]
+    end = H + P.DIFF_ENC_LICON_SIDE
+    prd = P.diff(c, "p", r[0] - end, r[3] + end, wpr)
+    nrd = P.diff(c, "n", r[0] - end, r[3] + end, wnr)
+    rg = [round(r[k] + pitch, 4) for k in range(3)]
+    for g in rg:
+        P.rect(c, "poly", g, prd.y0 - P.POLY_ENDCAP, g + l, STRIP_P[1])       # pfet: from its strip
+        P.rect(c, "poly", g, STRIP_N[0], g + l, nrd.y1 + P.POLY_ENDCAP)       # nfet: from its strip
+    ty = round((TOP[0] + TOP[1]) / 2, 4)
+    by = round((BOT[0] + BOT[1]) / 2, 4)
+    # X: the plate (between the sections' p diffusions), its top contacts, the pfet strip, XJ
+    px0, px1 = round(pd.x1 + PLATE, 4), round(prd.x0 - PLATE, 4)
+    P.rect(c, "poly", px0, yc - H - 0.05, px1, STRIP_P[1])
+    P.rect(c, "poly", px0, STRIP_P[0], rg[2] + l, STRIP_P[1])
+    P.rect(c, "poly", px0, yc - H - 0.05, xj + PAD_PX, yc + H + 0.05)
+    for tx in (t1, t2):
+        _poly_licon(c, tx, ty)
+    P.rect(c, "npc", t1 - H - NPC_ENC, ty - H - NPC_ENC, t2 + H + NPC_ENC, ty + H + NPC_ENC)
+    _poly_licon(c, xj, yc)
+    # XN: the nfet strip and its contact on the XN track
+    P.rect(c, "poly", xv - PAD_PX, STRIP_N[0], rg[2] + l, STRIP_N[1])
+    _poly_licon(c, xv, by)
+    P.rect(c, "npc", xv - H - NPC_ENC, by - H - NPC_ENC, xv + H + NPC_ENC, by + H + NPC_ENC)
 
-    # ---- met1: buses and stubs
-    for cx in (c1, c5):
-        _mcon(c, cx, BUS["A"])
-    for cx in (c3, c7):
-        _mcon(c, cx, BUS["B"])
-    for cx in (c2, c4, c6):
-        _mcon(c, cx, BUS["X"])
-        _mcon(c, cx, BUS["XN"])
-    _mcon(c, r1, BUS["XN"])
-    _mcon(c, r1, BUS["A"])
-    _mcon(c, r3, BUS["A"])
-    P.rect(c, "met1", r1 - END, BUS["A"] - HALF, r3 + END, BUS["A"] + HALF)   # XN: r1 to r3
-    _mcon(c, s1, BUS["X"])
-    _mcon(c, s3, BUS["X"])
-    for px in pads["A"]:
-        _stub(c, px, yc, BUS["A"])
-    for px in pads["B"]:
-        _stub(c, px, yc, BUS["B"])
-    _stub(c, r0, yc, BUS["X"])
-    _stub(c, s2, yc, BUS["XN"])
-    _bus(c, "A", [c1, c5] + pads["A"])
-    _bus(c, "B", [c3, c7] + pads["B"])
-    _bus(c, "X", [c2, c4, c6, r0, s1, s3])
-    _bus(c, "XN", [c2, c4, c6, r1, s2])
+    x_top = P.li_box(c, c2 - H, TOP[0], t2 + PAD_PX, TOP[1])
+    P.li_box(c, c2 - H, BOT[0], xv + PAD_PX, BOT[1])                      # XN track
+    xn_col = P.li_col(c, xv, BOT[0], XN_LANE[1])
+    xn_lane = P.li_box(c, xv - H, XN_LANE[0], r[3] + H, XN_LANE[1])
+    P.li_box(c, xj - PAD_PX, LO[0], r[3] + H, LO[1])                      # X lane
+    for k, rx in enumerate(r):
+        if k % 2 == 0:     # VPWR over VGND
+            ys = P.licon_column(c, rx, VPWR_BOT, prd.y1)
+            assert P.below(ys) >= XN_LANE[1] + 0.17 - 1e-9
+            P.li_col(c, rx, P.below(ys), P.ROW_H)
+            ys = P.licon_column(c, rx, nrd.y0, nrd.y1)
+            assert P.above(ys) <= LO[0] - 0.17 + 1e-9
+            P.li_col(c, rx, 0.0, P.above(ys))
+        else:              # XN over X
+            ys = P.licon_column(c, rx, prd.y0, prd.y1)
+            P.li_col(c, rx, XN_LANE[0], P.above(ys))
+            ys = P.licon_column(c, rx, nrd.y0, nrd.y1)
+            P.li_col(c, rx, P.below(ys), LO[1])
+    assert r[3] + end <= w - 0.135 + 1e-9, (r[3], w)
 
-    P.pin(c, "A", [li[c1], li[c5]])
-    P.pin(c, "B", [li[c3], li[c7]])
-    P.pin(c, "X", x_r + x_li)
-    P.pin(c, "XN", [xn_r] + xn_li)
+    P.pin(c, "A", [src[c5], src[c7], a_link, a_lane, a_pad])
+    P.pin(c, "B", [src[c1], src[c3], b_link, b_lane, b_pad])
+    P.pin(c, "X", [x_top] + x_li)                 # the passes' piece (not the X lane past the plate)
+    P.pin(c, "XN", xn_li + [xn_col, xn_lane])
     return c
