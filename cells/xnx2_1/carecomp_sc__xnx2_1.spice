@@ -31,9 +31,13 @@
 * First drawn with restorers 2.24/2.22 (two pfet fingers of 1.12): on its R+C extraction the same bench
 * read ideal -125 103 -1618 147 -795 176 -542 (tt failed: the drains' junction and wiring capacitance
 * slow the weak states), so the pfet restorer was drawn as three fingers of 0.93 um (2.79 um).
-* On the R+C extraction of the drawn cell the bench reads
+* On the R+C extraction of that first drawing (16 sites, met1 buses) the bench read
 *   ideal  101  158 -1614  171 -816  178  -64;  inv_2  -44 -153 -1643 133 -992 -726 -345
-* (the sim step's Gray-order vectors from ideal sources: tt +105 mV, ss +159 mV, both pass).
+* Redrawn with every net on li1 and poly (13 sites, same devices; X reaches the nfet restorer's
+* drains through a poly plate under the XN column), its R+C extraction reads on the same bench
+*   ideal  125  162 -1604  171 -769  178   34;  inv_2   41   47 -1632 151 -957   56 -128
+* (the sim step's Gray-order vectors from ideal sources: tt +125 mV, ss +162 mV; function corners
+* sf -40 C -1604 mV, sf 100 C +171 mV, fs -40 C -769 mV, fs 100 C +178 mV, ff -40 C +34 mV).
 * Chosen: the smallest passes (three fingers a row) with which the extracted cell switches at tt and ss
 * from ideal sources. No size of the 81 + 24 tried switches at sf -40 C (X stays near 1.0 V when
 * A=B=0, XN near 0 V) or at fs -40 C; wider restorers help the ideal drive and break the inv_2 drive.
