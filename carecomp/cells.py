@@ -71,26 +71,73 @@ class Cell:
             yield dict(zip(self.inputs, bits))
 
 
-_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|^()*+'])")
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()*+'])|(\S))")
 
 
 def eval_expr(expr: str, values: dict) -> int:
-    """Evaluate a Liberty function ('!A', 'A&B', 'A^B', '(A B)|C') over 0/1 values."""
-    py = []
-    for tok in _TOKEN.findall(expr):
-        if tok in values:
-            py.append(f"({int(values[tok])})")
-        elif tok in ("!",):
-            py.append(" 1^")
-        elif tok in ("&", "*"):
-            py.append("&")
-        elif tok in ("|", "+"):
-            py.append("|")
-        elif tok in ("^", "(", ")"):
-            py.append(tok)
+    """Evaluate a Liberty function ('!A', 'A&!B', 'A^B', '(A B)|C', "A'", '1') over 0/1 values,
+    with the Liberty precedence: inversion (! before, ' after its operand) first, then ^, then
+    AND (& * or a space), then OR (| +)."""
+    toks = []
+    for tok, bad in _TOKEN.findall(expr):
+        if bad:
+            raise ValueError(f"unknown token {bad!r} in function {expr!r}")
+        toks.append(tok)
+    pos = [0]
+
+    def peek():
+        return toks[pos[0]] if pos[0] < len(toks) else None
+
+    def take():
+        t = peek()
+        pos[0] += t is not None
+        return t
+
+    def atom() -> int:
+        t = take()
+        if t == "!":
+            return 1 ^ atom()
+        if t == "(":
+            v = orexpr()
+            if take() != ")":
+                raise ValueError(f"unbalanced parentheses in function {expr!r}")
+        elif t in ("0", "1"):
+            v = int(t)
+        elif t is not None and t in values:
+            v = int(values[t]) & 1
         else:
-            raise ValueError(f"unknown token {tok!r} in function {expr!r}")
-    return int(eval("".join(py), {"__builtins__": {}}, {})) & 1
+            raise ValueError(f"unknown token {t!r} in function {expr!r}")
+        while peek() == "'":
+            take()
+            v ^= 1
+        return v
+
+    def xorexpr() -> int:
+        v = atom()
+        while peek() == "^":
+            take()
+            v ^= atom()
+        return v
+
+    def andexpr() -> int:
+        v = xorexpr()
+        while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", ")", "^", "'")):
+            if peek() in ("&", "*"):
+                take()
+            v &= xorexpr()
+        return v
+
+    def orexpr() -> int:
+        v = andexpr()
+        while peek() in ("|", "+"):
+            take()
+            v |= andexpr()
+        return v
+
+    out = orexpr()
+    if pos[0] != len(toks):
+        raise ValueError(f"unparsed {toks[pos[0]:]} in function {expr!r}")
+    return out
 
 
 def load(folder: str, cells_dir: Path = CELLS_DIR) -> Cell:
