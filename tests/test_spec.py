@@ -328,3 +328,90 @@ def test_leakage_gmin_matches_the_specification():
     assert len(g) == 1, g
     want = float(spec.spec()["liberty"]["leakage_gmin_s"])
     assert float(g[0]) == want and want < 1e-12
+
+
+# ---------------------------------------------------------------------------------------------
+# the beside-the-kit targets (carecomp.beside.targets): docs/specification.md against docs/spec.yaml
+
+def md_targets(text: str) -> dict:
+    """{folder: {'beside': kit cell, target key: ratio, '_kit_area': um2 where printed}} of the
+    'Beside-the-kit targets' table; the row names are '<folder> <label of carecomp.beside.targets>'."""
+    from carecomp.beside.targets import TARGETS
+    by_label = {lab: key for key, (lab, _, _) in TARGETS.items()}
+    out: dict = {}
+    for row in md_table(text, "Beside-the-kit targets"):
+        folder, _, label = row[0].partition(" ")
+        if label not in by_label:
+            raise AssertionError(f"specification.md: unknown target {row[0]!r}")
+        kit = re.search(r"(sky130_fd_sc_hd__\w+?)'s", row[1])
+        if not kit:
+            raise AssertionError(f"specification.md: no kit cell in {row[1]!r}")
+        t = out.setdefault(folder, {"beside": kit.group(1)})
+        if t["beside"] != kit.group(1):
+            raise AssertionError(f"specification.md: {folder} beside {t['beside']} and {kit.group(1)}")
+        t[by_label[label]] = _num(row[1], r"at most ([0-9]*\.?[0-9]+) x", row[0])
+        m = re.search(r"'s ([0-9]*\.?[0-9]+) um2", row[1])
+        if m:
+            t["_kit_area"] = float(m.group(1))
+    return out
+
+
+def targets_diffs(md: dict, y: dict) -> list:
+    want = y.get("beside", {}).get("targets", {})
+    got = {f: {k: v for k, v in t.items() if not k.startswith("_")} for f, t in md.items()}
+    out = []
+    for f in sorted(set(want) | set(got)):
+        a, b = got.get(f, {}), want.get(f, {})
+        for k in sorted(set(a) | set(b)):
+            same = a.get(k) == b.get(k) if k == "beside" else (
+                k in a and k in b and math.isclose(float(a[k]), float(b[k]), rel_tol=1e-9))
+            if not same:
+                out.append(f"{f}.{k}: specification.md {a.get(k)!r} vs docs/spec.yaml {b.get(k)!r}")
+    return out
+
+
+def test_beside_targets_match_the_specification():
+    md = md_targets(SPEC_MD.read_text())
+    assert "fa_1" in md and targets_diffs(md, spec.spec()) == []
+
+
+def test_beside_kit_area_printed_is_the_kits_lef():
+    from carecomp.beside import kit as K
+    lef = tech.kit_file(K.KIT_LEF).read_text()
+    for f, t in md_targets(SPEC_MD.read_text()).items():
+        if "_kit_area" in t:
+            w, h = K.lef_size(lef, t["beside"])
+            assert t["_kit_area"] == pytest.approx(w * h, abs=0.005), (f, t)
+
+
+@pytest.mark.parametrize("old,new,key", [
+    ("| fa_1 area | at most 1.25 x", "| fa_1 area | at most 1.3 x", "fa_1.area_ratio_max"),
+    ("| fa_1 worst delay over every arc and edge | at most 1.0 x", "| fa_1 worst delay over every arc and edge | at most 1.1 x",
+     "fa_1.worst_delay_ratio_max"),
+    ("| fa_1 energy per operation from VPWR | at most 1.0 x sky130_fd_sc_hd__fa_1's",
+     "| fa_1 energy per operation from VPWR | at most 1.0 x sky130_fd_sc_hd__fa_2's", "fa_1.beside"),
+])
+def test_a_changed_target_in_the_specification_text_fails(old, new, key):
+    md = SPEC_MD.read_text()
+    assert old in md, f"specification.md no longer says {old!r}: update this test"
+    try:
+        d = targets_diffs(md_targets(md.replace(old, new, 1)), spec.spec())
+    except AssertionError as e:                 # two kit cells named for one of ours
+        d = [f"{key}: {e}"]
+    assert d and all(x.startswith(key) for x in d), d
+
+
+def test_a_changed_target_in_spec_yaml_fails():
+    import copy
+    y = copy.deepcopy(spec.spec())
+    y["beside"]["targets"]["fa_1"]["energy_per_op_ratio_max"] = 1.05
+    d = targets_diffs(md_targets(SPEC_MD.read_text()), y)
+    assert len(d) == 1 and d[0].startswith("fa_1.energy_per_op_ratio_max"), d
+    del y["beside"]["targets"]["fa_1"]["area_ratio_max"]
+    assert len(targets_diffs(md_targets(SPEC_MD.read_text()), y)) == 2
+
+
+def test_operation_window_printed_is_the_spec_yaml_one():
+    text = SPEC_MD.read_text().replace("\n", " ")
+    m = re.findall(r"held ([0-9]*\.?[0-9]+) ns \(docs/spec.yaml beside.operation_window_ns\)", text)
+    assert m == [f"{float(spec.spec()['beside']['operation_window_ns']):.1f}"], m

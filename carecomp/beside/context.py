@@ -37,20 +37,36 @@ def bilinear(t: LF.Table, x1: float, x2: float) -> float:
             + (1 - u) * v * at(i, j + 1) + u * v * at(i + 1, j + 1))
 
 
+def groups_of(pin: LF.Group, kind: str, related: str) -> list:
+    """Every `kind` group (timing, internal_power) of the pin with that related_pin: the kit writes
+    one per side-input state (`when`) for its non-unate cells."""
+    out = [g for g in pin.sub(kind) if str(g.attr("related_pin")).strip('"') == related]
+    if not out:
+        raise LF.LibertyError(f"pin {pin.args[0]}: no {kind} group with related_pin {related}")
+    return out
+
+
 def figures(lib: LF.Group, cell: str, out_pin: str, in_pin: str, slew: float, load: float) -> dict:
-    """The figures of one arc of one cell of a parsed Liberty file."""
+    """The figures of one arc of one cell of a parsed Liberty file; where the kit writes one group
+    per side-input state, the greatest over them (as our bench takes the worst side state)."""
     cells = LF.cells_of(lib)
     if cell not in cells:
         raise LF.LibertyError(f"no cell {cell}")
     c = cells[cell]
     out = LF.pin_of(c, out_pin)
-    tim = LF.timing_of(out, in_pin)
-    pwr = LF.power_of(out, in_pin)
+    tims = groups_of(out, "timing", in_pin)
+    pwrs = groups_of(out, "internal_power", in_pin)
     f = {"area_um2": float(c.attr("area"))}
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        f[f"{kind}_ns"] = bilinear(LF.table(tim, kind), slew, load)
-    f["rise_energy_pj"] = bilinear(LF.table(pwr, "rise_power"), slew, load)
-    f["fall_energy_pj"] = bilinear(LF.table(pwr, "fall_power"), slew, load)
+        vals = [bilinear(LF.table(t, kind), slew, load) for t in tims if t.sub(kind)]
+        if not vals:
+            raise LF.LibertyError(f"{cell} {in_pin} -> {out_pin}: no {kind} table")
+        f[f"{kind}_ns"] = max(vals)
+    for kind, key in (("rise_power", "rise_energy_pj"), ("fall_power", "fall_energy_pj")):
+        vals = [bilinear(LF.table(t, kind), slew, load) for t in pwrs if t.sub(kind)]
+        if not vals:
+            raise LF.LibertyError(f"{cell} {in_pin} -> {out_pin}: no {kind} table")
+        f[key] = max(vals)
     f["input_cap_pf"] = float(LF.pin_of(c, in_pin).attr("capacitance"))
     f["leakage_nw"] = float(c.attr("cell_leakage_power"))
     return f

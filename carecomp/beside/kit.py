@@ -30,6 +30,13 @@ POWER = ("VGND", "VNB", "VPB", "VPWR")
 COUNTERPARTS = (
     ("inv_2", f"{KIT_LIB}__inv_2", {"A": "A", "Y": "Y"}),
     ("buf_4", f"{KIT_LIB}__buf_4", {"A": "A", "X": "X"}),
+    ("xnx2_1", f"{KIT_LIB}__xor2_1", {"A": "A", "B": "B", "X": "X"}),
+    ("xnx2_1", f"{KIT_LIB}__xnor2_1", {"A": "A", "B": "B", "XN": "Y"}),
+    # mux2_1 makes its own !S; ours takes SN (cell.yaml complement), so it stands beside mux2_1 as
+    # the variants of carecomp.beside.variants (SN an ideal complement of S, or from our inv_2)
+    ("mux2tg_1", f"{KIT_LIB}__mux2_1", {"A0": "A0", "A1": "A1", "S": "S", "X": "X"}),
+    ("fa_1", f"{KIT_LIB}__fa_1", {"A": "A", "B": "B", "CIN": "CIN", "COUT": "COUT", "SUM": "SUM"}),
+    ("tie_1", f"{KIT_LIB}__conb_1", {"HI": "HI", "LO": "LO"}),
 )
 
 
@@ -112,7 +119,8 @@ def kit_cell(name: str) -> KitCell:
     plist = [Pin(p, *pins[p]) for p in sub.ports]
     func = {p.name: str(LF.pin_of(cell, p.name).attr("function")).strip('"')
             for p in plist if p.is_signal and p.direction == "output"}
-    return KitCell(folder=name, kind="logic", pins=plist, function=func, kit_name=name)
+    kind = "logic" if any(p.direction == "input" and p.is_signal for p in plist) else "tie"
+    return KitCell(folder=name, kind=kind, pins=plist, function=func, kit_name=name)
 
 
 def check_map(ours: Cell, kit: KitCell, pin_map: dict) -> None:
@@ -125,8 +133,19 @@ def check_map(ours: Cell, kit: KitCell, pin_map: dict) -> None:
     ins = [p for p in ours.inputs if p in pin_map]
     if sorted(pin_map[p] for p in ins) != sorted(kit.inputs):
         raise ToolError(f"{ours.name} beside {kit.name}: the map covers inputs {ins}, the kit cell has {kit.inputs}")
+    if not ours.inputs or not kit.inputs:
+        if ours.inputs or kit.inputs or ours.kind != kit.kind:
+            raise ToolError(f"{ours.name} beside {kit.name}: a {ours.kind} cell beside a {kit.kind} cell")
+    if ours.kind == "tie" and not ours.function:           # no function stated: HI is 1, LO is 0
+        if pin_map != {"HI": "HI", "LO": "LO"} or kit.evaluate({}) != {"HI": 1, "LO": 0}:
+            raise ToolError(f"{ours.name} beside {kit.name}: a tie maps HI to HI and LO to LO of a kit "
+                            f"cell whose HI is 1 and LO is 0 (map {pin_map}, kit {kit.function})")
+        return
     for v in ours.vectors():
         mine = ours.evaluate(v)
+        missing = [o for o in ours.outputs if o in pin_map and o not in mine]
+        if missing:
+            raise ToolError(f"{ours.name}: no function for {missing} in its cell.yaml")
         theirs = kit.evaluate({pin_map[p]: b for p, b in v.items() if p in pin_map})
         for o in ours.outputs:
             if o in pin_map and mine[o] != theirs[pin_map[o]]:

@@ -17,6 +17,8 @@ from ..char import bench as B
 from ..char import sweep as S
 from ..lvs.extract import FIGURE_NETLIST
 from ..tech import ToolError
+from . import operation as OP
+from . import tie as TIE
 
 FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
@@ -34,17 +36,24 @@ def netlist_kinds() -> dict:
     return {"timing": t.pop(), "capacitance": FIGURE_NETLIST["capacitance"]}
 
 
-def jobs(cell, nets: dict, cors: list, rundir: Path) -> list:
+def jobs(cell, nets: dict, cors: list, rundir: Path, meters: dict | None = None) -> list:
     """Per corner: one ngspice job per arc group on the timing netlist (the first group also runs
-    the leakage states) and one input-capacitance job (bench.cap_deck) on the capacitance
-    netlist."""
+    the leakage states), one input-capacitance job (bench.cap_deck) on the capacitance netlist and
+    one energy-per-operation job (carecomp.beside.operation) on the timing netlist. A tie cell gets
+    one DC-level job (carecomp.beside.tie) per corner instead."""
     slew, load = bench_point()
     kinds = netlist_kinds()
     for use in ("timing", "capacitance"):
         if kinds[use] not in nets:
             raise ToolError(f"{cell.name}: no {kinds[use]} netlist for {use}")
+    timing = Path(nets[kinds["timing"]])
+    if cell.kind == "tie":
+        return [S.Job(rundir / f"{cor.name}_tie_{kinds['timing']}", TIE.deck(cell, cor, timing),
+                      tag=(cell.name, cor.name, "", "tie")) for cor in cors]
     out = []
     for cor in cors:
+        out.append(S.Job(rundir / f"{cor.name}_operation_{kinds['timing']}", OP.deck(cell, cor, timing, meters)[0],
+                         tag=(cell.name, cor.name, "", "operation")))
         for n, g in enumerate(B.arc_groups(cell)):
             out.append(S.Job(rundir / f"{cor.name}_{g.key}_{kinds['timing']}",
                              B.arc_deck(cell, cor, Path(nets[kinds["timing"]]), g, [slew], [load], leak=(n == 0)),
@@ -55,15 +64,30 @@ def jobs(cell, nets: dict, cors: list, rundir: Path) -> list:
     return out
 
 
-def collect(cell, cors: list, done: list) -> dict:
-    """{corner: {(related, pin): {figure: value}}, with '_leakage_nw' per corner}. The input
-    capacitance of an arc is its input pin's, the greatest over the side states it was measured
-    under."""
+def result(by: dict, cell, cor, what: str) -> str:
+    j = by.get((cell.name, cor.name, "", what))
+    if j is None:
+        raise ToolError(f"{cell.name} {cor.name}: no {what} run")
+    if j.error:
+        raise ToolError(f"{cell.name} {cor.name} ({what}): {j.error}")
+    return j.result
+
+
+def collect(cell, cors: list, done: list, meters: dict | None = None) -> dict:
+    """{corner: {(related, pin): {figure: value}}, with '_leakage_nw', '_operation' (energy per
+    operation, carecomp.beside.operation.values) and '_caps' ({pin: pF}) per corner}; a tie cell:
+    {corner: {'_tie': carecomp.beside.tie.values}}. The input capacitance of an arc is its input
+    pin's, the greatest over the side states it was measured under."""
     slew, load = bench_point()
     by = {j.tag: j for j in done}
     res = {}
     for cor in cors:
-        arcs = {}
+        if cell.kind == "tie":
+            res[cor.name] = {"_tie": TIE.values(result(by, cell, cor, "tie"), cell, cor)}
+            continue
+        vecs = [OP.bits(v, cell.inputs) for v in OP.walk(len(cell.inputs))]
+        arcs = {"_operation": OP.values(result(by, cell, cor, "operation"), cell, cor, vecs,
+                                        list(cell.inputs) + list(meters or {}))}
         for n, g in enumerate(B.arc_groups(cell)):
             j = by.get((cell.name, cor.name, g.key, "timing"))
             if j is None:
@@ -80,14 +104,11 @@ def collect(cell, cors: list, done: list) -> dict:
                 arcs["_leakage_nw"] = statistics.fmean(leak.values())
             arc = (g.related, g.pin)
             arcs[arc] = worst(arcs[arc], vals) if arc in arcs else vals
-        j = by.get((cell.name, cor.name, "", "capacitance"))
-        if j is None:
-            raise ToolError(f"{cell.name} {cor.name}: no input-capacitance run")
-        if j.error:
-            raise ToolError(f"{cell.name} {cor.name} (capacitance): {j.error}")
-        caps = B.cap_values(j.result, cell, cor, B.cap_groups(cell))
+        caps = B.cap_values(result(by, cell, cor, "capacitance"), cell, cor, B.cap_groups(cell))
+        arcs["_caps"] = {i: max((c["rise"] + c["fall"]) / 2 for c in caps if c["related"] == i)
+                         for i in cell.inputs}
         for arc, v in arcs.items():
-            if arc == "_leakage_nw":
+            if isinstance(arc, str):
                 continue
             mine = [c for c in caps if c["related"] == arc[0]]
             if not mine:
@@ -108,9 +129,11 @@ def worst(a: dict, b: dict) -> dict:
 
 
 def run_cells(items: list, cors: list, rundir: Path, workers: int) -> dict:
-    """{cell name: collect(...)} for items [(cell, {kind: netlist})], the jobs run in parallel."""
+    """{cell name: collect(...)} for items [(cell, {kind: netlist})], the jobs run in parallel;
+    a cell with `meters` (carecomp.beside.variants.Variant) counts those currents as input energy."""
     alljobs = []
     for cell, nets in items:
-        alljobs += jobs(cell, nets, cors, Path(rundir) / cell.name)
+        alljobs += jobs(cell, nets, cors, Path(rundir) / cell.name, getattr(cell, "meters", None))
     done = S.run_all(alljobs, workers)
-    return {cell.name: collect(cell, cors, [j for j in done if j.tag[0] == cell.name]) for cell, _ in items}
+    return {cell.name: collect(cell, cors, [j for j in done if j.tag[0] == cell.name], getattr(cell, "meters", None))
+            for cell, _ in items}

@@ -90,24 +90,54 @@ the point it checks, or it fails.
 
 ## Beside the kit
 
-`python -m carecomp.beside --build BUILD` (run by `make flow`) puts each logic cell beside its
+`python -m carecomp.beside --build BUILD` (run by `make flow`) puts each cell beside its
 sky130_fd_sc_hd counterpart (the table `COUNTERPARTS` of carecomp/beside/kit.py: inv_2 beside
-inv_2, buf_4 beside buf_4) on one bench. The kit cell is cut from the kit GDS (read at run time; a
-one-cell copy goes to BUILD/beside/kit/) and extracted by carecomp/tcl/magic_extract.tcl in the
-same modes as ours; its extracted devices must equal those of the kit's SPICE netlist (models,
-pfet_01v8_hvt kept, and W/L) and its ports the kit's pins. Both cells are simulated with the
-characterisation's own decks (carecomp.char.bench) at the bench point and at both corners, each
-figure from the netlist named for it (input capacitance from the C-only extraction, the rest from
-the R+C one). Area is LEF SIZE width x height. The kit's own Liberty figures (sky130_fd_sc_hd, and
-sky130_fd_sc_hs where the flow's platform holds it) are printed in columns marked context, at a
-corner only where the kit has a Liberty of that corner's conditions (none at ss, 100 C, 1.80 V).
-The figures are reported, not judged against a limit. tests/test_beside.py compares the table's
+inv_2, buf_4 beside buf_4, xnx2_1 beside xor2_1 (X) and xnor2_1 (XN against Y), mux2tg_1 beside
+mux2_1, fa_1 beside fa_1, tie_1 beside conb_1) on one bench. The kit cell is cut from the kit GDS
+(read at run time; a one-cell copy goes to BUILD/beside/kit/) and extracted by
+carecomp/tcl/magic_extract.tcl in the same modes as ours; its extracted devices must equal those of
+the kit's SPICE netlist (models, pfet_01v8_hvt kept, and W/L) and its ports the kit's pins; its
+function (the kit's Liberty) must equal ours through the pin map. Both cells are simulated with the
+characterisation's own decks (carecomp.char.bench, ideal input sources) at the bench point, with
+the bench load on every output, at both corners, each figure from the netlist named for it (input
+capacitance from the C-only extraction, the rest from the R+C one). Every arc is simulated under
+every side-input state that sensitises it, and each figure is the worst (greatest) over those
+states; the whole-cell tables give per output and edge the worst over its inputs, and the worst
+delay over every arc and edge. Energy per operation: the inputs walk through every ordered pair of
+distinct input vectors once (an Euler circuit from and back to the all-zero vector), each vector
+held 5.0 ns (docs/spec.yaml beside.operation_window_ns) with the bench ramp and load; from VPWR is
+vdd x the charge drawn from VPWR over the walk per vector change (the load's share included); through
+the inputs is vdd x the charge that flows into the input pins per change, counting only current into
+a pin (the charge a CMOS driver would take from its VPWR). Every output must lie within
+output_margin_frac of its rail at the end of every vector, or the run fails. mux2_1 makes its own
+!S; mux2tg_1 takes SN from outside (cell.yaml complement), so it stands beside mux2_1 twice, in a
+wrapper each: with SN an ideal complement of S on S's own ramp (its charge counted as input energy),
+and with SN from our inv_2 (its area added). A tie cell's DC levels: HI sources and LO sinks
+tolerances.tie_load_current_a at once, an .op at each corner, for ours and conb_1 alike. Area is LEF
+SIZE width x height. A cell of `COUNTERPARTS` missing from the tree, a kit cell missing from the
+kit, a failed measure or an output off its rail fails the report. The kit's own Liberty figures
+(sky130_fd_sc_hd, and sky130_fd_sc_hs where the flow's platform holds it) are printed in columns
+marked context, at a corner only where the kit has a Liberty of that corner's conditions (none at
+ss, 100 C, 1.80 V); where the kit writes one group per side state, the greatest over them.
+The figures are reported; only the targets below are judged, and a target missed is reported as
+UNMET in the report without failing the step. tests/test_beside.py compares the table's
 figures for inv_2 (ours and the kit's, tt) with a plain ngspice run of its own (its own deck, PWL
 stimulus, waveforms measured and integrated in Python; it shares the extracted netlists, the models
 and the gmin with the bench) within the separate-bench tolerances of the Liberty gate, tight enough
 to catch a halved or doubled figure and a swapped rise/fall. `--causes` adds, at tt, the delay on
 the devices alone and the delay gained by shorting each net's resistors, with each net's
 capacitance and port-to-device resistance, for ours and the kit's cells alike.
+
+## Beside-the-kit targets
+
+Ours against the kit cell on the same bench (docs/spec.yaml beside.targets), at each corner:
+
+| target | limit |
+|---|---|
+| fa_1 worst delay over every arc and edge | at most 1.0 x sky130_fd_sc_hd__fa_1's |
+| fa_1 energy per operation from VPWR | at most 1.0 x sky130_fd_sc_hd__fa_1's |
+| fa_1 energy per operation, VPWR + inputs | at most 1.0 x sky130_fd_sc_hd__fa_1's |
+| fa_1 area | at most 1.25 x sky130_fd_sc_hd__fa_1's 20.02 um2 (LEF SIZE; our row is 1.22 x taller) |
 
 ## Block SDC
 
