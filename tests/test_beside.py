@@ -15,7 +15,12 @@ from carecomp import ROOT
 from carecomp.beside import context as CX
 from carecomp.beside import kit as K
 from carecomp.beside import onbench as O
+from carecomp.beside import operation as OP
 from carecomp.beside import report as RP
+from carecomp.beside import summary as SM
+from carecomp.beside import targets as TG
+from carecomp.beside import tie as TIE
+from carecomp.beside import variants as V
 from carecomp.cells import load
 from carecomp.char import bench as B
 from carecomp.char import libfile as LF
@@ -74,7 +79,9 @@ def test_context_unit_mismatch_fails():
 
 def test_map_names_kit_cells_of_the_same_function():
     for folder, name, pmap in K.COUNTERPARTS:
-        K.check_map(load(folder), K.kit_cell(name), pmap)
+        c = load(folder)
+        for b in V.variants(BUILD, c, load("inv_2"), ["rc", "pex"]) or [c]:
+            K.check_map(b, K.kit_cell(name), pmap)
 
 
 def test_wrong_map_fails():
@@ -104,7 +111,8 @@ def kit_netlist(name: str, mode: str) -> Path:
 @pytest.mark.parametrize("name", [k for _, k, _ in K.COUNTERPARTS])
 def test_kit_extraction_keeps_the_kits_devices(name):
     text = kit_netlist(name, "rc").read_text()
-    assert "sky130_fd_pr__pfet_01v8_hvt" in text          # the hd cells' pfets, name kept
+    want = "sky130_fd_pr__res_generic_po" if name.endswith("__conb_1") else "sky130_fd_pr__pfet_01v8_hvt"
+    assert want in text          # the hd cells' pfets (conb_1: poly resistors), name kept
     for mode in ("rc", "pex"):
         K.check_devices(kit_netlist(name, mode), K.kit_cell(name), mode)
 
@@ -175,14 +183,37 @@ def table(text: str, corner: str, ours: str, kit: str) -> dict:
     return {r[0].strip(): (float(r[1]), float(r[2])) for r in rows[1:]}
 
 
+def report_json() -> dict:
+    import json
+    p = BUILD / "beside_kit.json"
+    assert p.is_file(), f"{p} missing: the flow runs `python -m carecomp.beside --build BUILD`"
+    return json.loads(p.read_text())
+
+
+def bench_pairs() -> list:
+    """(our bench object, kit cell, kind) of every COUNTERPARTS row: a cell with a complement map
+    stands as its variants (carecomp.beside.variants)."""
+    out = []
+    for folder, kit, _ in K.COUNTERPARTS:
+        c = load(folder)
+        names = [f"{c.name}__{d}" for d in V.DRIVERS] if V.complement_of(c) else [c.name]
+        out += [(n, kit, c.kind) for n in names]
+    return out
+
+
 def test_table_has_every_figure_at_every_corner():
     text = report_text()
     for cor in B.corners():
-        for folder, kit, _ in K.COUNTERPARTS:
-            t = table(text, cor.name, f"carecomp_sc__{folder}", kit)
+        for ours, kit, kind in bench_pairs():
+            if kind == "tie":
+                assert re.search(rf"^### {ours} beside {kit}: DC levels", text, re.M), (cor.name, ours)
+                continue
+            assert re.search(rf"^### {ours} beside {kit}, whole cell", text, re.M), (cor.name, ours)
+            t = table(text, cor.name, ours, kit)
             assert sorted(t) == sorted(r[0] for r in RP.ROWS)
             assert t["cell_rise (ns)"][1] > 0 and t["cell_fall (ns)"][1] > 0
     assert "Made by `python -m carecomp.beside" in text
+    assert "## Targets" in text and report_json()["missing"] == []
 
 
 def test_table_area_is_the_lef_size():
@@ -345,3 +376,233 @@ def test_halved_and_doubled_figures_are_caught(checked, label):
     for k in (0.5, 2.0):
         got = disagreements({**figs, label: figs[label] * k}, plain)
         assert len(got) == 1 and got[0].startswith(label), got
+
+
+# ------------------------------------------------------------------------------ the new pairs
+
+def test_kit_functions_read_with_liberty_precedence():
+    """'!A&B' is (!A)&B: the kit's xor2_1, xnor2_1, mux2_1 and fa_1 functions, on every vector."""
+    import itertools
+    xor, xnor = K.kit_cell("sky130_fd_sc_hd__xor2_1"), K.kit_cell("sky130_fd_sc_hd__xnor2_1")
+    mux, fa = K.kit_cell("sky130_fd_sc_hd__mux2_1"), K.kit_cell("sky130_fd_sc_hd__fa_1")
+    for a, b, c in itertools.product((0, 1), repeat=3):
+        assert xor.evaluate({"A": a, "B": b}) == {"X": a ^ b}
+        assert xnor.evaluate({"A": a, "B": b}) == {"Y": 1 - (a ^ b)}
+        assert mux.evaluate({"A0": a, "A1": b, "S": c}) == {"X": b if c else a}
+        assert fa.evaluate({"A": a, "B": b, "CIN": c}) == {"COUT": int(a + b + c >= 2), "SUM": a ^ b ^ c}
+    assert K.kit_cell("sky130_fd_sc_hd__conb_1").evaluate({}) == {"HI": 1, "LO": 0}
+    assert K.kit_cell("sky130_fd_sc_hd__conb_1").kind == "tie"
+
+
+def test_missing_kit_cell_fails(monkeypatch):
+    with pytest.raises(ToolError, match="no .subckt sky130_fd_sc_hd__nokit_1"):
+        K.kit_cell("sky130_fd_sc_hd__nokit_1")
+    monkeypatch.setattr(K, "COUNTERPARTS", K.COUNTERPARTS + (("fa_1", "sky130_fd_sc_hd__nokit_1", {}),))
+    with pytest.raises(ToolError, match="nokit_1"):
+        RP.pairings(BUILD)
+
+
+def test_missing_cell_of_ours_is_listed_and_fails(monkeypatch, capsys):
+    monkeypatch.setattr(K, "COUNTERPARTS", (("nocell_1", "sky130_fd_sc_hd__inv_2", {"A": "A", "Y": "Y"}),))
+    pairs, missing = RP.pairings(BUILD)
+    assert pairs == [] and missing and "cells/nocell_1" in missing[0]
+    assert RP.main(["--build", str(BUILD)]) == 1
+    assert "no cell of COUNTERPARTS" in capsys.readouterr().err
+
+
+def test_mux_variants_drive_sn_inside():
+    mux = load("mux2tg_1")
+    assert V.complement_of(mux) == {"SN": "S"}
+    vs = V.variants(BUILD, mux, load("inv_2"), ["rc", "pex"])
+    assert [v.driver for v in vs] == ["ideal", "inv_2"]
+    for v in vs:
+        assert v.inputs == ["A0", "A1", "S"] and v.outputs == ["X"]
+        K.check_map(v, K.kit_cell("sky130_fd_sc_hd__mux2_1"), {"A0": "A0", "A1": "A1", "S": "S", "X": "X"})
+        text = v.nets["rc"].read_text()
+        assert f".subckt {v.name} A0 A1 S VGND VNB VPB VPWR X" in text
+    ideal, inv = vs
+    assert "V(VPWR, VGND) - V(S, VGND)" in ideal.nets["rc"].read_text() and ideal.meters == {"SN": "i(v.xdut.vm_sn)"}
+    assert "carecomp_sc__inv_2" in inv.nets["rc"].read_text() and inv.meters == {}
+    assert [c.name for c in inv.area_cells] == ["carecomp_sc__mux2tg_1", "carecomp_sc__inv_2"]
+    assert V.substituted("(A0&SN) | (A1&S)", {"SN": "S"}) == "(A0&(!S)) | (A1&S)"
+
+
+def test_a_wrong_complement_map_fails(tmp_path):
+    import shutil
+    d = tmp_path / "mux2tg_1"
+    shutil.copytree(load("mux2tg_1").path, d)
+    y = d / "cell.yaml"
+    y.write_text(y.read_text().replace("complement: {SN: S}", "complement: {SN: Q}"))
+    c = load("mux2tg_1")
+    c.path = d
+    with pytest.raises(ToolError, match="complement"):
+        V.complement_of(c)
+
+
+# ------------------------------------------------------------------------------ worst values, both orders
+
+def fig(rise, fall, rt=0.1, ft=0.1):
+    return {"cell_rise": rise, "cell_fall": fall, "rise_transition": rt, "fall_transition": ft}
+
+
+def cellfigs(arcs: dict) -> dict:
+    return {**arcs, "_operation": {"vpwr_pj": 1.0, "inputs_pj": 0.5, "total_pj": 1.5, "ops": 12},
+            "_caps": {"A": 0.002, "B": 0.003}, "_leakage_nw": 0.1}
+
+
+def test_whole_cell_worst_over_arcs_in_both_orders():
+    a = {("A", "X"): fig(0.30, 0.10, 0.2, 0.1), ("B", "X"): fig(0.20, 0.25, 0.1, 0.3),
+         ("A", "Y"): fig(0.05, 0.40), ("B", "Y"): fig(0.07, 0.01)}
+    for order in (list(a.items()), list(reversed(a.items()))):
+        w = SM.whole(cellfigs(dict(order)), {"A": "A", "B": "B", "X": "X", "Y": "Y"}, 5.0)
+        assert w["out"]["X"] == {"cell_rise": 0.30, "cell_fall": 0.25, "rise_transition": 0.2, "fall_transition": 0.3}
+        assert w["out"]["Y"]["cell_rise"] == 0.07 and w["out"]["Y"]["cell_fall"] == 0.40
+        assert w["worst_delay_ns"] == 0.40 and w["worst_arc"] == "A -> Y fall"
+        only_x = SM.whole(cellfigs(dict(order)), {"A": "A", "B": "B", "X": "X"}, 5.0)
+        assert only_x["worst_delay_ns"] == 0.30 and list(only_x["out"]) == ["X"]
+
+
+def test_kit_pins_renamed_to_ours():
+    w = SM.whole(cellfigs({("A", "Y"): fig(0.2, 0.3)}), {"A": "A", "Y": "XN"}, 1.0)
+    assert list(w["out"]) == ["XN"] and w["caps"] == {"A": 0.002}
+
+
+def test_together_adds_and_takes_the_worse_in_both_orders():
+    x = SM.whole(cellfigs({("A", "X"): fig(0.2, 0.6)}), {"A": "A", "X": "X"}, 8.0)
+    y = SM.whole(cellfigs({("A", "Y"): fig(0.5, 0.1)}), {"A": "A", "Y": "XN"}, 9.0)
+    for ws in ([x, y], [y, x]):
+        t = SM.together(ws)
+        assert t["worst_delay_ns"] == 0.6 and t["area_um2"] == 17.0 and t["total_pj"] == 3.0
+        assert t["caps"] == {"A": 0.004} and sorted(t["out"]) == ["X", "XN"]
+
+
+# ------------------------------------------------------------------------------ the fa_1 targets
+
+def whole_of(delay, vpwr, total):
+    return {"worst_delay_ns": delay, "vpwr_pj": vpwr, "total_pj": total}
+
+
+@pytest.mark.parametrize("key", list(TG.TARGETS))
+@pytest.mark.parametrize("side,met", [(1 - 1e-6, True), (1.0, True), (1 + 1e-6, False)])
+def test_fa_targets_just_past_each_limit(key, side, met):
+    t = TG.targets()["fa_1"]
+    lim = float(t[key])
+    kit = whole_of(0.5, 0.2, 0.25)
+    label, figkey, per_corner = TG.TARGETS[key]
+    ours = dict(kit)
+    area = (20.02, 20.02)
+    if per_corner:
+        ours[figkey] = kit[figkey] * lim * side
+    else:
+        area = (20.02 * lim * side, 20.02)
+    rows = TG.judge("fa_1", t["beside"], {"tt": (ours, kit), "ss": (dict(kit), kit)}, area)
+    mine = [r for r in rows if r["target"] == label and r["corner"] in ("tt", "all")]
+    assert len(mine) == 1 and mine[0]["met"] is met
+    others = [r for r in rows if r not in mine]
+    assert all(r["met"] == (float(t[k]) >= 1.0) for r in others
+               for k, (lab, _, _) in TG.TARGETS.items() if lab == r["target"])
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0, -1.0, float("inf"), None])
+def test_a_garbled_target_figure_fails(bad):
+    with pytest.raises(ToolError):
+        TG.met(bad, 1.0, 1.0)
+    with pytest.raises(ToolError):
+        TG.met(1.0, bad, 1.0)
+
+
+def test_unmet_is_listed_in_the_report_text():
+    rows = [{"target": "area", "corner": "all", "ours": 26.0, "kit": 20.02, "ratio": 1.3, "limit": 1.25, "met": False}]
+    text = "\n".join(TG.render(rows, "carecomp_sc__fa_1", "sky130_fd_sc_hd__fa_1"))
+    assert "| UNMET |" in text and "- UNMET: carecomp_sc__fa_1 area at all" in text
+
+
+def test_fa_targets_judged_in_the_report():
+    rows = [r for r in report_json()["targets"] if r["ours_cell"] == "carecomp_sc__fa_1"]
+    labels = {lab for lab, _, _ in TG.TARGETS.values()}
+    assert {r["target"] for r in rows} == labels
+    assert len(rows) == 3 * len(B.corners()) + 1
+    for r in rows:
+        assert r["met"] == (r["ours"] <= r["limit"] * r["kit"])
+
+
+# ------------------------------------------------------------------------------ energy per operation
+
+@pytest.mark.parametrize("n", [1, 2, 3])
+def test_walk_takes_every_ordered_pair_once(n):
+    w = OP.walk(n)
+    pairs = list(zip(w, w[1:]))
+    N = 2 ** n
+    assert w[0] == w[-1] == 0 and len(pairs) == N * (N - 1) == len(set(pairs))
+    assert all(u != v for u, v in pairs)
+
+
+def test_input_energy_counts_charge_into_the_pins():
+    assert OP.input_energy_pj({"A": 1e-15, "B": 2e-15}, 1.8) == pytest.approx(1.8 * 3e-15 * 1e12)
+    for bad in (-1e-15, float("nan")):
+        with pytest.raises(ToolError):
+            OP.input_energy_pj({"A": bad}, 1.8)
+
+
+def fake_ops(cell, vecs, pins, vdd=1.8, drop=None, off=None):
+    lines = ["OPS 0", "epw = -1.0e-12"] + [f"qin_{p.lower()} = 1.0e-15" for p in pins]
+    for k, v in enumerate(vecs):
+        for o, b in cell.evaluate(v).items():
+            if (k, o) == off:
+                b = 0.5
+            name = f"lv_{o.lower()}_{k}"
+            if name != drop:
+                lines.append(f"{name} = {vdd * b}")
+    return "\n".join(lines + ["END"])
+
+
+def test_operation_values_and_garbled_runs():
+    inv = K.kit_cell("sky130_fd_sc_hd__inv_2")
+    cor = B.corner("tt")
+    vecs = [OP.bits(v, inv.inputs) for v in OP.walk(1)]
+    v = OP.values(fake_ops(inv, vecs, ["A"]), inv, cor, vecs, ["A"])
+    assert v["ops"] == 2 and v["vpwr_pj"] == pytest.approx(1.8 * 1.0 / 2) and v["inputs_pj"] == pytest.approx(1.8e-3 / 2)
+    with pytest.raises(ToolError, match="failed"):
+        OP.values(fake_ops(inv, vecs, ["A"], drop="lv_y_1"), inv, cor, vecs, ["A"])
+    with pytest.raises(ToolError, match="not within"):
+        OP.values(fake_ops(inv, vecs, ["A"], off=(1, "Y")), inv, cor, vecs, ["A"])
+    with pytest.raises(ToolError, match="end of its .control"):
+        OP.values(fake_ops(inv, vecs, ["A"]).replace("END", ""), inv, cor, vecs, ["A"])
+
+
+def test_energy_per_operation_agrees_with_the_arc_energies():
+    """inv_2 walks 0 -> 1 -> 0: per change, from VPWR, (rise_power + fall_power + C_load vdd^2) / 2,
+    from the arc decks (other windows, other runs)."""
+    data = report_json()["bench"]
+    _, load = O.bench_point()
+    for name in ("carecomp_sc__inv_2", "sky130_fd_sc_hd__inv_2"):
+        for cor in B.corners():
+            f = data[name][cor.name]
+            arc = f["A->Y"]
+            want = (arc["rise_power"] + arc["fall_power"] + load * cor.vdd ** 2) / 2
+            assert f["operation"]["vpwr_pj"] == pytest.approx(want, rel=tol("liberty_check_energy_rel")), (name, cor.name)
+
+
+# ------------------------------------------------------------------------------ tie cells
+
+def test_tie_values_and_garbled_runs():
+    conb = K.kit_cell("sky130_fd_sc_hd__conb_1")
+    cor = B.corner("tt")
+    good = "TIE 0\nvhi = 1.79\nvlo = 0.02\nivpwr = -1.0e-5\nTIE 1\nvhi = 1.8\nvlo = 0.0\nivpwr = -1.0e-12\nEND\n"
+    v = TIE.values(good, conb, cor)
+    assert v["hi_drop_mv"] == pytest.approx(10.0) and v["lo_rise_mv"] == pytest.approx(20.0)
+    assert v["leakage_nw"] == pytest.approx(1.8e-3) and v["load_ua"] == pytest.approx(tol("tie_load_current_a") * 1e6)
+    for bad in (good.replace("vlo = 0.02\n", ""), good.replace("TIE 1", "TIE 2"), good.replace("END", ""),
+                good.replace("vhi = 1.79", "vhi = 7.5")):
+        with pytest.raises(ToolError):
+            TIE.values(bad, conb, cor)
+    with pytest.raises(ToolError, match="no input"):
+        TIE.deck(K.kit_cell("sky130_fd_sc_hd__inv_2"), cor, kit_netlist("sky130_fd_sc_hd__inv_2", "rc"))
+
+
+def test_tie_levels_in_the_report():
+    data = report_json()["bench"]
+    for name in ("carecomp_sc__tie_1", "sky130_fd_sc_hd__conb_1"):
+        for cor in B.corners():
+            t = data[name][cor.name]["tie"]
+            assert 0 <= t["hi_drop_mv"] < cor.vdd * 1e3 and 0 <= t["lo_rise_mv"] < cor.vdd * 1e3

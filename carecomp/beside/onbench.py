@@ -28,6 +28,13 @@ def bench_point() -> tuple:
     return float(b["input_slew_ns"]), float(b["load_pf"])
 
 
+def settle_ns() -> float:
+    """Time given to an output after the input ramp (docs/spec.yaml beside.arc_settle_ns, at least;
+    the kit's xor2_1 rises over 1.1 ns 20-80 % at the bench load, longer than the characterisation
+    allows at that load)."""
+    return float(specmod.spec()["beside"]["arc_settle_ns"])
+
+
 def netlist_kinds() -> dict:
     """{'timing': kind, 'capacitance': kind}: the extraction each group of figures is read from."""
     t = {FIGURE_NETLIST[k] for k in ("delay", "transition", "power", "leakage")}
@@ -56,7 +63,8 @@ def jobs(cell, nets: dict, cors: list, rundir: Path, meters: dict | None = None)
                          tag=(cell.name, cor.name, "", "operation")))
         for n, g in enumerate(B.arc_groups(cell)):
             out.append(S.Job(rundir / f"{cor.name}_{g.key}_{kinds['timing']}",
-                             B.arc_deck(cell, cor, Path(nets[kinds["timing"]]), g, [slew], [load], leak=(n == 0)),
+                             B.arc_deck(cell, cor, Path(nets[kinds["timing"]]), g, [slew], [load], leak=(n == 0),
+                                         settle_min_ns=settle_ns()),
                              tag=(cell.name, cor.name, g.key, "timing")))
         out.append(S.Job(rundir / f"{cor.name}_cap_{kinds['capacitance']}",
                          B.cap_deck(cell, cor, Path(nets[kinds["capacitance"]]), B.cap_groups(cell)),

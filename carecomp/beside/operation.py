@@ -133,6 +133,6 @@ def values(text: str, cell, cor: B.Corner, vecs: list, pins: list) -> dict:
     vp = -cor.vdd * v["epw"] * 1e12 / ops
     per = {i: input_energy_pj({i: v[f"qin_{i.lower()}"]}, cor.vdd) / ops for i in pins}
     ins = input_energy_pj({i: v[f"qin_{i.lower()}"] for i in pins}, cor.vdd) / ops
-    if vp <= 0:
-        raise ToolError(f"{cell.name} {cor.name}: energy from VPWR {vp:.4g} pJ per change is not positive")
+    if not math.isfinite(vp):
+        raise ToolError(f"{cell.name} {cor.name}: energy from VPWR {vp!r} pJ per change")
     return {"vpwr_pj": vp, "inputs_pj": ins, "total_pj": vp + ins, "ops": ops, "per_pin_pj": per}

@@ -121,11 +121,28 @@ def pair_notes(p) -> list:
     if p.kit.name.endswith("__mux2_1"):
         notes.append(f"{p.kit.name} makes its own !S (a select inverter inside the cell); ours takes SN from "
                      f"outside, so it stands here with SN driven inside a wrapper.")
+    diff = [i for i in diffusion_inputs(p.ours) if i in p.ours.inputs]
+    if diff:
+        notes.append(f"{p.ours.name}: {', '.join(diff)} drive diffusion (cell.yaml diffusion_inputs). From an ideal "
+                     f"source, the charge into such a pin includes what it passes on to the output's load, so its "
+                     f"input capacitance holds the load, its energy is drawn through the input and not from "
+                     f"VPWR, and the per-arc internal energy (VPWR energy minus C_load vdd^2 / 2) goes negative; "
+                     f"compare the energy per operation with the inputs included.")
     extra = [o for o in p.ours.outputs if o not in p.pmap]
     if extra:
         notes.append(f"{p.ours.name} also drives {', '.join(extra)} (with the bench load) in every figure "
                      f"of the whole cell; {p.kit.name} drives only {', '.join(p.kit.outputs)}.")
     return notes
+
+
+def diffusion_inputs(cell) -> list:
+    """cell.yaml diffusion_inputs of our cell (of the base cell for a variant)."""
+    import yaml
+    base = getattr(cell, "base", None) or cell
+    y = base.path / "cell.yaml" if getattr(base, "path", None) else None
+    if isinstance(cell, K.KitCell) or y is None or not y.is_file():
+        return []
+    return list((yaml.safe_load(y.read_text()) or {}).get("diffusion_inputs") or [])
 
 
 def render(data: dict) -> str:

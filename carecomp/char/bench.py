@@ -245,10 +245,10 @@ MEAS_ARC = ("v0", "v1", "v2", "d1", "d2", "t1", "t2", "q1", "q2")
 MEAS_CAP = ("c1", "c2")
 
 
-def point_window(slew_ns: float, load_pf: float) -> dict:
+def point_window(slew_ns: float, load_pf: float, settle_min_ns: float = 0.0) -> dict:
     """Times (ns) of one table point: input rises at td, falls at tf; halves end at tmid, tstop."""
     r = ramp_ns(slew_ns)
-    st = settle_ns(load_pf)
+    st = max(settle_ns(load_pf), settle_min_ns)
     td = 0.1
     tmid = td + r + st
     tf = tmid
@@ -276,7 +276,7 @@ def edge_meas(name: str, sig_in: str, sig_out: str, in_rise: bool, out_rise: boo
 
 
 def arc_deck(cell: Cell, cor: Corner, netlist: Path, g: ArcGroup, slews: list, loads: list,
-             leak: bool = False) -> str:
+             leak: bool = False, settle_min_ns: float = 0.0) -> str:
     """The batched deck of one arc group: every table point in turn; with leak=True it then
     holds the inputs at each static state and runs an .op (the cell's leakage, same process)."""
     conv = lib_conventions()
@@ -294,7 +294,7 @@ def arc_deck(cell: Cell, cor: Corner, netlist: Path, g: ArcGroup, slews: list, l
     o1 = g.positive          # output direction on the input's rising edge
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
-            w = point_window(s, c)
+            w = point_window(s, c, settle_min_ns)
             r = w["ramp"]
             L.append(f"alter @vin[pulse] = [ 0 {fmt(cor.vdd)} {fmt(w['td'])}n {fmt(r)}n {fmt(r)}n "
                      f"{fmt(w['tmid'] - w['td'] - r)}n {fmt(2 * w['tstop'])}n ]")
