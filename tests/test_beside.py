@@ -606,3 +606,22 @@ def test_tie_levels_in_the_report():
         for cor in B.corners():
             t = data[name][cor.name]["tie"]
             assert 0 <= t["hi_drop_mv"] < cor.vdd * 1e3 and 0 <= t["lo_rise_mv"] < cor.vdd * 1e3
+
+
+def test_context_takes_the_worst_of_the_kits_side_state_groups():
+    """The kit writes one timing group per side state for xor2_1; the context is the greatest of
+    them, whatever their order in the file."""
+    path = Path(expand("$PDK_ROOT")) / "sky130A" / K.KIT_LIBERTY_TT
+    text = path.read_text()
+    name = "sky130_fd_sc_hd__xor2_1"
+    s, c = float(spec()["bench"]["input_slew_ns"]), float(spec()["bench"]["load_pf"])
+    lib = K.liberty_cell(text, name)
+    pin = LF.pin_of(LF.cells_of(lib)[name], "X")
+    groups = CX.groups_of(pin, "timing", "A")
+    each = [CX.bilinear(LF.table(g, "cell_rise"), s, c) for g in groups]
+    assert len(each) >= 2 and len(set(each)) >= 2
+    assert CX.figures(lib, name, "X", "A", s, c)["cell_rise_ns"] == max(each)
+    before = [id(g) for g in pin.groups]
+    pin.groups.reverse()                                  # the same groups, in the other order
+    assert [id(g) for g in pin.groups] == before[::-1]
+    assert CX.figures(lib, name, "X", "A", s, c)["cell_rise_ns"] == max(each)
