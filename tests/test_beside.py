@@ -625,3 +625,16 @@ def test_context_takes_the_worst_of_the_kits_side_state_groups():
     pin.groups.reverse()                                  # the same groups, in the other order
     assert [id(g) for g in pin.groups] == before[::-1]
     assert CX.figures(lib, name, "X", "A", s, c)["cell_rise_ns"] == max(each)
+
+
+def test_beside_arcs_get_at_least_the_stated_settle_time(tmp_path):
+    """The beside decks give every edge at least beside.arc_settle_ns after the ramp; the
+    characterisation's own window is unchanged."""
+    s, c = O.bench_point()
+    base, longer = B.point_window(s, c), B.point_window(s, c, O.settle_ns())
+    assert longer["tmid"] - longer["td"] - longer["ramp"] == pytest.approx(max(B.settle_ns(c), O.settle_ns()))
+    assert base["tmid"] - base["td"] - base["ramp"] == pytest.approx(B.settle_ns(c))
+    kc = K.kit_cell("sky130_fd_sc_hd__inv_2")
+    nets = {"rc": kit_netlist(kc.name, "rc"), "pex": kit_netlist(kc.name, "pex")}
+    arc = [j for j in O.jobs(kc, nets, [B.corner("tt")], tmp_path) if j.tag[2]][0]
+    assert f"tran 1p {B.fmt(longer['tend'])}n" in arc.deck

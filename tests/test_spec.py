@@ -411,7 +411,9 @@ def test_a_changed_target_in_spec_yaml_fails():
     assert len(targets_diffs(md_targets(SPEC_MD.read_text()), y)) == 2
 
 
-def test_operation_window_printed_is_the_spec_yaml_one():
+def test_operation_window_and_arc_settle_printed_are_the_spec_yaml_ones():
     text = SPEC_MD.read_text().replace("\n", " ")
     m = re.findall(r"held ([0-9]*\.?[0-9]+) ns \(docs/spec.yaml beside.operation_window_ns\)", text)
-    assert m == [f"{float(spec.spec()['beside']['operation_window_ns']):.1f}"], m
+    assert [float(x) for x in m] == [float(spec.spec()["beside"]["operation_window_ns"])], m
+    m = re.findall(r"at least ([0-9]*\.?[0-9]+) ns after the input ramp \(docs/spec.yaml beside.arc_settle_ns", text)
+    assert [float(x) for x in m] == [float(spec.spec()["beside"]["arc_settle_ns"])], m

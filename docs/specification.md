@@ -99,7 +99,9 @@ carecomp/tcl/magic_extract.tcl in the same modes as ours; its extracted devices 
 the kit's SPICE netlist (models, pfet_01v8_hvt kept, and W/L) and its ports the kit's pins; its
 function (the kit's Liberty) must equal ours through the pin map. Both cells are simulated with the
 characterisation's own decks (carecomp.char.bench, ideal input sources) at the bench point, with
-the bench load on every output, at both corners, each figure from the netlist named for it (input
+the bench load on every output, each output given at least 5.0 ns after the input ramp
+(docs/spec.yaml beside.arc_settle_ns; the kit's xor2_1 rises slower than the characterisation's
+window at that load allows), at both corners, each figure from the netlist named for it (input
 capacitance from the C-only extraction, the rest from the R+C one). Every arc is simulated under
 every side-input state that sensitises it, and each figure is the worst (greatest) over those
 states; the whole-cell tables give per output and edge the worst over its inputs, and the worst
