@@ -1,29 +1,39 @@
 """The block's STA against an independent simulation (verdict "spine.sta_spice" of the block step).
 
-Per corner of docs/spec.yaml, in BUILD/block/sta_spice/<corner>/:
+The paths checked: the block's worst path, and every stated path of blocks/<top>/sta_paths.yaml
+(carecomp.block.sta_paths: startpoint port, endpoint port, the pins it passes, its sense and the
+level of every other input port). Per corner of docs/spec.yaml, in BUILD/block/sta_spice/<corner>/:
   worst/   OpenSTA (sta_spice.tcl, CC_MODE=worst) with the corner's Liberty, the routed netlist,
            the block SDC and the corner's SPEF, the SDC's timing derates unset: the block's ports
            and the worst max path to each endpoint. The worst path (least slack) names the
-           startpoint input port S and the endpoint output port E.
-  edges/   OpenSTA again (CC_MODE=edges): the max path S -> E ending in a rise and in a fall; its
-           data path delay is the arrival at E minus the input external delay, per endpoint edge.
+           startpoint input port S and the endpoint output port E; its other inputs are held at
+           the levels of the first stated path from S to E, else at 0.
+  edges/ spice/                the worst path, as below
+  paths/<name>/edges/ spice/   each stated path
+  edges/   OpenSTA again (CC_MODE=edges), the other inputs held by set_case_analysis at the path's
+           levels: the max path S -> E through the path's pins (report_checks -from/-rise_from/
+           -fall_from, -through each pin, -rise_to/-fall_to) ending in a rise and in a fall, the
+           start edge the stated sense gives (the worst path: STA's own); its data path delay is
+           the arrival at E minus the input external delay. A reported path that does not pass
+           the stated pins in order, or starts with another edge, fails.
   spice/   ngspice on the Magic extraction with resistance and capacitance of the merged block GDS
            (BUILD/block/sta_spice/rc/<top>.rc.spice, carecomp.lvs.extract mode "rc", the same kind
            of extraction the Liberty was characterised on): VPWR at the
            corner's vdd, VGND at 0, S driven by linear 0-100 % ramps of bench.input_ramp_ns (the
            SDC's input transition measured 20-80 %), first rising then falling, every other input
-           held at 0, every output loaded with sdc.output_load_pf; the 50 %-50 % delay from the
-           edge of S that STA's path starts with to the rise and to the fall of E.
+           held at its level (0 V or vdd), every output loaded with sdc.output_load_pf; the
+           50 %-50 % delay from the edge of S that STA's path starts with to the rise and to the
+           fall of E.
 
-Judge (tolerances.sta_spice_rel = tol): per corner and endpoint edge, |sta / spice - 1| <= tol; and
-where SPICE's two edges differ by more than tol (relative to the larger), STA's slower edge is
-SPICE's slower edge (a swapped rise/fall fails). A corner whose STA or SPICE can't run, an
-unparsed report line, a missing measure: the verdict fails.
+Judge (tolerances.sta_spice_rel = tol): per corner, path and endpoint edge, |sta / spice - 1| <= tol;
+and where SPICE's two edges differ by more than tol (relative to the larger), STA's slower edge is
+SPICE's slower edge (a swapped rise/fall fails). Every stated path must have a result at every
+corner. A corner or path whose STA or SPICE can't run, an unparsed report line, a missing measure,
+a path list that can't be read: the verdict fails.
 """
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -31,40 +41,15 @@ from .. import spec, tools
 from ..sim import ngspice
 from ..tech import ToolError
 from ..verdict import Verdict, fail
-from .sta import _BAD
+from .sta_paths import WORST, StatedPath
+from . import sta_paths
+from .sta_report import (EDGES, STAGES, StaPath, edge_paths, parse_paths, passes, split_log,  # noqa: F401
+                         worst_path)
 
 TCL = Path(__file__).with_name("sta_spice.tcl")
-EDGES = ("rise", "fall")
-STAGES = ("read_liberty", "read_verilog", "read_sdc", "read_spef", "report", "done")
 SUPPLIES = ("VPWR", "VGND")
 TSTEP_NS = 0.005               # ngspice print step and largest internal step
 START_NS = 0.5                 # the first input edge starts here (after the operating point)
-
-_EDGE = {"^": "rise", "v": "fall"}
-_NUM = r"(-?\d+\.\d+)"
-_ROW2 = re.compile(rf"^\s*{_NUM}\s+{_NUM}\s+(?:([\^v])\s+)?(\S.*?)\s*$")
-_ROW1 = re.compile(rf"^\s*{_NUM}\s+(data arrival time|data required time)\s*$")
-_SLACK = re.compile(rf"^\s*{_NUM}\s+slack \((MET|VIOLATED)\)\s*$")
-_HEAD = re.compile(r"^\s*Delay\s+Time\s+Description\s*$")
-_START = re.compile(r"^Startpoint: (\S+) \((.*)\)$")
-_END = re.compile(r"^Endpoint: (\S+) \((.*)\)$")
-_META = re.compile(r"^Path (Group|Type): (\S+)$")
-
-
-@dataclass
-class StaPath:
-    startpoint: str
-    endpoint: str
-    start_edge: str          # rise | fall at the startpoint
-    end_edge: str            # rise | fall at the endpoint
-    input_delay_ns: float
-    arrival_ns: float
-    slack_ns: float
-
-    @property
-    def delay_ns(self) -> float:
-        """Data path delay: arrival at the endpoint minus the input external delay."""
-        return self.arrival_ns - self.input_delay_ns
 
 
 @dataclass
@@ -75,6 +60,8 @@ class CornerResult:
     sta: dict                # edge at the endpoint -> STA data path delay, ns
     spice: dict              # edge at the endpoint -> ngspice 50 %-50 % delay, ns
     start_edges: dict        # edge at the endpoint -> edge at the startpoint (from STA's path)
+    name: str = WORST        # the stated path's name, or "worst"
+    through: tuple = ()      # the pins STA's path was asked to pass and passed
 
 
 def tolerance() -> float:
@@ -87,132 +74,8 @@ def tolerance() -> float:
     return t
 
 
-# ----------------------------------------------------------------------------------- reading STA
-def _block(lines: list, where: str) -> StaPath:
-    """One report_checks path (full format) from 'Startpoint:' to its slack line."""
-    start = end = None
-    rows, arrival, slack, required, ptype = [], [], None, False, None
-    for ln in lines:
-        s = ln.strip()
-        if m := _META.match(s):
-            if m.group(1) == "Type":
-                ptype = m.group(2)
-            continue
-        if not s or set(s) == {"-"} or _HEAD.match(ln):
-            continue
-        if m := _START.match(s):
-            start = (m.group(1), m.group(2))
-        elif m := _END.match(s):
-            end = (m.group(1), m.group(2))
-        elif m := _SLACK.match(ln):
-            slack = float(m.group(1))
-        elif m := _ROW1.match(ln):
-            if m.group(2) == "data arrival time":
-                arrival.append(float(m.group(1)))
-            else:
-                required = True
-        elif m := _ROW2.match(ln):
-            rows.append((float(m.group(1)), float(m.group(2)), m.group(3), m.group(4)))
-        else:
-            raise ToolError(f"{where}: unparsed line in a path report: {ln!r}")
-    if start is None or end is None or slack is None or not arrival or not required:
-        raise ToolError(f"{where}: path report incomplete (startpoint, endpoint, arrival, required or slack missing)")
-    if ptype != "max":
-        raise ToolError(f"{where}: path {start[0]} -> {end[0]} has path type {ptype}, not max")
-    if not start[1].startswith("input port") or not end[1].startswith("output port"):
-        raise ToolError(f"{where}: path {start[0]} -> {end[0]} is not input port to output port ({start[1]}; {end[1]})")
-    ext = [r for r in rows if r[3] == "input external delay"]
-    pin_in = [r for r in rows if r[3] == f"{start[0]} (in)"]
-    pin_out = [r for r in rows if r[3] == f"{end[0]} (out)"]
-    if len(ext) != 1 or len(pin_in) != 1 or len(pin_out) != 1:
-        raise ToolError(f"{where}: path {start[0]} -> {end[0]} lacks one input external delay, one "
-                        f"'{start[0]} (in)' or one '{end[0]} (out)' row")
-    if ext[0][2] is None or pin_in[0][2] is None or pin_out[0][2] is None or ext[0][2] != pin_in[0][2]:
-        raise ToolError(f"{where}: path {start[0]} -> {end[0]}: edge marks missing or inconsistent")
-    arr = pin_out[0][1]
-    if not any(abs(a - arr) < 1e-9 for a in arrival):
-        raise ToolError(f"{where}: data arrival time {arrival} is not the time at {end[0]} ({arr})")
-    return StaPath(start[0], end[0], _EDGE[pin_in[0][2]], _EDGE[pin_out[0][2]], ext[0][1], arr, slack)
-
-
-def parse_paths(text: str, where: str = "STA report") -> list:
-    """Every path of a report_checks (full format) text, strictly: a line in a path block that is
-    not one of the known shapes is a ToolError; so is a text without any path."""
-    blocks, cur = [], None
-    for ln in text.splitlines():
-        if ln.startswith("Startpoint:"):
-            cur = [ln]
-            blocks.append(cur)
-        elif cur is not None:
-            cur.append(ln)
-            if _SLACK.match(ln):
-                cur = None
-        elif ln.strip():
-            raise ToolError(f"{where}: unparsed line outside a path report: {ln!r}")
-    if cur is not None:
-        raise ToolError(f"{where}: the last path report has no slack line (truncated)")
-    if not blocks:
-        raise ToolError(f"{where}: no path report")
-    return [_block(b, where) for b in blocks]
-
-
-def worst_path(paths: list) -> StaPath:
-    """The path with the least slack (ties: the longer data path, then the endpoint name)."""
-    if not paths:
-        raise ToolError("no STA path to choose the worst from")
-    return min(paths, key=lambda p: (p.slack_ns, -p.delay_ns, p.endpoint, p.startpoint))
-
-
-def split_log(text: str, where: str) -> tuple:
-    """(ports {name: 'input'|'output'|'inout'}, {section: text}) of a sta_spice.tcl log."""
-    if not text.strip():
-        raise ToolError(f"{where}: STA log is empty")
-    bad = [ln.strip() for ln in text.splitlines() if _BAD.search(ln)]
-    if bad:
-        raise ToolError(f"{where}: STA log has warnings/errors: {bad[:3]}")
-    stages = re.findall(r"^CCSTAGE (\S+)\s*$", text, re.M)
-    if tuple(stages) != STAGES:
-        raise ToolError(f"{where}: STA log stages {stages} are not {list(STAGES)} (stopped or truncated)")
-    body = text.split("CCSTAGE report", 1)[1].split("CCSTAGE done", 1)[0]
-    ports: dict = {}
-    sections: dict = {}
-    cur = None
-    for ln in body.splitlines():
-        if m := re.match(r"^CCPORT (input|output) (\S+)\s*$", ln):
-            d, n = m.groups()
-            ports[n] = "inout" if n in ports and ports[n] != d else d
-        elif m := re.match(r"^CCPATH (\S+)\s*$", ln):
-            cur = m.group(1)
-            if cur in sections:
-                raise ToolError(f"{where}: path section {cur} twice")
-            sections[cur] = []
-        elif cur is not None:
-            sections[cur].append(ln)
-        elif ln.strip():
-            raise ToolError(f"{where}: unparsed line: {ln!r}")
-    return ports, {k: "\n".join(v) for k, v in sections.items()}
-
-
-def edge_paths(text: str, start: str, end: str, where: str) -> dict:
-    """{edge at the endpoint: StaPath} from an edges-mode log; each section one path S -> E."""
-    _, sections = split_log(text, where)
-    out = {}
-    for edge in EDGES:
-        if edge not in sections:
-            raise ToolError(f"{where}: no {edge} path section")
-        ps = parse_paths(sections[edge], f"{where} ({edge})")
-        if len(ps) != 1:
-            raise ToolError(f"{where} ({edge}): {len(ps)} paths, not 1")
-        p = ps[0]
-        if (p.startpoint, p.endpoint, p.end_edge) != (start, end, edge):
-            raise ToolError(f"{where} ({edge}): path {p.startpoint} -> {p.endpoint} ({p.end_edge}), "
-                            f"not {start} -> {end} ({edge})")
-        out[edge] = p
-    return out
-
-
 def run_sta(rundir: Path, mode: str, lib: Path, verilog: Path, top: str, sdc: Path, spef: Path,
-            start: str = "", end: str = "") -> str:
+            path: StatedPath | None = None) -> str:
     tools.need("sta")
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
@@ -221,7 +84,12 @@ def run_sta(rundir: Path, mode: str, lib: Path, verilog: Path, top: str, sdc: Pa
             raise ToolError(f"STA ({mode}): {what} missing: {p}")
     env = {"CC_LIB": str(Path(lib).resolve()), "CC_VERILOG": str(Path(verilog).resolve()), "CC_TOP": top,
            "CC_SDC": str(Path(sdc).resolve()), "CC_SPEF": str(Path(spef).resolve()), "CC_MODE": mode,
-           "CC_FROM": start, "CC_TO": end}
+           "CC_FROM": "", "CC_TO": "", "CC_THROUGH": "", "CC_CASE": "", "CC_START_EDGES": "any any"}
+    if path is not None:
+        se = path.start_edges()
+        env.update({"CC_FROM": path.start, "CC_TO": path.end, "CC_THROUGH": " ".join(path.through),
+                    "CC_CASE": " ".join(f"{p} {v}" for p, v in sorted(path.levels.items())),
+                    "CC_START_EDGES": " ".join(se[e] for e in EDGES) if se else "any any"})
     p = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], rundir, "sta.log", env=env)
     text = (rundir / "sta.log").read_text(errors="replace")
     if p.returncode != 0:
@@ -229,18 +97,20 @@ def run_sta(rundir: Path, mode: str, lib: Path, verilog: Path, top: str, sdc: Pa
     return text
 
 
-def sta_corner(rundir: Path, **kw) -> tuple:
-    """(ports, worst path, {edge: StaPath}) of one corner, from the two OpenSTA runs."""
-    rundir = Path(rundir)
-    w = rundir / "worst"
+def sta_worst(rundir: Path, **kw) -> tuple:
+    """(ports, worst path) of one corner: the worst-mode OpenSTA run in rundir/worst."""
+    w = Path(rundir) / "worst"
     ports, sections = split_log(run_sta(w, "worst", **kw), str(w / "sta.log"))
     if "worst" not in sections:
         raise ToolError(f"{w / 'sta.log'}: no worst-path section")
-    worst = worst_path(parse_paths(sections["worst"], str(w / "sta.log")))
-    e = rundir / "edges"
-    paths = edge_paths(run_sta(e, "edges", start=worst.startpoint, end=worst.endpoint, **kw),
-                       worst.startpoint, worst.endpoint, str(e / "sta.log"))
-    return ports, worst, paths
+    return ports, worst_path(parse_paths(sections["worst"], str(w / "sta.log")))
+
+
+def sta_path(rundir: Path, path: StatedPath, **kw) -> dict:
+    """{edge at the endpoint: StaPath} of one path, from the edges-mode run in rundir."""
+    text = run_sta(rundir, "edges", path=path, **kw)
+    return edge_paths(text, path.start, path.end, str(Path(rundir) / "sta.log"), path.through,
+                      path.start_edges())
 
 
 # ----------------------------------------------------------------------------------- SPICE
@@ -259,8 +129,9 @@ def _node(port: str) -> str:
 
 
 def deck(netlist: Path, top: str, order: list, ports: dict, start: str, end: str, start_edges: dict,
-         corner: str, window_ns: float) -> tuple:
-    """(deck text, {edge: meas name}): S ramps up at START_NS and down window_ns later."""
+         corner: str, window_ns: float, levels: dict | None = None) -> tuple:
+    """(deck text, {edge: meas name}): S ramps up at START_NS and down window_ns later; every other
+    input held at its level of levels (0 or 1; an input not named there at 0)."""
     b, s = spec.spec()["bench"], spec.spec()["sdc"]
     vdd = float(ngspice.corner(corner)["vdd"])
     ramp, load = float(b["input_ramp_ns"]), float(s["output_load_pf"])
@@ -278,7 +149,10 @@ def deck(netlist: Path, top: str, order: list, ports: dict, start: str, end: str
             lines.append(f"V_{p.lower()} {_node(p)} 0 PWL(0 0 {t_up:.6f}n 0 {t_up + ramp:.6f}n {vdd:g} "
                          f"{t_dn:.6f}n {vdd:g} {t_dn + ramp:.6f}n 0)")
         else:
-            lines.append(f"V_{p.lower()} {_node(p)} 0 0")
+            lv = (levels or {}).get(p, 0)
+            if lv not in (0, 1):
+                raise ToolError(f"input {p}: level {lv!r} is not 0 or 1")
+            lines.append(f"V_{p.lower()} {_node(p)} 0 {vdd * lv:g}")
     lines.append(f"Xblk {' '.join(_node(p) for p in order)} {top}")
     for p in sorted(n for n, d in ports.items() if d == "output"):
         lines.append(f"C_{p.lower()} {_node(p)} 0 {load:g}p")
@@ -296,10 +170,10 @@ def deck(netlist: Path, top: str, order: list, ports: dict, start: str, end: str
 
 
 def spice_corner(rundir: Path, netlist: Path, top: str, ports: dict, start: str, end: str,
-                 start_edges: dict, corner: str, window_ns: float) -> dict:
+                 start_edges: dict, corner: str, window_ns: float, levels: dict | None = None) -> dict:
     """{edge at the endpoint: delay ns} from one ngspice run in rundir."""
     order = check_ports(netlist, top, ports)
-    text, names = deck(netlist, top, order, ports, start, end, start_edges, corner, window_ns)
+    text, names = deck(netlist, top, order, ports, start, end, start_edges, corner, window_ns, levels)
     out = ngspice.run(text, rundir, "sta_spice")
     vals = ngspice.values(out, names.values())
     return {e: vals[n] * 1e9 for e, n in names.items()}
@@ -315,48 +189,84 @@ def rel(sta: float, sim: float) -> float:
     return sta / sim - 1 if sim > 0 else math.inf
 
 
-def judge(results: dict, subject: str, tol: float | None = None) -> Verdict:
-    """results: corner -> CornerResult, or a str (why the corner could not run)."""
+def _label(corner: str, name: str) -> tuple:
+    """(figure prefix, reason prefix) of a path at a corner; the worst path keeps the bare corner."""
+    return (corner, corner) if name == WORST else (f"{corner}_{name}", f"{corner} {name}")
+
+
+def _judge_one(r: CornerResult, fp: str, rp: str, tol: float, figs: dict, reasons: list) -> None:
+    figs[f"{fp}_path"] = f"{r.startpoint} -> {r.endpoint}" + (f" via {', '.join(r.through)}" if r.through else "")
+    for e in EDGES:
+        st, sp = r.sta.get(e), r.spice.get(e)
+        if st is None or sp is None or not (math.isfinite(st) and math.isfinite(sp)) or sp <= 0 or st <= 0:
+            reasons.append(f"{rp}: {e} delay missing or not positive (sta {st}, spice {sp})")
+            continue
+        d = rel(st, sp)
+        figs.update({f"{fp}_sta_{e}_ns": round(st, 4), f"{fp}_spice_{e}_ns": round(sp, 4),
+                     f"{fp}_rel_{e}": round(d, 4)})
+        if abs(d) > tol:
+            reasons.append(f"{rp}: {e} at {r.endpoint}: STA {st:.4f} ns vs SPICE {sp:.4f} ns "
+                           f"({d:+.1%}, tolerance {tol:.0%})")
+    if all(isinstance(x.get(e), float) and x.get(e) > 0 for x in (r.sta, r.spice) for e in EDGES):
+        worse_sp = max(EDGES, key=lambda e: r.spice[e])
+        worse_st = max(EDGES, key=lambda e: r.sta[e])
+        figs[f"{fp}_slower_edge_spice"], figs[f"{fp}_slower_edge_sta"] = worse_sp, worse_st
+        spread = abs(r.spice["rise"] - r.spice["fall"]) / max(r.spice.values())
+        if spread > tol and worse_sp != worse_st:
+            reasons.append(f"{rp}: SPICE's slower edge at {r.endpoint} is {worse_sp} "
+                           f"({spread:.1%} apart), STA's is {worse_st} (rise and fall swapped?)")
+
+
+def judge(results: dict, subject: str, tol: float | None = None, stated: list | tuple = ()) -> Verdict:
+    """results: corner -> {path name: CornerResult, or a str (why it could not run)}, or a str (why
+    the corner could not run); a bare CornerResult stands for {its name: it}. stated: the names of
+    the stated paths, each of which must have a result at every corner, beside the worst path."""
     tol = tolerance() if tol is None else tol
-    reasons, figs = [], {"tolerance_rel": tol}
+    reasons, figs = [], {"tolerance_rel": tol, "stated_paths": list(stated)}
     if not results:
         reasons.append("no corner")
-    for c, r in results.items():
-        if isinstance(r, str):
-            reasons.append(f"{c}: could not run: {r}")
+    for c, per in results.items():
+        if isinstance(per, str):
+            reasons.append(f"{c}: could not run: {per}")
             continue
-        figs[f"{c}_path"] = f"{r.startpoint} -> {r.endpoint}"
-        for e in EDGES:
-            st, sp = r.sta.get(e), r.spice.get(e)
-            if st is None or sp is None or not (math.isfinite(st) and math.isfinite(sp)) or sp <= 0 or st <= 0:
-                reasons.append(f"{c}: {e} delay missing or not positive (sta {st}, spice {sp})")
-                continue
-            d = rel(st, sp)
-            figs.update({f"{c}_sta_{e}_ns": round(st, 4), f"{c}_spice_{e}_ns": round(sp, 4),
-                         f"{c}_rel_{e}": round(d, 4)})
-            if abs(d) > tol:
-                reasons.append(f"{c}: {e} at {r.endpoint}: STA {st:.4f} ns vs SPICE {sp:.4f} ns "
-                               f"({d:+.1%}, tolerance {tol:.0%})")
-        if all(isinstance(x.get(e), float) and x.get(e) > 0 for x in (r.sta, r.spice) for e in EDGES):
-            worse_sp = max(EDGES, key=lambda e: r.spice[e])
-            worse_st = max(EDGES, key=lambda e: r.sta[e])
-            figs[f"{c}_slower_edge_spice"], figs[f"{c}_slower_edge_sta"] = worse_sp, worse_st
-            spread = abs(r.spice["rise"] - r.spice["fall"]) / max(r.spice.values())
-            if spread > tol and worse_sp != worse_st:
-                reasons.append(f"{c}: SPICE's slower edge at {r.endpoint} is {worse_sp} "
-                               f"({spread:.1%} apart), STA's is {worse_st} (rise and fall swapped?)")
+        if isinstance(per, CornerResult):
+            per = {per.name: per}
+        for name in [WORST, *stated]:
+            if name not in per:
+                reasons.append(f"{_label(c, name)[1]}: no result (path not checked)")
+        for name, r in per.items():
+            fp, rp = _label(c, name)
+            if isinstance(r, str):
+                reasons.append(f"{rp}: could not run: {r}")
+            else:
+                _judge_one(r, fp, rp, tol, figs, reasons)
     return Verdict("block", subject, not reasons, figs, "", reasons)
 
 
 # ----------------------------------------------------------------------------------- the check
+def check_path(d: Path, corner: str, path: StatedPath, netlist: Path, ports: dict, **kw) -> CornerResult:
+    """One path at one corner: STA in d/edges (kw: run_sta's design files), ngspice in d/spice.
+    Raises ToolError."""
+    top = kw["top"]
+    paths = sta_path(d / "edges", path, **kw)
+    sta_d = {e: paths[e].delay_ns for e in EDGES}
+    edges = {e: paths[e].start_edge for e in EDGES}
+    sp = spice_corner(d / "spice", netlist, top, ports, path.start, path.end, edges, corner,
+                      window_ns(sta_d), path.levels)
+    return CornerResult(corner, path.start, path.end, sta_d, sp, edges, path.name, path.through)
+
+
 def run_check(b: Path, merged: Path | None, top: str, libs: dict, verilog: Path, sdc: Path, spefs: dict,
-              subject: str, jobs: int = 2) -> Verdict:
-    """The whole check in BUILD/block/sta_spice (b); never raises."""
+              subject: str, jobs: int = 2, paths_file: Path | None = None) -> Verdict:
+    """The whole check in BUILD/block/sta_spice (b); never raises. paths_file: the stated paths
+    (default blocks/<top>/sta_paths.yaml)."""
     from concurrent.futures import ThreadPoolExecutor
+    from .. import ROOT
     root = Path(b) / "sta_spice"
-    results: dict = {}
+    paths_file = Path(paths_file) if paths_file else ROOT / "blocks" / top / "sta_paths.yaml"
     try:
         tol = tolerance()
+        stated = sta_paths.read(paths_file)
         if merged is None or not Path(merged).is_file():
             raise ToolError(f"merged block GDS missing: {merged}")
         from ..lvs.extract import extract
@@ -368,19 +278,23 @@ def run_check(b: Path, merged: Path | None, top: str, libs: dict, verilog: Path,
         if corner not in spefs:
             return corner, f"no SPEF for corner {corner}"
         d = root / corner
+        kw = dict(lib=libs[corner], verilog=verilog, top=top, sdc=sdc, spef=spefs[corner])
         try:
-            ports, worst, paths = sta_corner(d, lib=libs[corner], verilog=verilog, top=top, sdc=sdc,
-                                             spef=spefs[corner])
-            sta_d = {e: paths[e].delay_ns for e in EDGES}
-            edges = {e: paths[e].start_edge for e in EDGES}
-            sp = spice_corner(d / "spice", netlist, top, ports, worst.startpoint, worst.endpoint, edges,
-                              corner, window_ns(sta_d))
-            return corner, CornerResult(corner, worst.startpoint, worst.endpoint, sta_d, sp, edges)
+            ports, w = sta_worst(d, **kw)
+            sta_paths.bind(stated, ports)
         except ToolError as e:
             return corner, str(e)
+        out = {}
+        for path in [sta_paths.worst(w.startpoint, w.endpoint, stated, ports), *stated]:
+            pd = d if path.name == WORST else d / "paths" / path.name
+            try:
+                out[path.name] = check_path(pd, corner, path, netlist, ports, **kw)
+            except ToolError as e:
+                out[path.name] = str(e)
+        return corner, out
 
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(spec.corners())))) as ex:
         results = dict(ex.map(one, spec.corners()))
-    v = judge(results, subject, tol)
+    v = judge(results, subject, tol, [p.name for p in stated])
     v.report = str(root)
     return v
