@@ -1,6 +1,6 @@
 """The routed block against its source design (verdict spine.lvs_source): the main build's verdict,
 and the source LVS re-run on the main build's extraction of the merged block with edited copies of
-spine.v (two nets swapped on one instance, one instance removed, an unknown cell, missing, garbled)
+spine.v (the input nets of two instances swapped, one instance removed, an unknown cell, missing, garbled)
 and of the extraction (tap cells present as empty subcells, or holding a device). Only netgen is
 re-run; nothing is re-routed."""
 from __future__ import annotations
@@ -77,10 +77,11 @@ def test_rerun_on_the_built_extraction_passes(built, tmp_path):
 # ---------------------------------------------------------------------------------------------
 # edited copies of spine.v: each must fail for its own reason
 
-def test_two_nets_swapped_on_one_instance_fails(built, tmp_path):
+def test_input_nets_of_two_instances_swapped_fails(built, tmp_path):
+    # (one instance's input and output swapped would drive a net twice: the reader's own fault)
     text = SPINE_V.read_text()
-    bad = text.replace("c4_u3 (.A(c4_n2), .Y(c4_n3))", "c4_u3 (.A(c4_n3), .Y(c4_n2))")
-    assert bad != text
+    bad = text.replace("f2_i0 (.A(f2_n)", "f2_i0 (.A(f3_n)").replace("f3_b0 (.A(f3_n)", "f3_b0 (.A(f2_n)")
+    assert bad.count("(.A(f3_n)") == text.count("(.A(f3_n)") and bad != text
     v = _check(built, tmp_path / "run", _copy(tmp_path, bad))
     assert not v.passed
     # same instances, nets and transistors on both sides: only the connection differs
@@ -92,8 +93,9 @@ def test_two_nets_swapped_on_one_instance_fails(built, tmp_path):
 
 def test_one_instance_removed_fails(built, tmp_path):
     text = SPINE_V.read_text()
-    bad = re.sub(r"^.* f2_i3 \(.*\n", "", text, flags=re.M)
-    assert len(bad.splitlines()) == len(text.splitlines()) - 1
+    # c1_u3 taken out of the c1 chain, its reader joined to its input (every net still driven)
+    bad = re.sub(r"^.* c1_u3 \(.*\n", "", text, flags=re.M).replace("c1_u4 (.A(c1_n3)", "c1_u4 (.A(c1_n2)")
+    assert len(bad.splitlines()) == len(text.splitlines()) - 1 and "c1_u4 (.A(c1_n2)" in bad
     v = _check(built, tmp_path / "run", _copy(tmp_path, bad))
     assert not v.passed
     assert v.figures["source_instances"] == v.figures["layout_instances"] - 1
@@ -246,3 +248,77 @@ def test_parse_counts_of_spine_v():
     src = source.parse(SPINE_V.read_text(), TOP, {c.name: c for c in all_cells()})
     assert src.count() == dict(sorted(_source_counts(SPINE_V.read_text()).items()))
     assert src.ports[:1] == ["a0"] and len(src.instances) == sum(src.count().values())
+
+
+# ---------------------------------------------------------------------------------------------
+# cells with two outputs and tie cells in a source (synthetic cells: the reader alone)
+
+def _pins(ins, outs) -> list:
+    from carecomp.cells import Pin
+    sup = [Pin("VGND", "inout", "ground"), Pin("VNB", "inout", "ground"), Pin("VPB", "inout", "power"),
+           Pin("VPWR", "inout", "power")]
+    return [Pin(n, "input", "signal") for n in ins] + sup + [Pin(n, "output", "signal") for n in outs]
+
+
+def _synthetic(tmp_path: Path) -> dict:
+    """{name: Cell}: a two-output cell (A B -> X XN), a tie (-> HI LO) and an inverter, each with a
+    .subckt in the kit's pin order in tmp_path."""
+    from carecomp.cells import Cell
+    cells = [Cell("two_9", "logic", _pins(["A", "B"], ["X", "XN"]), path=tmp_path),
+             Cell("tiez_9", "tie", _pins([], ["HI", "LO"]), path=tmp_path),
+             Cell("invz_9", "logic", _pins(["A"], ["Y"]), path=tmp_path)]
+    for c in cells:
+        c.file(".spice").write_text(f".subckt {c.name} {' '.join(c.pin_names)}\n.ends\n")
+    return {c.name: c for c in cells}
+
+
+TWO_SRC = """module t (a, b, y, yn, z);
+  input a, b;
+  output y, yn, z;
+  wire hi, lo, m;
+  carecomp_sc__tiez_9 k0 (.HI(hi), .LO(lo));
+  carecomp_sc__two_9 u0 (.A(a), .B(lo), .X(m), .XN(yn));
+  carecomp_sc__invz_9 u1 (.A(m), .Y(y));
+  carecomp_sc__two_9 u2 (.A(b), .B(hi), .X(z), .XN(n9));
+  wire n9;
+endmodule
+"""
+
+
+def test_two_outputs_and_a_tie_are_read_and_written(tmp_path):
+    cells = _synthetic(tmp_path)
+    v = _copy(tmp_path, TWO_SRC, "t.v")
+    src = source.to_spice(v, "t", list(cells.values()), tmp_path / "t.spice")
+    assert src.count() == {"carecomp_sc__invz_9": 1, "carecomp_sc__tiez_9": 1, "carecomp_sc__two_9": 2}
+    text = (tmp_path / "t.spice").read_text()
+    assert re.search(r"^Xk0 VGND VGND VPWR VPWR hi lo carecomp_sc__tiez_9$", text, re.M), text
+    assert re.search(r"^Xu0 a lo VGND VGND VPWR VPWR m yn carecomp_sc__two_9$", text, re.M), text
+    assert re.search(r"^\.subckt t a b y yn z VGND VPWR$", text, re.M), text
+
+
+@pytest.mark.parametrize("name,edit,why", [
+    ("two_outputs_one_net", lambda t: t.replace(".X(m), .XN(yn)", ".X(m), .XN(m)"), "net m driven twice"),
+    ("output_onto_input_port", lambda t: t.replace(".X(z), .XN(n9)", ".X(z), .XN(b)"), "net b driven twice"),
+    ("tie_onto_output_of_a_cell", lambda t: t.replace(".HI(hi), .LO(lo)", ".HI(hi), .LO(m)"),
+     "net m driven twice"),
+    ("read_never_driven", lambda t: t.replace(".A(m), .Y(y)", ".A(n8), .Y(y)").replace("wire n9;", "wire n9, n8;"),
+     "nets read but never driven: ['n8']"),
+    ("output_port_never_driven", lambda t: t.replace(".X(z), .XN(n9)", ".X(n8), .XN(n9)").replace(
+        "wire n9;", "wire n9, n8;"), "nets read but never driven: ['z']"),
+    ("tie_output_unconnected", lambda t: t.replace(".HI(hi), .LO(lo)", ".HI(), .LO(lo)"), "pin HI unconnected"),
+    ("tie_given_an_input", lambda t: t.replace(".HI(hi), .LO(lo)", ".A(a), .HI(hi), .LO(lo)"), "has no pin A"),
+])
+def test_faults_of_two_output_and_tie_sources_fail(tmp_path, name, edit, why):
+    cells = _synthetic(tmp_path)
+    bad = edit(TWO_SRC)
+    assert bad != TWO_SRC
+    with pytest.raises(source.SourceError) as e:
+        source.parse(bad, "t", cells)
+    assert why in str(e.value), str(e.value)
+
+
+def test_a_cell_of_another_kind_in_the_source_fails(tmp_path):
+    cells = _synthetic(tmp_path)
+    cells["carecomp_sc__tiez_9"].kind = "macro"
+    with pytest.raises(source.SourceError, match="kind 'macro'"):
+        source.parse(TWO_SRC, "t", cells)

@@ -53,8 +53,8 @@ def write_setup(path: Path, flattened: list, kit_setup: Path | None = None) -> P
 
 
 def layout_figures(layout: Path, top: str, cells: list) -> tuple:
-    """(figures, reasons) from the extracted netlist: instances per cell in the top, elements inside
-    the tap and fill cells, transistors of the flat netlist."""
+    """(figures, reasons) from the extracted netlist: instances per cell in the top (the logic and
+    tie cells), elements inside the tap and fill cells, transistors of the flat netlist."""
     subs = read_spice(layout)
     sub = find_subckt(subs, top)
     if sub is None:
@@ -63,7 +63,7 @@ def layout_figures(layout: Path, top: str, cells: list) -> tuple:
     count: dict = {}
     for e in sub.of_kind("X"):
         count[e.model] = count.get(e.model, 0) + 1
-    logic = {m: n for m, n in count.items() if kinds.get(m.lower()) == "logic"}
+    logic = {m: n for m, n in count.items() if kinds.get(m.lower()) in source.PLACED_KINDS}
     empty = sum(n for m, n in count.items() if kinds.get(m.lower()) in ("tap", "fill"))
     figs = {"layout_instances": sum(logic.values()), "layout_taps_fills": empty,
             "layout_transistors": _flat_transistors(top, subs)}

@@ -11,12 +11,14 @@ are bound as the PDN connects them: pins of use power (VPWR, VPB) to VPWR, pins 
 (VGND, VNB) to VGND.
 
 What the reader takes, and nothing more: `module <top> (<ports>);`, `input`/`output`/`inout`/`wire`
-lists of scalar names, instances `<cell> <name> (.<PIN>(<net>), ...);` of the library's logic
-cells, `endmodule`, and // or /* */ comments. Anything else raises SourceError naming the
+lists of scalar names, instances `<cell> <name> (.<PIN>(<net>), ...);` of the library's cells of
+kind logic (one output or two, as xnx2_1 and fa_1) or tie (no input; its outputs are the
+constants), `endmodule`, and // or /* */ comments. Anything else raises SourceError naming the
 statement: another module, a vector, a constant, an assign, an escaped name, a positional
 connection, an unknown cell or pin, a signal pin left unconnected (missing or `.A()`), a pin
 connected twice, a supply pin connected in the source (the PDN connects them), a tap or fill cell
-(OpenROAD places them), a net used but never declared, a port without a direction.
+(OpenROAD places them), a net used but never declared, a port without a direction, a net driven
+twice (two outputs, or an output and an input port) or read but never driven.
 """
 from __future__ import annotations
 
@@ -28,6 +30,7 @@ from ..lvs.extract import find_subckt, read_spice
 from ..tech import ToolError
 
 SUPPLY_NET = {"power": "VPWR", "ground": "VGND"}
+PLACED_KINDS = ("logic", "tie")      # the kinds of cell a source instances (OpenROAD places taps and fills)
 _ID = r"[A-Za-z_][A-Za-z0-9_$]*"
 _DIRS = ("input", "output", "inout")
 
@@ -110,7 +113,27 @@ def parse(text: str, top: str, cells: dict) -> Source:
             raise SourceError(f"instance {inst}: nets not declared (no implicit nets): {undeclared}")
     if not src.instances:
         raise SourceError(f"module {top} has no instance")
+    _drivers(src, dirs, cells)
     return src
+
+
+def _drivers(src: Source, dirs: dict, cells: dict) -> None:
+    """Each net driven once: by an input (or inout) port or by one cell output (a cell with two
+    outputs drives two nets; a tie cell drives its constants). A net driven twice, a net that is
+    read (by a cell input or an output port) but never driven, raises SourceError."""
+    drv: dict = {n: [f"port {n}"] for n, d in dirs.items() if d in ("input", "inout")}
+    read: dict = {n: [f"port {n}"] for n, d in dirs.items() if d == "output"}
+    for inst, cname, conn in src.instances:
+        pdir = {p.name: p.direction for p in cells[cname].pins}
+        for pin, net in conn.items():
+            (drv if pdir[pin] == "output" else read).setdefault(net, []).append(f"{inst}/{pin}")
+    two = {n: d for n, d in drv.items() if len(d) > 1}
+    if two:
+        n = sorted(two)[0]
+        raise SourceError(f"net {n} driven twice ({', '.join(two[n])})")
+    floating = sorted(set(read) - set(drv))
+    if floating:
+        raise SourceError(f"nets read but never driven: {floating} (by {read[floating[0]]})")
 
 
 def _names(s: str, what: str) -> list:
@@ -131,8 +154,10 @@ def _instance(s: str, cells: dict) -> tuple:
     cell = cells.get(cname)
     if cell is None:
         raise SourceError(f"instance {inst}: unknown cell {cname!r} (the library has {sorted(cells)})")
-    if cell.kind != "logic":
+    if cell.kind in ("tap", "fill"):
         raise SourceError(f"instance {inst}: {cname} is a {cell.kind} cell (OpenROAD places taps and fills)")
+    if cell.kind not in PLACED_KINDS:
+        raise SourceError(f"instance {inst}: {cname} is of kind {cell.kind!r}, not one of {list(PLACED_KINDS)}")
     conn: dict = {}
     for part in [p.strip() for p in body.split(",")]:
         pm = re.fullmatch(rf"\.({_ID}) ?\( ?(.*?) ?\)", part)
