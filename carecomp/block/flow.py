@@ -12,8 +12,9 @@ One run folder, BUILD/block/:
                         X instances of the cells' schematics (spine.source.spice; carecomp.block.lvs_source)
   rcx/<corner>/         OpenRCX SPEF per corner; rcx/corners.json records rule file per corner
   sta/<corner>/         OpenSTA per corner
-  sta_spice/            the worst path's STA delay (derates unset) against ngspice on the Magic pex
-                        extraction of the merged GDS, per corner (carecomp.block.sta_spice)
+  sta_spice/            the worst path's and each stated path's (blocks/spine/sta_paths.yaml) STA delay
+                        (derates unset) against ngspice on the Magic R+C extraction of the merged GDS,
+                        per corner (carecomp.block.sta_spice)
   times.json            wall time of each stage
 The tech LEF is BUILD/lef/<library>.tlef (carecomp.block.techlef); the cell LEF is the merged
 library LEF BUILD/lef/<library>.lef (carecomp.lef.merge); the Liberty files are
@@ -197,7 +198,7 @@ def run(ctx) -> list:
                      verilog=res["routed_v"], top=TOP, sdc=sdc_file, spef=spefs[corner])
         out[f"sta_{corner}"], results[corner] = v, r
     out["sta"] = sta.judge_corners(results, subject("sta"))
-    # the worst path's plain STA delay per edge against ngspice on the extracted block (sta_spice.py)
+    # the worst and the stated paths' plain STA delay per edge against ngspice on the extracted block
     out["sta_spice"] = timer("sta_spice", sta_spice.run_check, b, merged, TOP, libs, res["routed_v"], sdc_file,
                              spefs, subject("sta_spice"), ctx.jobs)
     _write_times(b, timer.times)
