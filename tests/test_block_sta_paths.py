@@ -52,11 +52,13 @@ def test_every_stated_path_checked_at_every_corner(built):
             for e in sta_spice.EDGES:
                 st, sp = v.figures[f"{fp}_sta_{e}_ns"], v.figures[f"{fp}_spice_{e}_ns"]
                 assert st > 0 and sp > 0 and abs(st / sp - 1) <= tol + 1e-4, (fp, e, st, sp)
-            log = built / "block" / "sta_spice" / c / "paths" / p.name / "edges" / "sta.log"
-            got = sta_spice.edge_paths(log.read_text(), p.start, p.end, "x", p.through, p.start_edges())
+            d = built / "block" / "sta_spice" / c / "paths" / p.name
+            dirs = [d] if len(p.states) == 1 else [d / f"s{i}" for i in range(len(p.states))]
+            got = [sta_spice.edge_paths((sd / "edges" / "sta.log").read_text(), p.start, p.end, "x", p.through,
+                                        st.start_edges()) for sd, st in zip(dirs, p.states)]
             for e in sta_spice.EDGES:
-                assert sta_spice.passes(got[e].pins, list(p.through))
-                assert round(got[e].delay_ns, 4) == v.figures[f"{fp}_sta_{e}_ns"]
+                assert all(sta_spice.passes(g[e].pins, list(p.through)) for g in got)
+                assert round(max(g[e].delay_ns for g in got), 4) == v.figures[f"{fp}_sta_{e}_ns"]
 
 
 def test_the_stated_paths_use_instances_of_spine_v():
@@ -120,6 +122,12 @@ GOOD = """paths:
     sense: negative
     levels: {a1: 1, a2: 0}
 """
+STATES = GOOD.replace("""    sense: negative
+    levels: {a1: 1, a2: 0}
+""", """    states:
+      - {sense: positive, levels: {a1: 0, a2: 0}}
+      - {sense: negative, levels: {a1: 1, a2: 0}}
+""")
 PORTS = {"a0": "input", "a1": "input", "a2": "input", "y0": "output", "VPWR": "inout", "VGND": "inout"}
 
 
@@ -127,12 +135,19 @@ def test_path_list_reads_and_binds(tmp_path):
     f = tmp_path / "p.yaml"
     f.write_text(GOOD)
     (p,) = sta_paths.read(f)
-    assert (p.start, p.end, p.through, p.levels) == ("a0", "y0", ("u0/A", "u1/A"), {"a1": 1, "a2": 0})
-    assert p.start_edges() == {"rise": "fall", "fall": "rise"}
+    assert (p.start, p.end, p.through) == ("a0", "y0", ("u0/A", "u1/A"))
+    assert p.states == (sta_paths.State("negative", {"a1": 1, "a2": 0}),)
+    assert p.states[0].start_edges() == {"rise": "fall", "fall": "rise"}
     sta_paths.bind([p], PORTS)
     w = sta_paths.worst("a0", "y0", [p], PORTS)
-    assert w.levels == p.levels and w.through == () and w.start_edges() is None
-    assert sta_paths.worst("a2", "y0", [p], PORTS).levels == {"a0": 0, "a1": 0}
+    assert [s.levels for s in w.states] == [p.states[0].levels] and w.through == ()
+    assert w.states[0].start_edges() is None
+    assert [s.levels for s in sta_paths.worst("a2", "y0", [p], PORTS).states] == [{"a0": 0, "a1": 0}]
+    f.write_text(STATES)
+    (q,) = sta_paths.read(f)
+    assert [(s.sense, s.levels) for s in q.states] == [("positive", {"a1": 0, "a2": 0}), ("negative", {"a1": 1, "a2": 0})]
+    sta_paths.bind([q], PORTS)
+    assert [s.levels for s in sta_paths.worst("a0", "y0", [q], PORTS).states] == [s.levels for s in q.states]
 
 
 @pytest.mark.parametrize("what,text,msg", [
@@ -150,6 +165,12 @@ def test_path_list_reads_and_binds(tmp_path):
     ("through not a pin", GOOD.replace("u1/A", "u1"), "through"),
     ("pin twice", GOOD.replace("u1/A", "u0/A"), "twice"),
     ("start has a level", GOOD.replace("a2: 0", "a0: 0"), "startpoint"),
+    ("states and sense", STATES.replace("    states:", "    sense: positive\n    states:"), "keys"),
+    ("no states", STATES.split("    states:")[0] + "    states: []\n", "non-empty"),
+    ("state key missing", STATES.replace("{sense: positive, levels", "{levels"), "state 0: keys"),
+    ("state bad sense", STATES.replace("{sense: negative", "{sense: both"), "state 1: sense"),
+    ("state bad level", STATES.replace("a1: 1, a2: 0}}", "a1: 1, a2: 5}}"), "not 0 or 1"),
+    ("state twice", STATES.replace("{sense: negative, levels: {a1: 1", "{sense: negative, levels: {a1: 0"), "twice"),
 ])
 def test_path_list_faults_fail(tmp_path, what, text, msg):
     f = tmp_path / "p.yaml"
@@ -160,6 +181,8 @@ def test_path_list_faults_fail(tmp_path, what, text, msg):
 
 
 @pytest.mark.parametrize("what,repl,msg", [
+    ("second state level missing", ("      - {sense: negative, levels: {a1: 1, a2: 0}}",
+                                    "      - {sense: negative, levels: {a1: 1}}"), "missing"),
     ("level missing", ("    levels: {a1: 1, a2: 0}", "    levels: {a1: 1}"), "missing"),
     ("level of no input", ("a2: 0", "a2: 0, y0: 1"), "not inputs"),
     ("from an output", ("from: a0", "from: y0"), "not an input"),
@@ -167,7 +190,9 @@ def test_path_list_faults_fail(tmp_path, what, text, msg):
 ])
 def test_path_list_against_the_ports_fails(tmp_path, what, repl, msg):
     f = tmp_path / "p.yaml"
-    f.write_text(GOOD.replace(*repl))
+    text = (STATES if what.startswith("second state") else GOOD)
+    assert repl[0] in text
+    f.write_text(text.replace(*repl))
     with pytest.raises(tech.ToolError, match=msg):
         sta_paths.bind(sta_paths.read(f), PORTS)
 
@@ -189,25 +214,25 @@ def _log(built: Path, p, corner: str = CORNERS[0]) -> str:
 def test_reported_path_not_through_the_stated_pins_fails(built):
     p = _stated()[0]
     text = _log(built, p)
-    sta_spice.edge_paths(text, p.start, p.end, "x", p.through, p.start_edges())
+    sta_spice.edge_paths(text, p.start, p.end, "x", p.through, p.states[0].start_edges())
     # a pin the path does not pass, and the stated pins in the wrong order
     other = "nosuch_u9/A"
     with pytest.raises(tech.ToolError, match="does not pass"):
-        sta_spice.edge_paths(text, p.start, p.end, "x", (*p.through, other), p.start_edges())
+        sta_spice.edge_paths(text, p.start, p.end, "x", (*p.through, other), p.states[0].start_edges())
     if len(p.through) > 1:
         with pytest.raises(tech.ToolError, match="does not pass"):
-            sta_spice.edge_paths(text, p.start, p.end, "x", p.through[::-1], p.start_edges())
+            sta_spice.edge_paths(text, p.start, p.end, "x", p.through[::-1], p.states[0].start_edges())
     # the report with one stated pin's row renamed
     pin = p.through[-1]
     renamed = text.replace(f" {pin} (", f" {pin}X (")
     assert renamed != text
     with pytest.raises(tech.ToolError, match="does not pass"):
-        sta_spice.edge_paths(renamed, p.start, p.end, "x", p.through, p.start_edges())
+        sta_spice.edge_paths(renamed, p.start, p.end, "x", p.through, p.states[0].start_edges())
 
 
 def test_reported_path_with_the_wrong_start_edge_fails(built):
     p = _stated()[0]
-    flipped = {e: ("rise" if s == "fall" else "fall") for e, s in p.start_edges().items()}
+    flipped = {e: ("rise" if s == "fall" else "fall") for e, s in p.states[0].start_edges().items()}
     with pytest.raises(tech.ToolError, match="starts with"):
         sta_spice.edge_paths(_log(built, p), p.start, p.end, "x", p.through, flipped)
 
@@ -227,7 +252,7 @@ def test_garbled_line_in_a_stated_paths_report_fails(built):
     for what, t in bad.items():
         assert t != text, what
         with pytest.raises(tech.ToolError):
-            sta_spice.edge_paths(t, p.start, p.end, "x", p.through, p.start_edges())
+            sta_spice.edge_paths(t, p.start, p.end, "x", p.through, p.states[0].start_edges())
 
 
 def _kw(built: Path, corner: str) -> dict:
@@ -265,11 +290,47 @@ def test_deck_holds_the_other_inputs_at_their_levels(built):
     pex = built / "block" / "sta_spice" / "rc" / f"{bflow.TOP}.rc.spice"
     ports, _ = sta_spice.split_log((built / "block" / "sta_spice" / CORNERS[0] / "worst" / "sta.log").read_text(), "w")
     order = sta_spice.check_ports(pex, bflow.TOP, ports)
-    levels = {n: i % 2 for i, n in enumerate(sorted(p.levels))}
-    text, _ = sta_spice.deck(pex, bflow.TOP, order, ports, p.start, p.end, p.start_edges(), CORNERS[0], 2.0, levels)
+    levels = {n: i % 2 for i, n in enumerate(sorted(p.states[0].levels))}
+    text, _ = sta_spice.deck(pex, bflow.TOP, order, ports, p.start, p.end, p.states[0].start_edges(), CORNERS[0], 2.0, levels)
     vdd = float(spec.corners()[CORNERS[0]]["vdd"])
     for n, lv in levels.items():
         assert f"V_{n.lower()} n_{n.lower()} 0 {vdd * lv:g}\n" in text, n
     with pytest.raises(tech.ToolError, match="not 0 or 1"):
-        sta_spice.deck(pex, bflow.TOP, order, ports, p.start, p.end, p.start_edges(), CORNERS[0], 2.0,
-                       {n: 2 for n in p.levels})
+        sta_spice.deck(pex, bflow.TOP, order, ports, p.start, p.end, p.states[0].start_edges(), CORNERS[0], 2.0,
+                       {n: 2 for n in p.states[0].levels})
+
+
+def test_a_path_of_several_states_takes_the_greatest_over_them(monkeypatch, tmp_path):
+    """check_path with STA and ngspice replaced by planted figures: each side's delay per edge is
+    the greatest over the states, on unequal inputs in both orders of the states."""
+    import dataclasses
+    f = tmp_path / "p.yaml"
+    f.write_text(STATES)
+    (q,) = sta_paths.read(f)
+    fig = {0: ({"rise": 0.50, "fall": 0.30}, {"rise": 0.45, "fall": 0.33}),
+           1: ({"rise": 0.40, "fall": 0.36}, {"rise": 0.47, "fall": 0.31})}
+    for order in ((0, 1), (1, 0)):
+        path = dataclasses.replace(q, states=tuple(q.states[i] for i in order))
+        idx = {id(path.states[k]): order[k] for k in range(2)}
+        cur = {}
+
+        def fake_sta(rundir, p, st, **kw):
+            cur["i"] = idx[id(st)]
+            se = st.start_edges()
+            return {e: sta_spice.StaPath(p.start, p.end, se[e], e, 0.0, fig[cur["i"]][0][e], 1.0, list(p.through))
+                    for e in sta_spice.EDGES}
+
+        monkeypatch.setattr(sta_spice, "sta_path", fake_sta)
+        monkeypatch.setattr(sta_spice, "spice_corner", lambda *a, **k: dict(fig[cur["i"]][1]))
+        r = sta_spice.check_path(tmp_path / "d", CORNERS[0], path, tmp_path / "n.spice", PORTS, top="t")
+        assert r.sta == {"rise": 0.50, "fall": 0.36} and r.spice == {"rise": 0.47, "fall": 0.33}, (order, r)
+        assert [x["sense"] for x in r.states] == [path.states[k].sense for k in range(2)]
+        v = sta_spice.judge({CORNERS[0]: {sta_paths.WORST: _cr(CORNERS[0], sta_paths.WORST), q.name: r}}, "x",
+                            None, [q.name])
+        assert v.passed, v.reasons
+        assert v.figures[f"{CORNERS[0]}_{q.name}_states"] == 2
+        # the best state's STA in place of the worst: the greater SPICE delay is missed by over the tolerance
+        r.sta = {"rise": 0.40, "fall": 0.30}
+        v = sta_spice.judge({CORNERS[0]: {sta_paths.WORST: _cr(CORNERS[0], sta_paths.WORST), q.name: r}}, "x",
+                            None, [q.name])
+        assert not v.passed and any(x.startswith(f"{CORNERS[0]} {q.name}: rise") for x in v.reasons), v.reasons

@@ -1,13 +1,16 @@
 """The block's STA against an independent simulation (verdict "spine.sta_spice" of the block step).
 
 The paths checked: the block's worst path, and every stated path of blocks/<top>/sta_paths.yaml
-(carecomp.block.sta_paths: startpoint port, endpoint port, the pins it passes, its sense and the
-level of every other input port). Per corner of docs/spec.yaml, in BUILD/block/sta_spice/<corner>/:
+(carecomp.block.sta_paths: startpoint port, endpoint port, the pins it passes, and one or more
+side-input states, each a sense and the level of every other input port). A path of several states
+is run at each (in <name>/s<i>/), and its STA and its SPICE delay per endpoint edge are each the
+greatest over the states, as a non-unate Liberty arc holds the worst over its side-input states.
+Per corner of docs/spec.yaml, in BUILD/block/sta_spice/<corner>/:
   worst/   OpenSTA (sta_spice.tcl, CC_MODE=worst) with the corner's Liberty, the routed netlist,
            the block SDC and the corner's SPEF, the SDC's timing derates unset: the block's ports
            and the worst max path to each endpoint. The worst path (least slack) names the
            startpoint input port S and the endpoint output port E; its other inputs are held at
-           the levels of the first stated path from S to E, else at 0.
+           the levels of the states of the first stated path from S to E, else at 0.
   edges/ spice/                the worst path, as below
   paths/<name>/edges/ spice/   each stated path
   edges/   OpenSTA again (CC_MODE=edges), the other inputs held by set_case_analysis at the path's
@@ -34,14 +37,14 @@ a path list that can't be read: the verdict fails.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import spec, tools
 from ..sim import ngspice
 from ..tech import ToolError
 from ..verdict import Verdict, fail
-from .sta_paths import WORST, StatedPath
+from .sta_paths import WORST, State, StatedPath
 from . import sta_paths
 from .sta_report import (EDGES, STAGES, StaPath, edge_paths, parse_paths, passes, split_log,  # noqa: F401
                          worst_path)
@@ -62,6 +65,8 @@ class CornerResult:
     start_edges: dict        # edge at the endpoint -> edge at the startpoint (from STA's path)
     name: str = WORST        # the stated path's name, or "worst"
     through: tuple = ()      # the pins STA's path was asked to pass and passed
+    states: list = field(default_factory=list)   # per side-input state: {"sense", "sta", "spice", "start_edges"}
+                                                 # (sta and spice above: the greatest over them per edge)
 
 
 def tolerance() -> float:
@@ -75,7 +80,7 @@ def tolerance() -> float:
 
 
 def run_sta(rundir: Path, mode: str, lib: Path, verilog: Path, top: str, sdc: Path, spef: Path,
-            path: StatedPath | None = None) -> str:
+            path: StatedPath | None = None, state: State | None = None) -> str:
     tools.need("sta")
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
@@ -86,9 +91,10 @@ def run_sta(rundir: Path, mode: str, lib: Path, verilog: Path, top: str, sdc: Pa
            "CC_SDC": str(Path(sdc).resolve()), "CC_SPEF": str(Path(spef).resolve()), "CC_MODE": mode,
            "CC_FROM": "", "CC_TO": "", "CC_THROUGH": "", "CC_CASE": "", "CC_START_EDGES": "any any"}
     if path is not None:
-        se = path.start_edges()
+        state = state or path.states[0]
+        se = state.start_edges()
         env.update({"CC_FROM": path.start, "CC_TO": path.end, "CC_THROUGH": " ".join(path.through),
-                    "CC_CASE": " ".join(f"{p} {v}" for p, v in sorted(path.levels.items())),
+                    "CC_CASE": " ".join(f"{p} {v}" for p, v in sorted(state.levels.items())),
                     "CC_START_EDGES": " ".join(se[e] for e in EDGES) if se else "any any"})
     p = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], rundir, "sta.log", env=env)
     text = (rundir / "sta.log").read_text(errors="replace")
@@ -106,11 +112,13 @@ def sta_worst(rundir: Path, **kw) -> tuple:
     return ports, worst_path(parse_paths(sections["worst"], str(w / "sta.log")))
 
 
-def sta_path(rundir: Path, path: StatedPath, **kw) -> dict:
-    """{edge at the endpoint: StaPath} of one path, from the edges-mode run in rundir."""
-    text = run_sta(rundir, "edges", path=path, **kw)
+def sta_path(rundir: Path, path: StatedPath, state: State | None = None, **kw) -> dict:
+    """{edge at the endpoint: StaPath} of one path at one of its states (default the first), from
+    the edges-mode run in rundir."""
+    state = state or path.states[0]
+    text = run_sta(rundir, "edges", path=path, state=state, **kw)
     return edge_paths(text, path.start, path.end, str(Path(rundir) / "sta.log"), path.through,
-                      path.start_edges())
+                      state.start_edges())
 
 
 # ----------------------------------------------------------------------------------- SPICE
@@ -196,6 +204,12 @@ def _label(corner: str, name: str) -> tuple:
 
 def _judge_one(r: CornerResult, fp: str, rp: str, tol: float, figs: dict, reasons: list) -> None:
     figs[f"{fp}_path"] = f"{r.startpoint} -> {r.endpoint}" + (f" via {', '.join(r.through)}" if r.through else "")
+    if len(r.states) > 1:
+        figs[f"{fp}_states"] = len(r.states)
+        for i, x in enumerate(r.states):
+            for e in EDGES:
+                figs[f"{fp}_s{i}_sta_{e}_ns"] = round(x["sta"][e], 4)
+                figs[f"{fp}_s{i}_spice_{e}_ns"] = round(x["spice"][e], 4)
     for e in EDGES:
         st, sp = r.sta.get(e), r.spice.get(e)
         if st is None or sp is None or not (math.isfinite(st) and math.isfinite(sp)) or sp <= 0 or st <= 0:
@@ -245,15 +259,23 @@ def judge(results: dict, subject: str, tol: float | None = None, stated: list | 
 
 # ----------------------------------------------------------------------------------- the check
 def check_path(d: Path, corner: str, path: StatedPath, netlist: Path, ports: dict, **kw) -> CornerResult:
-    """One path at one corner: STA in d/edges (kw: run_sta's design files), ngspice in d/spice.
-    Raises ToolError."""
+    """One path at one corner: per side-input state, STA in <d>/edges and ngspice in <d>/spice (a
+    path of several states: <d>/s<i>/...); each side's delay per endpoint edge is the greatest over
+    the states. kw: run_sta's design files. Raises ToolError."""
     top = kw["top"]
-    paths = sta_path(d / "edges", path, **kw)
-    sta_d = {e: paths[e].delay_ns for e in EDGES}
-    edges = {e: paths[e].start_edge for e in EDGES}
-    sp = spice_corner(d / "spice", netlist, top, ports, path.start, path.end, edges, corner,
-                      window_ns(sta_d), path.levels)
-    return CornerResult(corner, path.start, path.end, sta_d, sp, edges, path.name, path.through)
+    per = []
+    for i, st in enumerate(path.states):
+        sd = d if len(path.states) == 1 else d / f"s{i}"
+        paths = sta_path(sd / "edges", path, st, **kw)
+        sta_d = {e: paths[e].delay_ns for e in EDGES}
+        edges = {e: paths[e].start_edge for e in EDGES}
+        sp = spice_corner(sd / "spice", netlist, top, ports, path.start, path.end, edges, corner,
+                          window_ns(sta_d), st.levels)
+        per.append({"sense": st.sense, "sta": sta_d, "spice": sp, "start_edges": edges})
+    sta_d = {e: max(x["sta"][e] for x in per) for e in EDGES}
+    sp = {e: max(x["spice"][e] for x in per) for e in EDGES}
+    return CornerResult(corner, path.start, path.end, sta_d, sp, per[0]["start_edges"], path.name, path.through,
+                        per)
 
 
 def run_check(b: Path, merged: Path | None, top: str, libs: dict, verilog: Path, sdc: Path, spefs: dict,
