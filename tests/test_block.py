@@ -580,6 +580,13 @@ def _stasp_dir(built: Path, corner: str) -> Path:
     return built / "block" / "sta_spice" / corner
 
 
+def _worst_dirs(built: Path, corner: str) -> list:
+    """The worst path's run folders at a corner: the corner's own (one side-input state), or its
+    s<i> folders (the states of the stated path with the same ends)."""
+    d = _stasp_dir(built, corner)
+    return [d] if (d / "edges").is_dir() else sorted(x for x in d.glob("s[0-9]*") if x.is_dir())
+
+
 def test_sta_spice_verdict_passes(built):
     v = block_verdicts(built)[bflow.subject("sta_spice")]
     assert v.passed, v.line()
@@ -590,7 +597,8 @@ def test_sta_spice_verdict_passes(built):
         for e in sta_spice.EDGES:
             st, sp = v.figures[f"{c}_sta_{e}_ns"], v.figures[f"{c}_spice_{e}_ns"]
             assert st > 0 and sp > 0 and abs(st / sp - 1) <= tol + 1e-4, (c, e, st, sp)
-        assert (_stasp_dir(built, c) / "spice" / "sta_spice.log").is_file()
+        dirs = _worst_dirs(built, c)
+        assert dirs and all((x / "spice" / "sta_spice.log").is_file() for x in dirs)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -697,9 +705,10 @@ def test_sta_spice_reads_the_built_sta_logs(built):
         assert {n for n, k in ports.items() if k == "inout"} == set(sta_spice.SUPPLIES)
         w = sta_spice.worst_path(sta_spice.parse_paths(sections["worst"]))
         assert f"{w.startpoint} -> {w.endpoint}" == v.figures[f"{c}_path"]
-        paths = sta_spice.edge_paths((d / "edges" / "sta.log").read_text(), w.startpoint, w.endpoint, "edges")
+        got = [sta_spice.edge_paths((x / "edges" / "sta.log").read_text(), w.startpoint, w.endpoint, "edges")
+               for x in _worst_dirs(built, c)]
         for e in sta_spice.EDGES:
-            assert round(paths[e].delay_ns, 4) == v.figures[f"{c}_sta_{e}_ns"]
+            assert round(max(g[e].delay_ns for g in got), 4) == v.figures[f"{c}_sta_{e}_ns"]
 
 
 def test_sta_spice_garbled_or_truncated_sta_report_fails(built):
@@ -707,7 +716,7 @@ def test_sta_spice_garbled_or_truncated_sta_report_fails(built):
     worst = (d / "worst" / "sta.log").read_text()
     ports, sections = sta_spice.split_log(worst, "worst")
     w = sta_spice.worst_path(sta_spice.parse_paths(sections["worst"]))
-    text = (d / "edges" / "sta.log").read_text()
+    text = (_worst_dirs(built, CORNERS[0])[0] / "edges" / "sta.log").read_text()
     sta_spice.edge_paths(text, w.startpoint, w.endpoint, "edges")
     row = re.compile(rf"^(\s*-?[\d.]+\s+)(-?[\d.]+)(\s+\^ {re.escape(w.endpoint)} \(out\))$", re.M)
     assert row.search(text)
