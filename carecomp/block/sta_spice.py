@@ -296,27 +296,35 @@ def run_check(b: Path, merged: Path | None, top: str, libs: dict, verilog: Path,
     except ToolError as e:
         return fail("block", subject, f"STA vs SPICE could not run: {e}", str(root))
 
-    def one(corner: str):
+    def setup(corner: str):
+        """(corner, (kw, ports, [paths to check])) or (corner, why it could not run)."""
         if corner not in spefs:
             return corner, f"no SPEF for corner {corner}"
-        d = root / corner
         kw = dict(lib=libs[corner], verilog=verilog, top=top, sdc=sdc, spef=spefs[corner])
         try:
-            ports, w = sta_worst(d, **kw)
+            ports, w = sta_worst(root / corner, **kw)
             sta_paths.bind(stated, ports)
         except ToolError as e:
             return corner, str(e)
-        out = {}
-        for path in [sta_paths.worst(w.startpoint, w.endpoint, stated, ports), *stated]:
-            pd = d if path.name == WORST else d / "paths" / path.name
-            try:
-                out[path.name] = check_path(pd, corner, path, netlist, ports, **kw)
-            except ToolError as e:
-                out[path.name] = str(e)
-        return corner, out
+        return corner, (kw, ports, [sta_paths.worst(w.startpoint, w.endpoint, stated, ports), *stated])
 
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(spec.corners())))) as ex:
-        results = dict(ex.map(one, spec.corners()))
+    def one(task):
+        corner, path, kw, ports = task
+        d = root / corner if path.name == WORST else root / corner / "paths" / path.name
+        try:
+            return corner, path.name, check_path(d, corner, path, netlist, ports, **kw)
+        except ToolError as e:
+            return corner, path.name, str(e)
+
+    # the worst-mode STA of each corner first, then every (corner, path) on the pool
+    workers = max(1, int(jobs))
+    with ThreadPoolExecutor(max_workers=min(workers, max(1, len(spec.corners())))) as ex:
+        ready = dict(ex.map(setup, spec.corners()))
+    results: dict = {c: (r if isinstance(r, str) else {}) for c, r in ready.items()}
+    tasks = [(c, path, r[0], r[1]) for c, r in ready.items() if not isinstance(r, str) for path in r[2]]
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        for c, name, r in ex.map(one, tasks):
+            results[c][name] = r
     v = judge(results, subject, tol, [p.name for p in stated])
     v.report = str(root)
     return v
