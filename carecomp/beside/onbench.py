@@ -43,11 +43,14 @@ def netlist_kinds() -> dict:
     return {"timing": t.pop(), "capacitance": FIGURE_NETLIST["capacitance"]}
 
 
-def jobs(cell, nets: dict, cors: list, rundir: Path, meters: dict | None = None) -> list:
+def jobs(cell, nets: dict, cors: list, rundir: Path, meters: dict | None = None,
+         driver_net: Path | None = None) -> list:
     """Per corner: one ngspice job per arc group on the timing netlist (the first group also runs
     the leakage states), one input-capacitance job (bench.cap_deck) on the capacitance netlist and
     one energy-per-operation job (carecomp.beside.operation) on the timing netlist. A tie cell gets
-    one DC-level job (carecomp.beside.tie) per corner instead."""
+    one DC-level job (carecomp.beside.tie) per corner instead. driver_net: the library driver's
+    netlist, with which a cell's diffusion_inputs are driven in the capacitance runs (as the
+    characteriser does, carecomp.char.capdeck)."""
     slew, load = bench_point()
     kinds = netlist_kinds()
     for use in ("timing", "capacitance"):
@@ -67,7 +70,8 @@ def jobs(cell, nets: dict, cors: list, rundir: Path, meters: dict | None = None)
                                          settle_min_ns=settle_ns()),
                              tag=(cell.name, cor.name, g.key, "timing")))
         out.append(S.Job(rundir / f"{cor.name}_cap_{kinds['capacitance']}",
-                         B.cap_deck(cell, cor, Path(nets[kinds["capacitance"]]), B.cap_groups(cell)),
+                         B.cap_deck(cell, cor, Path(nets[kinds["capacitance"]]), B.cap_groups(cell),
+                                    driver_net if getattr(cell, "diffusion_inputs", None) else None),
                          tag=(cell.name, cor.name, "", "capacitance")))
     return out
 
@@ -136,12 +140,12 @@ def worst(a: dict, b: dict) -> dict:
     return {k: a[k] if a[k] >= b[k] else b[k] for k in a}
 
 
-def run_cells(items: list, cors: list, rundir: Path, workers: int) -> dict:
+def run_cells(items: list, cors: list, rundir: Path, workers: int, driver_net: Path | None = None) -> dict:
     """{cell name: collect(...)} for items [(cell, {kind: netlist})], the jobs run in parallel;
     a cell with `meters` (carecomp.beside.variants.Variant) counts those currents as input energy."""
     alljobs = []
     for cell, nets in items:
-        alljobs += jobs(cell, nets, cors, Path(rundir) / cell.name, getattr(cell, "meters", None))
+        alljobs += jobs(cell, nets, cors, Path(rundir) / cell.name, getattr(cell, "meters", None), driver_net)
     done = S.run_all(alljobs, workers)
     return {cell.name: collect(cell, cors, [j for j in done if j.tag[0] == cell.name], getattr(cell, "meters", None))
             for cell, _ in items}

@@ -97,7 +97,7 @@ def gather(build: Path, jobs: int = 2, causes: bool = False) -> dict:
             items.append((p.kit, K.extract_kit(build, p.kit, modes)))
             done.add(p.kit.name)
     cors = B.corners()
-    res = O.run_cells(items, cors, build / "beside" / "bench", jobs)
+    res = O.run_cells(items, cors, build / "beside" / "bench", jobs, B.driver_netlist(build))
     ours_units = CX.units(LF.parse((ROOT / "lib" / f"{cors[0].libname}.lib").read_text()))
     ctx = {}
     for p in pairs:
