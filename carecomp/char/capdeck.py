@@ -13,6 +13,11 @@ fall capacitance.
     the bench transition; a 0 V meter between the driver's output and the pin reads the charge the
     driver delivers over each half (the edge and its settling); every output of the cell carries
     liberty.diffusion_pins.out_load_pf. A held diffusion pin is held through its own driver too.
+
+ngspice's time step is bounded at CAP_TMAX_NS (not the arc decks' tenth of the ramp): the charge is
+integrated from the computed points, and the driver's output edge is much faster than the bench
+ramp. At tt, mux2tg_1's S (A0=1, A1=0) read 0.002432 pF with the arc decks' 20 ps bound, 0.002577
+at 5 ps and 0.002560 at 2, 1 and 0.5 ps (the trapezoid rule, the build's C-only extraction).
 """
 from __future__ import annotations
 
@@ -23,6 +28,9 @@ from .. import spec as specmod
 from ..cells import Cell, load
 from ..tech import ToolError
 from . import bench as B
+
+
+CAP_TMAX_NS = 0.002       # largest time step of a capacitance run (see the module's note)
 
 
 def diffusion_spec() -> dict:
@@ -114,7 +122,7 @@ def cap_deck(cell: Cell, cor, netlist: Path, groups: list, driver_net: Path | No
                 L.append(f"alter cl_{o.lower()} = {B.fmt(out_load if rel in diff else load)}p")
         meter = f"Vq_{rel.lower()}" if rel in diff else f"Vin_{rel.lower()}"
         L.append(f"echo \"CAP {k}\"")
-        L.append(f"tran 1p {B.fmt(w['tend'])}n 0 {B.fmt(w['tmax'])}n")
+        L.append(f"tran 1p {B.fmt(w['tend'])}n 0 {B.fmt(min(w['tmax'], CAP_TMAX_NS))}n")
         L.append(f"meas tran c1 INTEG i({meter}) FROM={B.fmt(w['td'])}n TO={B.fmt(w['tmid'])}n")
         L.append(f"meas tran c2 INTEG i({meter}) FROM={B.fmt(w['tmid'])}n TO={B.fmt(w['tstop'])}n")
         L.append("destroy all")
