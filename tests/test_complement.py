@@ -160,3 +160,31 @@ def test_sim_step_applies_only_complementary_selects(tmp_path):
             assert v.passed and fv.passed, (v.line(), fv.line())
         else:
             assert not v.passed, v.line()
+
+
+def test_characteriser_select_capacitance_is_converged_in_its_step(tmp_path):
+    """The built mux2tg_1's S and SN (driven through the library driver, the partner the other
+    way): the characteriser's capacitance deck as written, and the same deck with ngspice's step
+    bound quartered, agree within liberty_regen_rel; at the arc decks' bound (a tenth of the
+    ramp, 20 ps) the S reading moves past it, so the comparison can tell."""
+    from carecomp.char import capdeck
+    cell = load("mux2tg_1", ROOT / "cells")
+    cor = B.corner("tt")
+    groups = [g for g in B.cap_groups(cell) if g[0] in ("S", "SN")]
+    net = B.cell_netlist(BUILD, cell, "capacitance")
+    deck = B.cap_deck(cell, cor, net, groups, B.driver_netlist(BUILD))
+    step = f" 0 {B.fmt(capdeck.CAP_TMAX_NS)}n\n"
+    assert deck.count(step) == len(groups)
+    coarse = f" 0 {B.fmt(B.tmax_ns(B.ramp_ns(B.bench_point()[0])))}n\n"
+    jobs = [S.Job(tmp_path / k, d) for k, d in
+            (("as_written", deck), ("quarter", deck.replace(step, f" 0 {B.fmt(capdeck.CAP_TMAX_NS / 4)}n\n")),
+             ("coarse", deck.replace(step, coarse)))]
+    S.run_all(jobs, 3)
+    assert [j.error for j in jobs if j.error] == []
+    got = [B.cap_values(j.result, cell, cor, groups) for j in jobs]
+    rel = specmod.tol("liberty_regen_rel")
+    for a, q in zip(got[0], got[1]):
+        for edge in ("rise", "fall"):
+            assert abs(a[edge] - q[edge]) <= rel * q[edge], (a, q)
+    worst = lambda vals, pin, edge: max(v[edge] for v in vals if v["related"] == pin)  # noqa: E731
+    assert abs(worst(got[2], "S", "rise") - worst(got[1], "S", "rise")) > rel * worst(got[1], "S", "rise")

@@ -220,6 +220,7 @@ def _bench_of_lib(text: str, folder: str) -> dict:
         res["cap"][pin] = {"rise": float(ip.attr("rise_capacitance")), "fall": float(ip.attr("fall_capacitance"))}
     res["leakage"] = {g.attr("when"): float(g.attr("value")) for g in lc.sub("leakage_power")}
     res["cell_leakage"] = float(lc.attr("cell_leakage_power"))
+    res["vdd"] = float(LF.parse(text).attr("nom_voltage"))
     return {c.name: res}
 
 

@@ -373,3 +373,16 @@ def test_diffusion_pin_values_match_the_specification():
     assert rows["driver"].strip("`") == d["driver"]
     assert _num(rows["load on every output"], r"^([0-9.]+) pF$", "load") == float(d["out_load_pf"])
     assert float(d["out_load_pf"]) in [float(x) for x in spec.spec()["liberty"]["index_2_load_pf"]]
+
+
+def test_leakage_floor_printed_is_gmin_times_vdd_squared():
+    """The leakage floor printed under Liberty conventions (gmin x vdd^2 at the corners' supply)
+    is docs/spec.yaml liberty.leakage_gmin_s across the corners' vdd, in nW."""
+    m = re.search(r"^##\s+Liberty conventions\s*$(.*?)(?=^##\s|\Z)", SPEC_MD.read_text(), re.M | re.S)
+    assert m, "specification.md has no section 'Liberty conventions'"
+    got = re.findall(r"gmin x vdd\^2 \(([0-9.]+e-[0-9]+) nW at ([0-9.]+) V\)", m.group(1).replace("\n", " "))
+    assert len(got) == 1, got
+    gmin = float(spec.spec()["liberty"]["leakage_gmin_s"])
+    vdds = {float(c["vdd"]) for c in spec.corners().values()}
+    assert vdds == {float(got[0][1])}
+    assert float(got[0][0]) == pytest.approx(gmin * float(got[0][1]) ** 2 * 1e9, rel=1e-3)

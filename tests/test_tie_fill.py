@@ -223,7 +223,7 @@ def _lc(leak: str | None, groups: bool = False):
 
 
 def _bres(nw: float) -> dict:
-    return {"leakage": {"": nw}, "cell_leakage": nw}
+    return {"leakage": {"": nw}, "cell_leakage": nw, "vdd": max(VDD.values())}
 
 
 FLOOR = J.leak_floor_nw()
@@ -246,7 +246,7 @@ def test_tie_leakage_check_at_the_floor(lib, bench, ok):
     assert (not probs) is ok, probs
 
 
-@pytest.mark.parametrize("case", ["no_attr", "groups", "no_bench", "two_states"])
+@pytest.mark.parametrize("case", ["no_attr", "groups", "no_bench", "two_states", "no_vdd"])
 def test_tie_leakage_check_garbled_fails(case):
     lc = _lc(None if case == "no_attr" else "0", groups=case == "groups")
     b = _bres(0.0)
@@ -254,6 +254,8 @@ def test_tie_leakage_check_garbled_fails(case):
         b = {"leakage": {}}
     elif case == "two_states":
         b["leakage"]["A"] = 0.0
+    elif case == "no_vdd":
+        b.pop("vdd")
     assert J.tie_leakage_checks(lc, b, {})
 
 
@@ -275,10 +277,10 @@ def test_written_tie_cell_is_the_kits_shape():
 
 def test_writer_zeroes_a_tie_residue_and_keeps_a_real_leak():
     from carecomp.char import bench as B
-    from carecomp.char.writer import tie_leak_floor_nw, write_cell
+    from carecomp.char.writer import leak_floor_nw, write_cell
     cell = load("tie_1", CELLS_DIR)
     cor = B.corners()[0]
-    floor = tie_leak_floor_nw(B.lib_conventions()["gmin"], cor.vdd)
+    floor = leak_floor_nw(B.lib_conventions()["gmin"], cor.vdd)
     for nw, want in ((-0.5 * floor, 0.0), (0.5 * floor, 0.0), (2 * floor, 2 * floor)):
         w = LF.Writer()
         w.open("library (x)")

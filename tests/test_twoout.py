@@ -196,7 +196,7 @@ def test_characteriser_two_pin_groups_non_unate_worst(tmp_path, small_tables, va
     w = LF.Writer()
     w.open('library ("t")')
     from carecomp.char.writer import write_cell
-    write_cell(w, cell, entry, 1.0, "d", "e")
+    write_cell(w, cell, entry, 1.0, "d", "e", cor.vdd)
     w.close()
     lc = LF.cells_of(LF.parse(w.text()))[cell.name]
     pins = {p.args[0]: p for p in lc.sub("pin")}

@@ -89,7 +89,8 @@ HEADER = """/*
  *   output's value is therefore about -C_load * vdd^2 / 2, and rise + fall is the cell's own
  *   energy per cycle.
  * leakage_power: nW, vdd x the VPWR current per static input state (.op at gmin {gmin:g} S);
- *   cell_leakage_power is the mean over the states.
+ *   a reading under gmin x vdd^2 (the .op's resolution) is written as 0; cell_leakage_power is
+ *   the mean over the states so written (0 when under that floor).
  * Input capacitance: charge into the pin over a ramp of the bench transition ({bslew:g} ns)
  *   into the bench load ({bload:g} pF) on every output, divided by vdd, the greatest over the
  *   side-input states that sensitise an arc from the pin; rise and fall; capacitance is their mean.
@@ -159,16 +160,30 @@ PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "
 PG_BIAS = {"VPWR": "VPB", "VGND": "VNB"}
 
 
-def tie_leak_floor_nw(gmin_s: float, vdd: float) -> float:
+def leak_floor_nw(gmin_s: float, vdd: float) -> float:
     """The least leakage the leakage .op resolves: one gmin conductance across the supply,
-    gmin x vdd^2, in nW. A tie cell has no channel path from VPWR to VGND (each output's device ends
-    on the output, each gate-holding device is diode-connected), so its .op reads a residue of the
-    gmin conductances, under this floor and of either sign; it is written as 0."""
+    gmin x vdd^2, in nW. A cell with no channel path from VPWR to VGND in some state (a tie: each
+    output's device ends on the output; mux2tg_1: VPWR reaches only the n-well, and with A0 and
+    A1 high every p+ diffusion in it sits at VPWR) reads a residue of the gmin conductances, under
+    this floor and of either sign; it is written as 0."""
     return gmin_s * vdd * vdd * 1e9
 
 
+def leak_written(nw: float, floor: float) -> float:
+    """A leakage figure as written: 0 when its magnitude is under the floor."""
+    return 0.0 if abs(nw) < floor else nw
+
+
+def leak_figures(leak: dict, gmin_s: float, vdd: float) -> tuple:
+    """({when: nW} as written, cell_leakage_power): each state under the floor written as 0; the
+    cell's figure the mean of the written states, itself 0 when under the floor."""
+    floor = leak_floor_nw(gmin_s, vdd)
+    states = {w: leak_written(v, floor) for w, v in leak.items()}
+    return states, leak_written(statistics.fmean(states.values()), floor)
+
+
 def write_cell(w: LF.Writer, cell: Cell, entry: dict | None, width: float, dtmpl: str, etmpl: str,
-               vdd: float = 0.0) -> None:
+               vdd: float) -> None:
     conv = B.lib_conventions()
     w.open(f"cell ({LF.q(cell.name)})")
     for c, t in sorted(cell.complement.items()):
@@ -183,10 +198,7 @@ def write_cell(w: LF.Writer, cell: Cell, entry: dict | None, width: float, dtmpl
         w.attr("dont_touch", "true")
         w.attr("dont_use", "true")
     else:
-        leak = entry["leakage"]
-        mean = statistics.fmean(leak.values())
-        if not cell.inputs and abs(mean) < tie_leak_floor_nw(conv["gmin"], vdd):
-            mean = 0.0                                    # a tie cell's leakage under the .op's resolution
+        leak, mean = leak_figures(entry["leakage"], conv["gmin"], vdd)    # under the .op's floor: 0
         w.attr("cell_leakage_power", LF.f6(mean))
         # a tie cell (no inputs) has one state: cell_leakage_power alone, as the kit's conb_1
         for when in (sorted(leak) if cell.inputs else []):

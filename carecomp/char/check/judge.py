@@ -76,18 +76,38 @@ def _arc_checks(lc, rel: str, out: str, pts: dict, probs: list, figs: dict) -> N
             probs.append(f"{name}: Liberty {t.attr('timing_sense')} vs measured {bv['sense']}")
 
 
-def leak_floor_nw() -> float:
-    """The least leakage an .op at liberty.leakage_gmin_s resolves: one gmin across the greatest
-    supply of the corners, gmin x vdd^2, in nW."""
-    gmin = float(specmod.spec()["liberty"]["leakage_gmin_s"])
-    vdd = P.worst([c.vdd for c in P.corners()])
-    return gmin * vdd * vdd * 1e9
+def leak_floor_nw(vdd: float | None = None) -> float:
+    """The least leakage an .op at liberty.leakage_gmin_s resolves: one gmin across the supply,
+    gmin x vdd^2, in nW (vdd: the corner's; by default the greatest supply of the corners)."""
+    return P.leak_floor_nw(P.worst([c.vdd for c in P.corners()]) if vdd is None else vdd)
+
+
+def check_leakage(name: str, lib_v: float, bench_v: float, floor: float, probs: list, figs: dict) -> None:
+    """One leakage figure (a state's leakage_power or cell_leakage_power). A bench reading under
+    the floor (a residue of the gmin conductances, of either sign) needs the Liberty's 0; a reading
+    at or over it, the relative check of liberty_check_leakage_rel."""
+    if abs(bench_v) < floor:
+        figs[name], figs[name + "_bench"] = float(lib_v), float(f"{bench_v:.4g}")
+        if float(lib_v) != 0.0:
+            probs.append(f"{name}: Liberty {float(lib_v):.6g} nW, but the check bench reads {bench_v:.4g} nW, "
+                         f"under the .op's floor {floor:.4g} nW: it must be written as 0")
+    else:
+        check_value(name, float(lib_v), bench_v, tol("liberty_check_leakage_rel"), 0.0, probs, figs)
+
+
+def _floor_of(bres: dict, figs: dict, probs: list) -> float | None:
+    try:
+        floor = leak_floor_nw(float(bres["vdd"]))
+    except (KeyError, TypeError, ValueError):
+        probs.append("check bench: no supply voltage in its result, so no leakage floor")
+        return None
+    figs["leak_floor_nW"] = float(f"{floor:.4g}")
+    return floor
 
 
 def tie_leakage_checks(lc, bres: dict, figs: dict) -> list:
-    """A cell with no inputs (a tie): cell_leakage_power alone, no leakage_power group. A bench
-    reading under leak_floor_nw() (a residue of the gmin conductances: the tie has no channel path
-    from VPWR to VGND) needs the Liberty's 0; a reading at or over it, the usual relative check."""
+    """A cell with no inputs (a tie): cell_leakage_power alone, no leakage_power group, checked by
+    check_leakage (the tie has no channel path from VPWR to VGND: its reading is a residue)."""
     probs = []
     if lc.sub("leakage_power"):
         probs.append("leakage_power groups in a cell with no inputs (cell_leakage_power holds its one state)")
@@ -97,15 +117,9 @@ def tie_leakage_checks(lc, bres: dict, figs: dict) -> list:
         return probs + [f"check bench: leakage of {len(leak)} states, not the one state of a cell with no inputs"]
     if v is None:
         return probs + ["cell_leakage_power: missing from the Liberty"]
-    floor, bench = leak_floor_nw(), float(bres["cell_leakage"])
-    figs["leak_floor_nW"] = float(f"{floor:.4g}")
-    if abs(bench) < floor:
-        figs["cell_leakage_power"], figs["cell_leakage_power_bench"] = float(v), float(f"{bench:.4g}")
-        if float(v) != 0.0:
-            probs.append(f"cell_leakage_power: Liberty {float(v):.6g} nW, but the check bench reads {bench:.4g} nW, "
-                         f"under the .op's floor {floor:.4g} nW: it must be written as 0")
-    else:
-        check_value("cell_leakage_power", float(v), bench, tol("liberty_check_leakage_rel"), 0.0, probs, figs)
+    floor = _floor_of(bres, figs, probs)
+    if floor is not None:
+        check_leakage("cell_leakage_power", float(v), float(bres["cell_leakage"]), floor, probs, figs)
     return probs
 
 
@@ -143,9 +157,9 @@ def bench_checks(cell: Cell, lib: LF.Group, bres: dict, figs: dict) -> list:
                 probs.append(f"{ipin}.{attr}: missing")
                 continue
             check_value(f"{ipin}.{attr}", float(v), bval, crel, 0.0, probs, figs)
-    lrel = tol("liberty_check_leakage_rel")
     if not cell.inputs:        # a tie cell: one state, written as cell_leakage_power alone (as the kit's conb_1)
         return probs + tie_leakage_checks(lc, bres, figs) + output_limit_checks(cell, lc)
+    floor = _floor_of(bres, figs, probs)
     bench_leak = {tuple(sorted(parse_when(w, cell.inputs).items())): (w, v) for w, v in bres.get("leakage", {}).items()}
     want_states = {tuple(sorted(s.items())) for s in P.input_states(cell)}
     if set(bench_leak) != want_states:
@@ -164,16 +178,16 @@ def bench_checks(cell: Cell, lib: LF.Group, bres: dict, figs: dict) -> list:
         w = P.when(dict(k))
         if k not in lib_leak:
             probs.append(f"leakage[{w}]: missing from the Liberty")
-        elif k in bench_leak:
-            check_value(f"leakage[{w}]", lib_leak[k], bench_leak[k][1], lrel, 0.0, probs, figs)
+        elif k in bench_leak and floor is not None:
+            check_leakage(f"leakage[{w}]", lib_leak[k], bench_leak[k][1], floor, probs, figs)
     extra = sorted(P.when(dict(k)) for k in set(lib_leak) - want_states)
     if extra:
         probs.append(f"leakage_power states {extra} are not input states of the cell")
     v = lc.attr("cell_leakage_power")
     if v is None or "cell_leakage" not in bres:
         probs.append("cell_leakage_power: missing from the Liberty or the bench")
-    else:
-        check_value("cell_leakage_power", float(v), bres["cell_leakage"], lrel, 0.0, probs, figs)
+    elif floor is not None:
+        check_leakage("cell_leakage_power", float(v), float(bres["cell_leakage"]), floor, probs, figs)
     return probs + output_limit_checks(cell, lc)
 
 

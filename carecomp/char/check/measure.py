@@ -12,11 +12,11 @@ Per edge run (input rises at t1, falls at t2; halves [t1, t2] and [t2, tstop]):
     energy - load energy (the kit's convention);
   * the input's own lo-hi time, which must be the point's slew (the stimulus is what it says).
 Per cap run: charge into the pin (integral of its source's current) over each half / vdd.
-Per leak run: -vdd x i(vsup) of the operating point, nW.
+Per leak run: -vdd x i(vsup) of the operating point, nW; cell_leakage the mean over the states,
+each counted as 0 under plan.leak_floor_nw (docs/specification.md, Liberty conventions).
 """
 from __future__ import annotations
 
-import statistics
 from pathlib import Path
 
 from ... import spec as specmod
@@ -168,7 +168,7 @@ def collect(cell, cor, finished: list) -> dict:
     """The bench's result for one cell and corner:
     {"arcs": {"A->Y": {point name: {entry: worst value, "sense": ..., "slew_ns", "load_pf",
       "states": {state: {entry: value}}}}}, "cap": {pin: {"rise", "fall", "states"}},
-     "leakage": {when: nW}}."""
+     "leakage": {when: nW}, "cell_leakage": nW, "vdd": V}."""
     mine = [j for j in finished if j.cell.name == cell.name and j.corner.name == cor.name]
     if not mine:
         raise ToolError(f"{cell.name} {cor.name}: the check bench ran no job")
@@ -198,5 +198,8 @@ def collect(cell, cor, finished: list) -> dict:
     n_states = len(P.input_states(cell))
     if len(res["leakage"]) != n_states:
         raise ToolError(f"{cell.name} {cor.name}: leakage of {len(res['leakage'])} states, not {n_states}")
-    res["cell_leakage"] = statistics.fmean(res["leakage"].values())
+    # cell_leakage_power: the mean of the states, each counted as 0 under the .op's floor (and the
+    # mean itself 0 under it); the per-state readings stay as read (the judge applies the floor)
+    res["vdd"] = cor.vdd
+    res["cell_leakage"] = P.cell_leakage_nw(list(res["leakage"].values()), P.leak_floor_nw(cor.vdd))
     return res

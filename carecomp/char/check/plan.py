@@ -88,6 +88,26 @@ def settle_frac() -> float:
     return _num("tolerances", "settle_frac")
 
 
+def leak_floor_nw(vdd: float) -> float:
+    """The least leakage an .op at liberty.leakage_gmin_s resolves: one gmin across the supply,
+    gmin x vdd^2, in nW. A reading of smaller magnitude is a residue of the gmin conductances."""
+    return _num("liberty", "leakage_gmin_s") * vdd * vdd * 1e9
+
+
+def leak_counted(nw: float, floor: float) -> float:
+    """A leakage reading as the specification counts it: 0 when its magnitude is under the floor."""
+    return 0.0 if abs(nw) < floor else nw
+
+
+def cell_leakage_nw(readings: list, floor: float) -> float:
+    """cell_leakage_power: the mean of the states' readings, each counted by leak_counted, the
+    mean itself counted the same way."""
+    vals = [leak_counted(v, floor) for v in readings]
+    if not vals:
+        raise ToolError("no leakage state to take the mean of")
+    return leak_counted(sum(vals) / len(vals), floor)
+
+
 # ------------------------------------------------------------------------------------ stimulus
 
 def ramp_ns(slew_ns: float) -> float:

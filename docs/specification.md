@@ -85,8 +85,17 @@ those states. An input transition S of index_1 is a linear ramp whose 0-100 % ti
 internal_power is the energy per output transition in pJ, in the kit's convention: the energy drawn
 from VPWR over the transition minus C_load x vdd^2 / 2. leakage_power is vdd x the VPWR current per
 static input state from an .op at ngspice gmin 1e-16 S (docs/spec.yaml
-liberty.leakage_gmin_s; ngspice's default 1e-12 S adds about 6.5 pW to inv_2), in nW;
-cell_leakage_power is the mean over the states. Input capacitance is the charge into the pin over a
+liberty.leakage_gmin_s; ngspice's default 1e-12 S adds about 6.5 pW to inv_2), in nW. The .op
+resolves no leakage under one gmin across the supply, gmin x vdd^2 (3.24e-7 nW at 1.80 V): a
+state with no channel path from VPWR to VGND (tie_1; mux2tg_1 with A0 and A1 high, where VPWR
+reaches only the n-well and every p+ diffusion in it sits at VPWR) reads a residue of the gmin
+conductances, under that floor and of either sign. Every leakage reading, of every cell and
+state, whose magnitude is under the floor is counted as 0: the characteriser writes it as 0, and
+cell_leakage_power is the mean over the states so counted (itself 0 when under the floor). The
+Liberty gate's bench counts its own readings the same way (its cell_leakage_power is the mean of
+its states so counted): where its reading of a figure (a state's leakage_power or
+cell_leakage_power) is under the floor, the Liberty figure must be 0; where it is at or over the
+floor, the figure is checked within 5 % (table below). Input capacitance is the charge into the pin over a
 ramp of the bench transition into the bench load on every output, divided by vdd, in runs of its
 own on the C-only netlist, the greatest over the side-input states that sensitise an arc from the
 pin (rise, fall; the capacitance attribute is their mean).
@@ -114,8 +123,13 @@ liberty.diffusion_pins.out_load_pf (table below; a pass-gate pin also charges th
 so the bench load of 58 fF would be counted into the pin's capacitance, while index_2's third
 point is about one fan-out plus wire); the capacitance is the charge the driver's output delivers
 into the pin over each edge and its settling, divided by vdd, the greatest over the side-input
-states that sensitise an arc from the pin (rise, fall). The Liberty gate's bench measures the same
-with its own deck (and requires the pin to settle at its rail in each half).
+states that sensitise an arc from the pin (rise, fall). The charge is integrated over the time
+points ngspice computes, so the step must resolve the driver's output edge, much faster than the
+bench ramp: the characteriser's capacitance runs bound ngspice's step at 2 ps (at tt, mux2tg_1's
+S with A0=1, A1=0 read 0.002432 pF at the arc decks' 20 ps bound, 0.002577 pF at 5 ps and
+0.002560 pF at 2, 1 and 0.5 ps). The Liberty gate's bench measures the same with its own deck and
+its own step (1/40 of the ramp within 1-5 ps, Gear integration; 0.002572 pF there, 0.002560 pF at
+1 ps) and requires the pin to settle at its rail in each half.
 
 | diffusion-driving pin | value |
 |---|---|
@@ -158,8 +172,7 @@ inputs (picoamperes of gate leakage each) and diffusion inputs (junction leakage
 pins HI (function "1") and LO (function "0"), no timing arcs and cell_leakage_power alone, as the
 kit's conb_1. Having no channel path from VPWR to VGND, its leakage .op reads a residue of the gmin
 conductances under gmin x vdd^2 (3.24e-7 nW at 1.80 V), of either sign; such a reading is written
-as 0, and the Liberty gate requires 0 while its own bench also reads under that floor (the usual
-5 % otherwise).
+as 0, as every leakage reading under that floor (Liberty conventions).
 
 ## Beside the kit
 
@@ -204,7 +217,7 @@ capacitance and port-to-device resistance, for ours and the kit's cells alike.
 | re-simulated arc | within 5 % or 2 ps, whichever is larger (cell_rise, cell_fall, rise_transition, fall_transition of every arc, worst over its side states, at the bench point and at the table's far point) |
 | Liberty input capacitance vs its own ramp-charge bench | within 5 % (rise, fall and their mean) |
 | Liberty internal_power vs its own energy bench | within 5 % at the bench point and the table's far point (rise_power, fall_power of every arc) |
-| Liberty leakage_power vs its own operating-point bench | within 5 % (each input state and cell_leakage_power) |
+| Liberty leakage_power vs its own operating-point bench | within 5 % (each input state and cell_leakage_power); where the bench reads under gmin x vdd^2, the Liberty figure is 0 |
 | Liberty timing_sense | equal to the direction the Liberty gate's bench measures, on every arc at both points |
 | LEF regeneration | exact on the 5 nm grid |
 | LEF signal pin layer | every signal pin has PORT geometry on the rule table's pin_layer (li1) and on no other layer, in the committed and the regenerated LEF |
