@@ -462,3 +462,16 @@ def test_operation_window_and_arc_settle_printed_are_the_spec_yaml_ones():
     assert [float(x) for x in m] == [float(spec.spec()["beside"]["operation_window_ns"])], m
     m = re.findall(r"at least ([0-9]*\.?[0-9]+) ns after the input ramp \(docs/spec.yaml beside.arc_settle_ns", text)
     assert [float(x) for x in m] == [float(spec.spec()["beside"]["arc_settle_ns"])], m
+
+
+def test_leakage_floor_printed_is_gmin_times_vdd_squared():
+    """The leakage floor printed under Liberty conventions (gmin x vdd^2 at the corners' supply)
+    is docs/spec.yaml liberty.leakage_gmin_s across the corners' vdd, in nW."""
+    m = re.search(r"^##\s+Liberty conventions\s*$(.*?)(?=^##\s|\Z)", SPEC_MD.read_text(), re.M | re.S)
+    assert m, "specification.md has no section 'Liberty conventions'"
+    got = re.findall(r"gmin x vdd\^2 \(([0-9.]+e-[0-9]+) nW at ([0-9.]+) V\)", m.group(1).replace("\n", " "))
+    assert len(got) == 1, got
+    gmin = float(spec.spec()["liberty"]["leakage_gmin_s"])
+    vdds = {float(c["vdd"]) for c in spec.corners().values()}
+    assert vdds == {float(got[0][1])}
+    assert float(got[0][0]) == pytest.approx(gmin * float(got[0][1]) ** 2 * 1e9, rel=1e-3)
