@@ -328,7 +328,8 @@ def test_input_capacitance_factor_of_two_fails(folder, attr):
     bad = text[:start] + re.sub(rf"(\n\s*{attr} : )([0-9.eE+-]+);",
                                 lambda m: f"{m.group(1)}{float(m.group(2)) * 2!r};", text[start:], count=1)
     assert bad != text
-    _caught("tt", cell, bad, f"A.{attr}")
+    first = sorted(load(folder, CELLS_DIR).inputs)[0]      # the writer's first input pin group
+    _caught("tt", cell, bad, f"{first}.{attr}")
 
 
 @pytest.mark.parametrize("folder", LOGIC)
@@ -614,17 +615,24 @@ def test_rise_and_fall_tables_swapped_fails(corner, folder, pair):
 
 @pytest.mark.parametrize("folder", LOGIC)
 def test_leakage_states_swapped_fails(folder):
-    """The values of the two input states' leakage_power groups exchanged ('when' kept) are caught."""
+    """The values of two input states' leakage_power groups exchanged ('when' kept) are caught: the
+    first state and the first after it whose value differs by more than the tolerance (mux2tg_1's
+    first two states leak alike)."""
     name = load(folder, CELLS_DIR).name
     text = _built_text("tt")
     start = text.index(f'cell ("{name}")')
-    vals = re.findall(r"\n\s*value : ([0-9.eE+-]+);", text[start:])[:2]
-    whens = re.findall(r'when : "([^"]+)";', text[start:])[:2]
-    assert len(vals) == 2 and vals[0] != vals[1]
-    it = iter([vals[1], vals[0]])
-    bad = text[:start] + re.sub(r"(\n\s*value : )([0-9.eE+-]+);", lambda m: f"{m.group(1)}{next(it)};",
-                                text[start:], count=2)
-    for w in whens:
+    end = text.find('\n  cell ("', start + 1)
+    groups = re.findall(r'when : "([^"]+)";\s*value : ([0-9.eE+-]+);', text[start:end if end > 0 else None])
+    rel = specmod.tol("liberty_check_leakage_rel")
+    (w0, v0), = groups[:1]
+    other = [(w, v) for w, v in groups[1:] if abs(float(v) - float(v0)) > 2 * rel * max(abs(float(v)), abs(float(v0)))]
+    assert other, groups
+    w1, v1 = other[0]
+    swap = {w0: v1, w1: v0}
+    bad = text[:start] + re.sub(r'(when : "([^"]+)";\s*value : )([0-9.eE+-]+);',
+                                lambda m: f"{m.group(1)}{swap.get(m.group(2), m.group(3))};",
+                                text[start:end if end > 0 else None]) + (text[end:] if end > 0 else "")
+    for w in (w0, w1):
         _caught("tt", name, bad, f"leakage[{w}]")
 
 
