@@ -11,10 +11,10 @@ module carecomp_sc__xnx2_1 (A, B, VGND, VNB, VPB, VPWR, X, XN);
   xnor (XN, A, B);
   // BEGIN SPECIFY (generated from the tt Liberty)
   specify
-    (A => X) = (0.2194, 0.4772);
-    (B => X) = (0.2194, 0.4660);
-    (A => XN) = (0.9339, 0.1556);
-    (B => XN) = (0.9440, 0.1506);
+    (A => X) = (0.2092, 0.4462);
+    (B => X) = (0.2050, 0.4505);
+    (A => XN) = (0.8957, 0.1479);
+    (B => XN) = (0.8968, 0.1439);
   endspecify
   // END SPECIFY
 endmodule
