@@ -70,7 +70,24 @@ def test_the_stated_paths_use_instances_of_spine_v():
     ports = {n: ("output" if n.startswith("y") else "input") for n in src.ports}
     sta_paths.bind(_stated(), ports)
     for p in _stated():
-        assert set(p.through) <= pins, (p.name, sorted(set(p.through) - pins))
+        flat = {a for t in p.through for a in t.split("|")}
+        assert flat <= pins, (p.name, sorted(flat - pins))
+
+
+def test_the_select_paths_pass_both_selects_of_mux2tg_1():
+    """The paths through xnx2_1 into mux2tg_1's selects name both branches (X to S, XN to SN): the
+    mux's output moves once both selects have moved, and STA's figure is the later arrival."""
+    sel = [p for p in _stated() if any("m0/S" in t.split("|") for t in p.through)]
+    assert {p.start for p in sel} == {"a6", "a7"}
+    for p in sel:
+        assert "x0/X|x0/XN" in p.through and "m0/S|m0/SN" in p.through
+
+
+def test_an_alternative_through_element_is_passed_by_either_pin():
+    assert sta_spice.passes(["u0/A", "u0/X", "u1/S", "u1/X"], ["u0/A", "u0/X|u0/XN", "u1/S|u1/SN"])
+    assert sta_spice.passes(["u0/A", "u0/XN", "u1/SN", "u1/X"], ["u0/A", "u0/X|u0/XN", "u1/S|u1/SN"])
+    assert not sta_spice.passes(["u0/A", "u0/XN", "u1/X"], ["u0/A", "u0/X|u0/XN", "u1/S|u1/SN"])
+    assert not sta_spice.passes(["u0/A", "u1/S", "u0/X"], ["u0/A", "u0/X|u0/XN", "u1/S|u1/SN"])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -164,6 +181,9 @@ def test_path_list_reads_and_binds(tmp_path):
     ("no through", GOOD.replace("[u0/A, u1/A]", "[]"), "through"),
     ("through not a pin", GOOD.replace("u1/A", "u1"), "through"),
     ("pin twice", GOOD.replace("u1/A", "u0/A"), "twice"),
+    ("alternative twice", GOOD.replace("u1/A]", '"u1/A|u1/A"]'), "twice"),
+    ("alternative not a pin", GOOD.replace("u1/A]", '"u1/A|u1"]'), "through"),
+    ("empty alternative", GOOD.replace("u1/A]", '"u1/A|"]'), "through"),
     ("start has a level", GOOD.replace("a2: 0", "a0: 0"), "startpoint"),
     ("states and sense", STATES.replace("    states:", "    sense: positive\n    states:"), "keys"),
     ("no states", STATES.split("    states:")[0] + "    states: []\n", "non-empty"),

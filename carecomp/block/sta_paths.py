@@ -4,7 +4,9 @@
       <name>:                      # lower-case identifier, not "worst" (the worst path's own name)
         from: <input port>         # the ramped startpoint
         to: <output port>          # the endpoint
-        through: [<inst>/<PIN>, ...]   # pins the path passes, in order (instance names of <top>.v)
+        through: [<inst>/<PIN>, ...]   # pins the path passes, in order (instance names of <top>.v);
+                                       # "a/X|a/XN": through either (OpenSTA -through {a/X a/XN}),
+                                       # the latest arrival over the alternatives
         sense: positive | negative     # the endpoint's edge against the startpoint's, at these levels
         levels: {<input port>: 0 | 1, ...}   # every other input port of the block, each once
       <name>:                      # or several side-input states of one path:
@@ -91,9 +93,12 @@ def read(path: Path) -> list:
         for what, v in (("from", start), ("to", end)):
             if not isinstance(v, str) or not _PORT.match(v):
                 raise ToolError(f"{where}: {what} {v!r} is not a port name")
-        if not isinstance(thr, list) or not thr or not all(isinstance(t, str) and _PIN.match(t) for t in thr):
-            raise ToolError(f"{where}: through {thr!r} is not a non-empty list of inst/PIN names")
-        if len(set(thr)) != len(thr):
+        if not isinstance(thr, list) or not thr or not all(
+                isinstance(t, str) and t.split("|") and all(_PIN.match(a) for a in t.split("|")) for t in thr):
+            raise ToolError(f"{where}: through {thr!r} is not a non-empty list of inst/PIN names "
+                            f"(or alternatives inst/PIN|inst/PIN)")
+        flat = [a for t in thr for a in t.split("|")]
+        if len(set(flat)) != len(flat):
             raise ToolError(f"{where}: a pin named twice in through {thr}")
         raw = [{k: p[k] for k in ONE}] if "states" not in p else p["states"]
         if not isinstance(raw, list) or not raw:

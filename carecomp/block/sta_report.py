@@ -161,9 +161,10 @@ def split_log(text: str, where: str) -> tuple:
 
 
 def passes(pins: list, through: list) -> bool:
-    """True when every pin of through is among pins, in the same order."""
+    """True when every pin of through is among pins, in the same order (an element 'a/X|a/XN' is
+    passed by either pin)."""
     it = iter(pins)
-    return all(any(p == t for p in it) for t in through)
+    return all(any(p in t.split("|") for p in it) for t in through)
 
 
 def edge_paths(text: str, start: str, end: str, where: str, through: tuple = (),

@@ -27,9 +27,14 @@ if {$::env(CC_MODE) == "worst"} {
     set to [get_ports $::env(CC_TO)]
     set thr {}
     foreach p $::env(CC_THROUGH) {
-        set pin [get_pins $p]
-        if {[llength $pin] != 1} { puts "Error: through pin $p not found in the design" }
-        lappend thr -through $pin
+        # an element a/X|a/XN: through either pin (the latest arrival over the two)
+        set pins {}
+        foreach alt [split $p "|"] {
+            set pin [get_pins $alt]
+            if {[llength $pin] != 1} { puts "Error: through pin $alt not found in the design" }
+            lappend pins {*}$pin
+        }
+        lappend thr -through $pins
     }
     foreach edge {rise fall} se $::env(CC_START_EDGES) {
         set fromflag [expr {$se eq "any" ? "-from" : "-${se}_from"}]

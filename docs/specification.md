@@ -268,6 +268,6 @@ Ours against the kit cell on the same bench (docs/spec.yaml beside.targets), at 
 | not a kit cell | no kit cell equal, or with XOR area under 5 % of the union area on diff, poly, li1, met1, in any of 8 orientations (kit cells whose per-layer areas alone put the ratio at 5 % or more are not XORed) |
 | characterisation settling | every output ends each half of a characterisation run within 2 % of vdd of its rail |
 | block STA, each corner | worst setup and hold slack at least 0 ns, no max-transition or max-capacitance violation |
-| block STA against SPICE, each corner | the worst max path's and each stated path's (blocks/spine/sta_paths.yaml: startpoint and endpoint ports, the pins it passes, and one or more side-input states, each a sense and the level of every other input; a path of several states takes, on each side, the greatest delay over its states per endpoint edge, as a non-unate Liberty arc holds the worst over its states) data path delay (timing derates unset, the other inputs held by set_case_analysis) within 10 % of ngspice on the Magic extraction with resistance and capacitance of the merged block (the other inputs held at the same levels), for the endpoint's rise and fall; where SPICE's two edges differ by more than 10 %, STA's slower edge is SPICE's; a stated path that STA does not report through its stated pins, in order and from the edge its sense gives, fails. The stated paths include paths through xnx2_1's A and B and mux2tg_1's A0, A1, S and SN, each driven by a cell of the block |
+| block STA against SPICE, each corner | the worst max path's and each stated path's (blocks/spine/sta_paths.yaml: startpoint and endpoint ports, the pins it passes, and one or more side-input states, each a sense and the level of every other input; a path of several states takes, on each side, the greatest delay over its states per endpoint edge, as a non-unate Liberty arc holds the worst over its states) data path delay (timing derates unset, the other inputs held by set_case_analysis) within 10 % of ngspice on the Magic extraction with resistance and capacitance of the merged block (the other inputs held at the same levels), for the endpoint's rise and fall; where SPICE's two edges differ by more than 10 %, STA's slower edge is SPICE's; a stated path that STA does not report through its stated pins, in order and from the edge its sense gives, fails. The stated paths include paths through xnx2_1's A and B and mux2tg_1's A0, A1, S and SN, each driven by a cell of the block. A stated pin may be a pair of alternatives (`x0/X|x0/XN`, `m0/S|m0/SN`: OpenSTA `-through` either): the paths from xnx2_1 into mux2tg_1's selects pass X to S or XN to SN, and STA's figure is the later arrival over the two, since the mux's output moves once both selects have moved (as ngspice moves both) |
 | block LVS against its source | netgen: the Magic extraction of the merged block against blocks/spine/spine.v written as X instances of the cells' schematics (VPB to VPWR, VNB to VGND) must match uniquely with no property error, with equal device counts (the top's devices are the cell instances) and net counts, and equal transistor counts of the flat netlists; taps and fills flattened in the extraction and holding no element |
 | CI wall time | 60 minutes |

@@ -15,7 +15,8 @@ fill cell); its SDC is written from docs/spec.yaml into BUILD/block/spine.sdc.
 
 `sta_paths.yaml` states the paths verdict `spine.sta_spice` checks beside the block's worst path,
 each at every corner and endpoint edge (carecomp/block/sta_spice.py, sta_paths.py): through x0's A
-and B (both sides of its non-unate arcs), m0's S and SN, A0 and A1, f0's A to SUM and to COUT, and
+and B (both sides of its non-unate arcs) into m0's selects (X to S or XN to SN, the later arrival
+of the two branches, since m0's output moves once both have moved), m0's A0 and A1, f0's A to SUM and to COUT, and
 one inv_2/buf_4 fan-out branch. Each names its startpoint and endpoint ports, the pins it passes,
 its sense, and the level of every other input port, which OpenSTA holds by set_case_analysis and
 ngspice by a DC source.
