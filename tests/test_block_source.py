@@ -165,7 +165,7 @@ def test_cell_schematic_ports_not_in_cell_yaml_order_fail(built, tmp_path):
 def _with_taps(built: Path, tmp_path: Path, body: str) -> Path:
     text = _layout(built).read_text()
     tap = next(c for c in all_cells() if c.kind == "tap").name
-    top = re.search(rf"^\.subckt {TOP} .*$", text, re.M)
+    top = re.search(rf"^\.subckt {TOP} .*$(\n\+.*$)*", text, re.M)     # with its continuation lines
     assert top
     cell = f".subckt {tap} VGND VPWR\n{body}.ends\n\n"
     inst = "".join(f"Xtap{i} VGND VPWR {tap}\n" for i in range(3))

@@ -62,8 +62,12 @@ def _named(step: str, tool: str, subject: str) -> bool:
 
 
 def _may_pass(step: str, tool: str, subject: str) -> bool:
-    """The Liberty step's OpenSTA read of the committed files does not use ngspice."""
-    return step == "liberty" and tool == "ngspice" and subject == "liberty_opensta"
+    """The Liberty step's OpenSTA read of the committed files does not use ngspice; the sim step's
+    function-only corners run ngspice alone (the Verilog model is checked once, in the cell's own
+    verdict, which must fail)."""
+    if step == "liberty" and tool == "ngspice" and subject == "liberty_opensta":
+        return True
+    return step == "sim" and tool in ("iverilog", "vvp") and subject.endswith(".function_corners")
 
 
 # ------------------------------------------------------------------------------------ helpers
