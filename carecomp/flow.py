@@ -92,7 +92,7 @@ def run_step(step: str, ctx: Context) -> list:
     return verdicts
 
 
-def report(build: Path) -> int:
+def report(build: Path, unmet: Path | None = None) -> int:
     """Every step must have written verdicts, and each must pass or be a listed miss of UNMET.md
     (carecomp.misses); a listed row that no longer fails is a failure too."""
     bad = 0
@@ -114,7 +114,7 @@ def report(build: Path) -> int:
             rows.append(v)
             if v.passed:
                 print(v.line())
-    j = misses.judge_build(build, list(STEPS))
+    j = misses.judge_build(build, list(STEPS), unmet or misses.UNMET_FILE)
     for line in j.failing:
         print(line)
     for line in j.listed:

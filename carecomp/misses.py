@@ -133,14 +133,20 @@ def judge(verdicts: list, rows: dict, allowed: dict, steps: list | None = None,
 def judge_build(build: Path, steps: list, unmet: Path = UNMET_FILE, require_all: bool = True) -> Judgement:
     """Every verdict written under BUILD/verdicts/<step>/ for the steps, against UNMET.md."""
     from .verdict import Verdict
-    vs = []
+    vs, unreadable = [], []
     for s in steps:
         d = Path(build) / "verdicts" / s
-        vs += [Verdict.read(f) for f in sorted(d.glob("*.json"))] if d.is_dir() else []
+        for f in sorted(d.glob("*.json")) if d.is_dir() else []:
+            try:
+                vs.append(Verdict.read(f))
+            except Exception as e:                      # a garbled verdict fails, never passes
+                unreadable.append(f"FAIL {s}: unreadable verdict {f.name}: {type(e).__name__}")
     try:
         rows, allowed = read(unmet), listable()
     except ListError as e:
         j = judge(vs, {}, {}, steps, require_all)
         j.errors.append(str(e))
-        return j
-    return judge(vs, rows, allowed, steps, require_all)
+    else:
+        j = judge(vs, rows, allowed, steps, require_all)
+    j.failing += unreadable
+    return j

@@ -5,6 +5,7 @@ import json
 import sys
 import types
 
+from carecomp import misses
 from carecomp import flow
 from carecomp.cells import all_cells, eval_expr
 from carecomp.verdict import Verdict
@@ -35,24 +36,49 @@ def test_step_with_no_verdict_fails(tmp_path, monkeypatch):
     assert len(vs) == 1 and not vs[0].passed
 
 
+def _unmet(tmp_path, *rows: str) -> Path:
+    """An UNMET.md with the list of misses holding the rows (none: an empty list)."""
+    p = tmp_path / "UNMET.md"
+    p.write_text("\n".join(["# UNMET", misses.SECTION, "", "| step | subject | figure | reason |",
+                             "|---|---|---|---|", *rows, ""]))
+    return p
+
+
 def test_one_failing_subject_among_passing_fails_the_report(tmp_path):
+    b, u = tmp_path / "b", _unmet(tmp_path)
     for step in flow.STEPS:
         for subj, ok in (("a", True), ("b", True)):
-            Verdict(step, subj, ok).write(flow.verdict_path(tmp_path, step, subj))
-    assert flow.report(tmp_path) == 0
-    Verdict("lvs", "b", False, reasons=["planted"]).write(flow.verdict_path(tmp_path, "lvs", "b"))
-    assert flow.report(tmp_path) == 1
+            Verdict(step, subj, ok).write(flow.verdict_path(b, step, subj))
+    assert flow.report(b, u) == 0
+    Verdict("lvs", "b", False, reasons=["planted"]).write(flow.verdict_path(b, "lvs", "b"))
+    assert flow.report(b, u) == 1
 
 
 def test_missing_step_and_garbled_verdict_fail_the_report(tmp_path):
+    b, u = tmp_path / "b", _unmet(tmp_path)
     for step in flow.STEPS:
-        Verdict(step, "a", True).write(flow.verdict_path(tmp_path, step, "a"))
-    assert flow.report(tmp_path) == 0
-    (tmp_path / "verdicts" / "sim" / "a.json").unlink()
-    assert flow.report(tmp_path) == 1
-    Verdict("sim", "a", True).write(flow.verdict_path(tmp_path, "sim", "a"))
-    (tmp_path / "verdicts" / "lef" / "a.json").write_text("{ truncated")
-    assert flow.report(tmp_path) == 1
+        Verdict(step, "a", True).write(flow.verdict_path(b, step, "a"))
+    assert flow.report(b, u) == 0
+    (b / "verdicts" / "sim" / "a.json").unlink()
+    assert flow.report(b, u) == 1
+    Verdict("sim", "a", True).write(flow.verdict_path(b, "sim", "a"))
+    (b / "verdicts" / "lef" / "a.json").write_text("{ truncated")
+    assert flow.report(b, u) == 1
+
+
+def test_a_listed_function_corner_miss_keeps_the_report_green_and_a_stale_row_fails_it(tmp_path):
+    b = tmp_path / "b"
+    for step in flow.STEPS:
+        Verdict(step, "a", True).write(flow.verdict_path(b, step, "a"))
+    fc = "x.function_corners"
+    Verdict("sim", fc, False, reasons=["sf_m40: planted"]).write(flow.verdict_path(b, "sim", fc))
+    assert flow.report(b, _unmet(tmp_path)) == 1                              # not listed
+    listed = _unmet(tmp_path, f"| sim | {fc} | sf -40 C | planted |")
+    assert flow.report(b, listed) == 0                                         # listed
+    Verdict("sim", fc, True).write(flow.verdict_path(b, "sim", fc))
+    assert flow.report(b, listed) == 1                                         # listed, passes now
+    Verdict("lvs", "a", False, reasons=["planted"]).write(flow.verdict_path(b, "lvs", "a"))
+    assert flow.report(b, _unmet(tmp_path, "| lvs | a | planted | planted |")) == 1   # not listable
 
 
 def test_verdict_round_trip(tmp_path):

@@ -525,14 +525,23 @@ def test_function_corners_missing_or_garbled_result_fails():
 
 
 def test_built_cells_pass_at_the_function_corners():
-    """Every logic cell's function-corner verdict from the flow passes, with a margin at each corner."""
+    """Every logic cell's function-corner verdict from the flow passes, with a margin at each corner,
+    or is a listed miss of UNMET.md (carecomp.misses) whose row names each failing corner."""
+    from carecomp import misses
+    rows = misses.read()
     for cell in all_cells(CELLS_DIR):
         if cell.kind != "logic":
             continue
         f = verdict_path(BUILD_DIR, "sim", postext.function_subject(cell))
         assert f.is_file(), f"no function-corner verdict for {cell.name}: {f}"
         v = Verdict.read(f)
-        assert v.passed, v.line()
+        if not v.passed:
+            row = rows.get(("sim", v.subject))
+            assert row is not None, v.line()
+            for c in v.figures["failing_corners"].split(","):
+                kind, temp = c.split("_")
+                assert f"{kind} {temp.replace('m', '-')} C" in row, (c, row)
+            continue
         assert v.figures["failing_corners"] == "none" and v.figures["worst_corner"] in FCORNERS
         for c in FCORNERS:
             assert v.figures[f"{c}_worst_margin_v"] >= 0
