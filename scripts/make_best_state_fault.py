@@ -32,7 +32,8 @@ HEADER = """# DELIBERATE TEST BUG: one timing table of carecomp_sc__xnx2_1 ({rel
 # Written by scripts/make_best_state_fault.py from the committed lib/carecomp_sc__tt_025C_1v80.lib and the characterisation results of the build.
 # At the bench point the states read {worst:.4g} ns (worst) and {best:.4g} ns (best).
 # Its own reason: the table against the Liberty gate's separate bench, which takes the worst over every sensitising state.
-# cells: xnx2_1
+# buf_4 is in the copy as the library driver of xnx2_1's diffusion-driving inputs (their capacitance runs).
+# cells: xnx2_1 buf_4
 # expect-fail: liberty
 # expect-reason: liberty: {rel}->{pin}\\.{kind}@\\S*: Liberty \\S+ vs .*bench
 """
