@@ -18,7 +18,8 @@ names no verdict of the flow, fails CI.
 | item | state | reason |
 |---|---|---|
 | xnx2_1 driven through carecomp_sc__inv_2 (a scratch bench on the R+C extraction, 58 fF per output, not a gate) | misses at ff -40 C (-128 mV), sf -40 C (-1632 mV), fs -40 C (-957 mV); met at tt (+41 mV), ss (+47 mV), sf 100 C (+151 mV), fs 100 C (+56 mV) | an input's driver must overpower the restorer that is on when an input flips; the sim gate drives the inputs from ideal sources only (the specification's bench) |
-| xnx2_1 area and delay beside sky130_fd_sc_hd__xor2_1 + xnor2_1 | see reports/beside_kit.md: 13 sites (20.78 um2) against the two kit cells' 17.52 um2 | three fingers per pass device and three-finger restorers carry the 58 fF bench load; the cell gives both outputs from 6 devices |
+| xnx2_1 beside sky130_fd_sc_hd__xor2_1 + xnor2_1 together (reports/beside_kit.md, tt) | area 20.78 against 17.52 um2 (1.19x); worst delay 1.329 against 1.157 ns (1.15x: XN rise 1.329 against xnor2_1's 1.064 ns, X fall 0.693 against xor2_1's 0.412 ns); energy per operation with the inputs 0.215 against 0.167 pJ (1.29x; from VPWR alone 0.50x); input capacitance 29 fF against 8.9 fF | A and B drive diffusion: a change of A or B is paid through the input (0.143 pJ per operation) and the pfet passes pass a weak low that the restorers finish; three fingers per pass device and per restorer carry the 58 fF bench load on both outputs |
+| mux2tg_1 with SN from our inv_2 beside sky130_fd_sc_hd__mux2_1 (which has its select inverter inside; reports/beside_kit.md, tt) | energy per operation with the inputs 0.0770 against 0.0717 pJ (1.07x); area 12.79 against 11.26 um2 (1.14x); faster on every delay (0.307 against 0.689 ns) | ours with SN from an ideal source: 0.95x energy, 0.71x area; the inverter that makes SN costs the difference |
 | mux2tg_1 width | 5 sites (2.40 um), not the 4 first drawn | A0 and A1 must cross once; with every signal pin on li1 alone the crossing is a poly jumper over field, which the fourth site cannot hold beside the two li1 columns |
 | mux2tg_1 A1 pin | A1's LEF PORT covers li1 on both sides of its poly jumper (Magic traces the port through poly) | the characterisation puts the pin on the upper piece (the label's); a router that connects to the lower piece moves the jumper (about 560 Ohm) from the nfet's path into the pfet's |
 | leakage under the operating point's floor | written as 0 nW for tie_1 (all states) and for the states of mux2tg_1 with no channel path from VPWR to VGND | the .op resolves no current under one gmin across the supply (gmin x vdd^2 = 3.24e-7 nW at liberty.leakage_gmin_s); such a reading is solver residue; the Liberty gate requires 0 there and its bench under the floor too; a figure over the floor keeps the 5 % check (the kit's conb_1 reads 0.0032 nW) |
