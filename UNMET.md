@@ -42,7 +42,7 @@ names no verdict of the flow, fails CI.
 | input capacitance of buf_4 beside hd buf_4 | 2.13x hd's (5.44 fF against 2.55 fF, tt) | our buf_4's first stage has inv_2's devices (the hs buf_4 sizes); hd's first stage is smaller |
 | kit Liberty context at ss | none printed | the kit has no Liberty at ss, 100 C, 1.80 V; the ss rows of reports/beside_kit.md hold our bench's figures only |
 | the sim step's level margins against an independent simulation | not compared | the margins are read from one simulation only (the block's worst-path STA delay is compared with ngspice on the block's R+C extraction: verdict spine.sta_spice) |
-| block STA against SPICE | met, with a known bias: STA reads 5.6-7.0 % below ngspice (limit 10 %) | the SPICE reference is the block's R+C extraction, whose extresist counts a pin net's coupling capacitance a second time to ground, while the Liberty input capacitances come from the C-only extraction |
+| block STA against SPICE | met, with thin margins on the paths from xnx2_1 into mux2tg_1's selects: ss sel_a rise -9.5 %, ss sel_b fall -9.3 %, ss sel_b rise +9.1 % (limit 10 %); the other stated paths and the worst path within 7.6 % (CI run at 2ccd5da, verdict spine.sta_spice) | STA below ngspice on the spine's inv_2/buf_4 paths (2-4 %): extresist counts a pin net's coupling capacitance a second time to ground in the SPICE reference, while the Liberty input capacitances come from the C-only extraction; on the select paths xnx2_1's inputs are driven through buf_4 into diffusion and a restorer fight, which the buf_4-driven pin capacitance (at 5.4 fF per output) models only as a load; each select path's STA figure is the later of the X-to-S and XN-to-SN branches |
 | OpenRCX SPEFs of the two corners | not compared with each other | each corner's SPEF is judged present and annotating every signal net; nom against max is not checked |
 | block step on the LVS-alone fault copies (lvs_width, lvs_port_swap) | not run | the copy holds only the damaged cell and the tap and fill cells, so the spine (inv_2 and buf_4) cannot be built on it; running it would mean characterising every logic cell on the copy twice and routing the block for each case. Its spine.lvs reads the same cell schematics and would fail with the cell LVS; its P&R, DRC, RC and STA verdicts are not checked on these designs |
 | crash and hang cases of the block step's later tools (Magic merge, extraction and DRC, KLayout DRC, netgen, OpenRCX, OpenSTA, ngspice in sta_spice) | not planted inside the block step | tests/test_crash.py replaces openroad only inside the block step (the others need a real route first, about 50 s); each of these tools runs under the same guard with its exit status checked, and the cell steps' crash cases cover the same Magic, KLayout, netgen and ngspice calls, but not OpenRCX or the block's OpenSTA |
