@@ -18,7 +18,7 @@ from dataclasses import dataclass, field
 class LevelJudgement:
     passed: bool
     worst_margin_v: float | None = None   # least distance from the failing threshold (negative: failed)
-    worst_key: tuple | None = None        # (window, output) where it occurs
+    worst_key: tuple | None = None        # (window, output) where it occurs; the tie judge: (corner, output)
     worst_level_v: float | None = None
     failures: list = field(default_factory=list)
 

@@ -16,7 +16,6 @@ The judging is the pure function judge_tie, which tests feed with synthetic valu
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import spec as specmod
@@ -24,28 +23,14 @@ from ..cells import Cell
 from ..tech import ToolError
 from ..verdict import Verdict
 from . import ngspice
+from .judge import LevelJudgement, level_margin   # the functional check's judgement shape and margin
 
 STEP = "sim"
 
 
 # ----------------------------------------------------------------------------- judging (pure)
 
-@dataclass
-class TieJudgement:
-    passed: bool
-    worst_margin_v: float | None = None    # least distance from the failing threshold (negative: failed)
-    worst_key: tuple | None = None         # (corner, output) where it occurs
-    worst_level_v: float | None = None
-    failures: list = field(default_factory=list)
-
-
-def margin_v(v: float, expected: int, vdd: float, margin_frac: float) -> float:
-    """Distance of v from the failing threshold of its expected rail (>= 0: within the margin)."""
-    band = margin_frac * vdd
-    return (band - v) if expected == 0 else (v - (vdd - band))
-
-
-def judge_tie(levels: dict, expected: dict, vdd: dict, margin_frac: float, corners: list) -> TieJudgement:
+def judge_tie(levels: dict, expected: dict, vdd: dict, margin_frac: float, corners: list) -> LevelJudgement:
     """levels {corner: {output: volts}} against expected {output: 0|1} at every corner of
     `corners` (vdd {corner: volts}). Pass when every (corner, output) has a finite level within
     margin_frac * vdd of its rail; a missing corner, output or supply, an unexpected output, an
@@ -56,7 +41,7 @@ def judge_tie(levels: dict, expected: dict, vdd: dict, margin_frac: float, corne
     if not expected:
         fails.append("no output with an expected level")
     if not (isinstance(margin_frac, (int, float)) and 0 < margin_frac < 0.5):
-        return TieJudgement(False, failures=fails + [f"margin {margin_frac!r} is not a fraction in (0, 0.5)"])
+        return LevelJudgement(False, failures=fails + [f"margin {margin_frac!r} is not a fraction in (0, 0.5)"])
     for c in corners:
         got = levels.get(c)
         if not isinstance(got, dict):
@@ -75,7 +60,7 @@ def judge_tie(levels: dict, expected: dict, vdd: dict, margin_frac: float, corne
             if v is None or not isinstance(v, (int, float)) or not math.isfinite(v):
                 fails.append(f"{c} {out}: no level")
                 continue
-            m = margin_v(float(v), exp, float(supply), margin_frac)
+            m = level_margin(float(v), exp, float(supply), margin_frac)
             if worst is None or m < worst[0]:
                 worst = (m, (c, out), float(v))
             if m < 0:
@@ -85,8 +70,8 @@ def judge_tie(levels: dict, expected: dict, vdd: dict, margin_frac: float, corne
         if extra:
             fails.append(f"{c}: levels of outputs with no expected level: {extra}")
     if worst is None:
-        return TieJudgement(False, failures=fails or ["no levels"])
-    return TieJudgement(not fails, worst[0], worst[1], worst[2], fails)
+        return LevelJudgement(False, failures=fails or ["no levels"])
+    return LevelJudgement(not fails, worst[0], worst[1], worst[2], fails)
 
 
 # ----------------------------------------------------------------------------- deck and run
