@@ -14,8 +14,8 @@ bench load on every output. Per change:
   its driver is returned, not counted), divided by the number of changes. The positive part is
   taken in ngspice by a B-source per pin (max(current, 0)) integrated by .meas.
 
-This is a function of this package's own (carecomp.char has none yet that takes the charge through
-the input pins): `input_energy_pj`.
+This is the project's one measure of the energy drawn through the input pins: meter_lines and
+meter_meas (the deck's lines), input_energy_pj (the figure).
 
 At the end of every window every output must lie within tolerances.output_margin_frac of the rail
 the cell's function gives, or the run fails (a cell that does not switch, or a garbled netlist,
@@ -68,6 +68,19 @@ def pwl(levels: list, vdd: float, win: float, ramp: float) -> str:
     return " ".join(f"{B.fmt(t)}n {B.fmt(vdd * v)}" for t, v in pts)
 
 
+def meter_lines(src: dict) -> list:
+    """Netlist lines: per pin of src {pin: ngspice current into the pin}, a B-source whose voltage
+    is the positive part of that current (node q_<pin>)."""
+    return [f"bq_{i.lower()} q_{i.lower()} 0 V = max({expr}, 0)" for i, expr in src.items()]
+
+
+def meter_meas(src: dict, t0_ns: float, t1_ns: float) -> list:
+    """.control lines: qin_<pin>, the charge into each pin of src from t0 to t1 (ns), counting only
+    the current that flows in (INTEG of meter_lines' node)."""
+    return [f"meas tran qin_{i.lower()} INTEG v(q_{i.lower()}) FROM={B.fmt(t0_ns)}n TO={B.fmt(t1_ns)}n"
+            for i in src]
+
+
 def deck(cell, cor: B.Corner, netlist: Path, meters: dict | None = None) -> tuple:
     """(deck text, vectors, check times ns). `meters` {name: ngspice current vector} adds the
     positive part of further input currents (for instance a source inside a wrapper that stands
@@ -84,8 +97,7 @@ def deck(cell, cor: B.Corner, netlist: Path, meters: dict | None = None) -> tupl
         L.append(f"{s} {B.signal_node(i)} 0 PWL({pwl([v[i] for v in vecs], cor.vdd, win, ramp)})")
         src[i] = f"-i({s})"
     src.update(meters or {})
-    for i, expr in src.items():
-        L.append(f"bq_{i.lower()} q_{i.lower()} 0 V = max({expr}, 0)")
+    L += meter_lines(src)
     for o in cell.outputs:
         L.append(f"cl_{o.lower()} {B.signal_node(o)} 0 {B.fmt(load)}p")
     t0, t1 = win, len(vecs) * win
@@ -94,8 +106,7 @@ def deck(cell, cor: B.Corner, netlist: Path, meters: dict | None = None) -> tupl
     L.append(f"tran 2p {B.fmt(t1)}n 0 {B.fmt(B.tmax_ns(ramp))}n")
     L.append(f"echo \"{MARK} 0\"")
     L.append(f"meas tran epw INTEG i(v{B.SUPPLY_NODE}) FROM={B.fmt(t0)}n TO={B.fmt(t1)}n")
-    for i in src:
-        L.append(f"meas tran qin_{i.lower()} INTEG v(q_{i.lower()}) FROM={B.fmt(t0)}n TO={B.fmt(t1)}n")
+    L += meter_meas(src, t0, t1)
     for k, t in enumerate(checks):
         for o in cell.outputs:
             L.append(f"meas tran lv_{o.lower()}_{k} FIND v({B.signal_node(o)}) AT={B.fmt(t)}n")

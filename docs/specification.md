@@ -144,10 +144,12 @@ its own step (1/40 of the ramp within 1-5 ps, Gear integration; 0.002572 pF ther
 | driver | `buf_4` |
 | load on every output | 0.0054 pF |
 
-The energy drawn through the input pins (carecomp.sim.energy, printed beside the supply's energy):
-vdd x the charge flowing into the input pins while it flows in (the charge a CMOS driver would
-take from its VPWR; current out of a pin goes to the driver's VGND), per vector window, summed over
-the pins; per operation, the mean over the vectors of a sequence that returns to its first vector.
+The energy drawn through the input pins (carecomp.beside.operation, printed beside the supply's
+energy in reports/beside_kit.md): vdd x the charge flowing into the input pins while it flows in
+(the charge a CMOS driver would take from its VPWR; current out of a pin goes to the driver's VGND),
+summed over the pins, taken in ngspice as the integral of a B-source that holds the positive part of
+each pin's current; per operation, divided by the number of input-vector changes of a walk through
+every ordered pair of vectors that returns to its first vector.
 
 The Liberty gate checks the committed Liberty against a bench of its own (carecomp.char.check). It shares with the characterisation the
 object under test (the extracted netlists, capacitance from the C-only extraction and every other
