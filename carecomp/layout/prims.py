@@ -263,3 +263,11 @@ def new_cell(lay: kdb.Layout, folder: str) -> kdb.Cell:
     """The cell of that folder, named by the library rule; the layout in tech dbu."""
     lay.dbu = DBU
     return lay.create_cell(tech.cell_name(folder))
+
+
+def filler(lay: kdb.Layout, folder: str, sites: int) -> kdb.Cell:
+    """A filler of `sites` sites: the fill frame (rails with their li1 straps and mcons, the n-well
+    and both implant bands continued) and the VPB/VNB body pins, no device (every fill_<n>)."""
+    c = new_cell(lay, folder)
+    body_pins(c, frame(c, sites, kind="fill"))
+    return c

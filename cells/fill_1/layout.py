@@ -13,7 +13,4 @@ SITES = 1
 
 
 def draw(lay: kdb.Layout) -> kdb.Cell:
-    c = P.new_cell(lay, FOLDER)
-    w = P.frame(c, SITES, kind="fill")
-    P.body_pins(c, w)
-    return c
+    return P.filler(lay, FOLDER, SITES)
