@@ -100,3 +100,29 @@ def built():
     if not (BUILD / "verdicts").is_dir():
         pytest.fail(f"no flow output under {BUILD}: run `make flow` first")
     return BUILD
+
+
+def bench_of_lib(text: str, cell) -> dict:
+    """A Liberty gate bench result (carecomp.char.check) holding exactly the figures the Liberty
+    text gives for the cell: arcs at the check points, pin capacitances, leakage per state, the
+    cell's leakage and the library's nominal voltage. Tests move one figure of it past or inside
+    a limit."""
+    from carecomp.char import libfile as LF
+    from carecomp.char.check import judge as J, plan as P
+    lib = LF.parse(text)
+    lc = LF.cells_of(lib)[cell.name]
+    res = {"arcs": {}, "cap": {}}
+    for rel, out, _ in P.arcs(cell):
+        t, pw = LF.timing_of(LF.pin_of(lc, out), rel), LF.power_of(LF.pin_of(lc, out), rel)
+        res["arcs"][f"{rel}->{out}"] = {
+            P.point_name(p): dict({k: LF.table(t, k).at(*p) for k in J.TIME},
+                                  **{k: LF.table(pw, k).at(*p) for k in J.POWER},
+                                  sense=t.attr("timing_sense"), slew_ns=p[0], load_pf=p[1])
+            for p in P.points()}
+    for pin in cell.inputs:
+        ip = LF.pin_of(lc, pin)
+        res["cap"][pin] = {"rise": float(ip.attr("rise_capacitance")), "fall": float(ip.attr("fall_capacitance"))}
+    res["leakage"] = {g.attr("when"): float(g.attr("value")) for g in lc.sub("leakage_power")}
+    res["cell_leakage"] = float(lc.attr("cell_leakage_power"))
+    res["vdd"] = float(lib.attr("nom_voltage"))
+    return res

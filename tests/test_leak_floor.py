@@ -23,7 +23,7 @@ from carecomp.char import liberty as L
 from carecomp.char.check import judge as J, plan as P
 from carecomp.char.writer import leak_figures, leak_floor_nw
 from carecomp.tech import ToolError
-from conftest import BUILD
+from conftest import BUILD, bench_of_lib
 
 MUX = "mux2tg_1"
 VDD = float(specmod.corners()["tt"]["vdd"])
@@ -65,22 +65,9 @@ def _set_cell(text: str, value: float) -> str:
 
 
 def _bench_of(text: str) -> dict:
-    """A bench result holding exactly the Liberty's figures for the mux."""
-    c = _cell()
-    lc = LF.cells_of(LF.parse(text))[c.name]
-    res = {"arcs": {}, "cap": {}, "vdd": VDD}
-    for rel, out, _ in P.arcs(c):
-        t, pw = LF.timing_of(LF.pin_of(lc, out), rel), LF.power_of(LF.pin_of(lc, out), rel)
-        res["arcs"][f"{rel}->{out}"] = {
-            P.point_name(p): dict({k: LF.table(t, k).at(*p) for k in J.TIME},
-                                  **{k: LF.table(pw, k).at(*p) for k in J.POWER},
-                                  sense=t.attr("timing_sense"), slew_ns=p[0], load_pf=p[1])
-            for p in P.points()}
-    for pin in c.inputs:
-        ip = LF.pin_of(lc, pin)
-        res["cap"][pin] = {"rise": float(ip.attr("rise_capacitance")), "fall": float(ip.attr("fall_capacitance"))}
-    res["leakage"] = {g.attr("when"): float(g.attr("value")) for g in lc.sub("leakage_power")}
-    res["cell_leakage"] = float(lc.attr("cell_leakage_power"))
+    """A bench result holding exactly the Liberty's figures for the mux (its vdd the tt corner's)."""
+    res = bench_of_lib(text, _cell())
+    assert res["vdd"] == VDD
     return res
 
 

@@ -26,7 +26,7 @@ from carecomp.char import check as IB
 from carecomp.char.check import deck as D, judge as J, measure as M, plan as P, wave as W
 from carecomp.flow import Context
 from carecomp.tech import ToolError
-from conftest import BUILD, ROOT
+from conftest import bench_of_lib, BUILD, ROOT
 
 CORNERS = list(specmod.corners())
 REGEN_REL = specmod.tol("liberty_regen_rel")
@@ -206,22 +206,7 @@ def _bench_of_lib(text: str, folder: str) -> dict:
     """A bench result holding exactly the Liberty's figures (the judge's own baseline): one
     figure of it is then moved past or inside its limit."""
     c = load(folder, CELLS_DIR)
-    lc = LF.cells_of(LF.parse(text))[c.name]
-    res = {"arcs": {}, "cap": {}, "leakage": {}}
-    for rel, out, _ in P.arcs(c):
-        t, pw = LF.timing_of(LF.pin_of(lc, out), rel), LF.power_of(LF.pin_of(lc, out), rel)
-        res["arcs"][f"{rel}->{out}"] = {
-            P.point_name(p): dict({k: LF.table(t, k).at(*p) for k in J.TIME},
-                                  **{k: LF.table(pw, k).at(*p) for k in J.POWER},
-                                  sense=t.attr("timing_sense"), slew_ns=p[0], load_pf=p[1])
-            for p in P.points()}
-    for pin in c.inputs:
-        ip = LF.pin_of(lc, pin)
-        res["cap"][pin] = {"rise": float(ip.attr("rise_capacitance")), "fall": float(ip.attr("fall_capacitance"))}
-    res["leakage"] = {g.attr("when"): float(g.attr("value")) for g in lc.sub("leakage_power")}
-    res["cell_leakage"] = float(lc.attr("cell_leakage_power"))
-    res["vdd"] = float(LF.parse(text).attr("nom_voltage"))
-    return {c.name: res}
+    return {c.name: bench_of_lib(text, c)}
 
 
 def _caught(corner: str, cell: str, bad: str, name: str) -> None:
