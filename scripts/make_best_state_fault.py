@@ -13,7 +13,6 @@ never drawn at random. Run by `python -m carecomp.views update` after the Libert
 from __future__ import annotations
 
 import argparse
-import difflib
 import json
 import re
 import sys
@@ -21,9 +20,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 from carecomp.char import libfile as LF          # noqa: E402
 from carecomp.char.check import points as bench_points  # noqa: E402
+from make_liberty_fault import write_patch               # noqa: E402
 
 CELL = "carecomp_sc__xnx2_1"
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -107,11 +108,7 @@ def main(argv=None) -> int:
     lib = Path(a.lib)
     text = lib.read_text()
     new, info = best_state(text, json.loads(Path(a.char).read_text()))
-    rel = f"lib/{lib.name}"
-    diff = difflib.unified_diff(text.splitlines(keepends=True), new.splitlines(keepends=True),
-                                f"a/{rel}", f"b/{rel}", n=3)
-    Path(a.out).write_text(HEADER.format(**info) + "".join(diff))
-    print(f"wrote {a.out}")
+    write_patch(lib, text, new, HEADER.format(**info), Path(a.out))
     return 0
 
 

@@ -67,13 +67,18 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     lib = Path(a.lib)
     text = lib.read_text()
-    new = halve(text, f"carecomp_sc__{CELL}")
+    write_patch(lib, text, halve(text, f"carecomp_sc__{CELL}"), HEADER, Path(a.out))
+    return 0
+
+
+def write_patch(lib: Path, text: str, new: str, header: str, out: Path) -> None:
+    """The fault patch: its header, then the unified diff of the Liberty file `lib` (text) to new,
+    named by its path in the repository (also used by scripts/make_best_state_fault.py)."""
     rel = f"lib/{lib.name}"
     diff = difflib.unified_diff(text.splitlines(keepends=True), new.splitlines(keepends=True),
                                 f"a/{rel}", f"b/{rel}", n=3)
-    Path(a.out).write_text(HEADER + "".join(diff))
-    print(f"wrote {a.out}")
-    return 0
+    out.write_text(header + "".join(diff))
+    print(f"wrote {out}")
 
 
 if __name__ == "__main__":
